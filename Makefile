@@ -1,0 +1,39 @@
+SIGNOFF   ?= signoff
+CONFIG    := signoff/least.toml
+CORNER    ?= tt_1v80_27
+SEEDS     ?= 40
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+SEQ_PORTS := CLK RST_N PD BOK BIAS_EN CKEN EN RDY
+
+.PHONY: all seq tt corners mc test clean
+
+all: seq
+
+# sequencer netlist of kit cells, generated and committed
+seq: cells/lst_seq.sp
+
+build/seq/lst_seq.v: rtl/lst_seq.sv rtl/synth.tcl
+	mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -c rtl/synth.tcl -l build/seq/synth.log
+
+cells/lst_seq.sp: build/seq/lst_seq.v tools/netlist2spice.tcl
+	tclsh tools/netlist2spice.tcl $< $(KIT_CELLS) $@ "$(SEQ_PORTS)"
+
+tt: seq
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt_1v80_27
+
+corners: seq
+	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER)
+
+mc:
+	for corner in ss_1v62_m40 ff_1v98_85; do \
+	  $(SIGNOFF) sim $(CONFIG) margin --corner $$corner --samples $(SEEDS) || exit 1; \
+	done
+
+test: seq
+	git diff --exit-code -- cells/lst_seq.sp
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build
