@@ -5,9 +5,17 @@ SEEDS     ?= 40
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ_PORTS := CLK RST_N PD BOK BIAS_EN CKEN EN RDY
 
-.PHONY: all seq tt corners mc test clean
+.PHONY: all seq netlists tt corners mc test clean
 
-all: seq
+STIMULI := macro power pd wake psr park ic_zero ic_checker
+
+all: seq netlists
+
+# typed-out netlists and bench stimuli, generated and committed
+netlists:
+	tclsh tools/gen_rowdec.tcl > cells/lst_rowdec.sp
+	tclsh tools/gen_macro.tcl cells/lst_macro.sp
+	for stimulus in $(STIMULI); do tclsh tools/gen_stim.tcl $$stimulus tb/stim/$$stimulus.sp || exit 1; done
 
 # sequencer netlist of kit cells, generated and committed
 seq: cells/lst_seq.sp
@@ -30,8 +38,8 @@ mc:
 	  $(SIGNOFF) sim $(CONFIG) margin --corner $$corner --samples $(SEEDS) || exit 1; \
 	done
 
-test: seq
-	git diff --exit-code -- cells/lst_seq.sp
+test: seq netlists
+	git diff --exit-code -- cells tb/stim
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

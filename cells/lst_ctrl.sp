@@ -54,10 +54,10 @@ xwracc enlb celb welb wracc VDD VSS lst_ctrl_nor3 wn=0.42 wp=1.26
 * wordline clocks, two gates from CLK
 xwlclkb acc ckl CLK wlclkb VDD VSS lst_ctrl_nand3 wn=0.84 wp=0.84
 xwlclk wlclkb WLCLK VDD VSS lst_ctrl_inv wn=1.26 wp=2.52 ; dummy wordline driver and strobe gate
-xrclkb rdacc ckl CLK rclkb VDD VSS lst_ctrl_nand3 wn=1.26 wp=0.84
-xrclk rclkb RCLK VDD VSS lst_ctrl_inv wn=2.1 wp=4.2 ; row decoder clock line, about 60 fF
-xwclkb wracc ckl CLK wclkb VDD VSS lst_ctrl_nand3 wn=1.26 wp=0.84
-xwclk wclkb WCLK VDD VSS lst_ctrl_inv wn=2.1 wp=4.2
+xrclkb rdacc ckl CLK rclkb VDD VSS lst_ctrl_nand3 wn=2.1 wp=1.26
+xrclk rclkb RCLK VDD VSS lst_ctrl_inv wn=2.1 wp=6.3 ; 16 row gates and 48 um, about 50 fF
+xwclkb wracc ckl CLK wclkb VDD VSS lst_ctrl_nand3 wn=2.1 wp=1.26
+xwclk wclkb WCLK VDD VSS lst_ctrl_inv wn=2.1 wp=6.3
 
 * write driver enable, held until the dummy wordline falls
 xwdeb wracc phase wdeb VDD VSS lst_ctrl_nand2 wn=0.84 wp=0.84
@@ -68,17 +68,18 @@ xphaseb phase phaseb VDD VSS lst_ctrl_inv wn=0.84 wp=1.68
 xpch phaseb PCH_N VDD VSS lst_ctrl_inv wn=2.1 wp=4.2 ; 32 precharge pfets and line
 .ends
 
+* pfets at l 0.2 in every gate: at l 0.15 each leaks 4 to 150 nA at ff 85 c
 .subckt lst_ctrl_inv A Y VDD VSS wn=0.42 wp=0.84
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
 .subckt lst_ctrl_nand2 A B Y VDD VSS wn=0.84 wp=0.84
 * B nearest the output
 xna Y B m VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xnb m A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
 .subckt lst_ctrl_nand3 A B C Y VDD VSS wn=1.26 wp=0.84
@@ -86,34 +87,34 @@ xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 xna Y C m1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xnb m1 B m2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xnc m2 A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
 .subckt lst_ctrl_nor2 A B Y VDD VSS wn=0.42 wp=0.84
 xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xpa m A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb Y B m VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpa m A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb Y B m VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
 .subckt lst_ctrl_nor3 A B C Y VDD VSS wn=0.42 wp=1.26
 xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xnc Y C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xpa m1 A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb m2 B m1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpc Y C m2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpa m1 A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb m2 B m1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpc Y C m2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
 .subckt lst_ctrl_latch D LE LEB Q QB VDD VSS
 * pin straight onto the pass gate: a closed latch switches nothing inside
 xnin D LE x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpin D LEB x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpin D LEB x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xstore x QB VDD VSS lst_ctrl_inv wn=0.42 wp=0.84
 xkeep QB f VDD VSS lst_ctrl_inv wn=0.42 wp=0.42
 xnfb f LEB x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpfb f LE x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpfb f LE x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xout QB Q VDD VSS lst_ctrl_inv wn=0.84 wp=1.68 ; predecoder or write driver input
 .ends

@@ -1,0 +1,86 @@
+.subckt lst_timing WLCLK RCLK BE BE_N PBIAS REFP DWLF SE VDD VSS
+
+* dummy wordline driver, the row decoder's final gate and driver
+xdrv_nc dwl_n WLCLK dwl_s1 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv_nh dwl_s1 VDD dwl_s2 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv_nl dwl_s2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv_pc dwl_n WLCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xdrv_ph dwl_n VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xdrv_pl dwl_n VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xdrv_p dwl dwl_n VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdrv_n dwl dwl_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* dummy row
+* write wordline tied high: the bitline pair holds each core, 0 in the loads, 1 at the far end
+xrow0 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
+xrow1 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
+xrow2 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
+xrow3 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
+xrow4 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
+xrow5 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
+xrow6 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
+xrow7 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
+xrow8 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
+xrow9 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
+xrow10 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
+xrow11 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
+xrow12 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
+xrow13 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
+xrow14 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
+xrow15 dwl VDD VDD VSS drbl VDD VSS lst_bitcell
+* estimated wire: 16 segments of 5 um
+cwire_dwl dwl VSS 12f
+
+* dummy column, 15 unselected cells holding 0
+xcol0 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
+xcol1 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
+xcol2 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
+xcol3 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
+xcol4 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
+xcol5 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
+xcol6 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
+xcol7 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
+xcol8 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
+xcol9 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
+xcol10 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
+xcol11 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
+xcol12 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
+xcol13 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
+xcol14 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
+* estimated wire: 16 cells at 3 um pitch
+cwire_drbl drbl VSS 7.2f
+
+* dummy sense, as in a column
+xpark drbl BE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbias PBIAS BE BE_N vb a y VDD VSS lst_vbias
+xcomparator drbl vb a a y PBIAS BE BE_N dout VDD VSS lst_fvfcc
+xsw_ref sr BE_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref drbl REFP sr VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* strobe margin, about 0.5 ns at tt
+* long channels: the delay tracks the comparator over the corners
+xdelay0 dout d0 VDD VSS lst_timing_slow
+xdelay1 d0 d1 VDD VSS lst_timing_slow
+xdelay2 d1 d2 VDD VSS lst_timing_slow
+xdelay3 d2 d3 VDD VSS lst_timing_slow
+
+* strobe, reads only, falls with RCLK
+xse_nr se_n RCLK se_s VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xse_nd se_s d3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xse_pr se_n RCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xse_pd se_n d3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 16 data-out strobe inputs and 80 um of line, about 55 fF
+xse_p SE se_n VDD VDD sky130_fd_pr__pfet_01v8 w=6.3 l=0.2 ad=1.83 as=1.83 pd=13.18 ps=13.18
+xse_n SE se_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
+
+* far end of the dummy wordline
+xfar_p dwl_b dwl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xfar_n dwl_b dwl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdwlf_p DWLF dwl_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdwlf_n DWLF dwl_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends
+
+.subckt lst_timing_slow A Y VDD VSS
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends

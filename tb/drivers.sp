@@ -1,0 +1,82 @@
+* bench drivers, loads and supplies shared by the macro benches
+* ideal edges into kit inverters; each v*_n source carries the complement of its pin
+
+* supplies: macro through 1 ohm from vsupply (each bench's own), sequencer on its own,
+* drivers and loads apart
+rsupply vdd_source vdd 1
+vlogic vddl_source 0 {vdd}
+rlogic vddl_source vddl 1
+vio vio 0 {vdd}
+
+* input drivers
+xdrv_clk clk_n 0 0 vio vio clk sky130_fd_sc_hd__inv_4
+xdrv_rst rst_n_n 0 0 vio vio rst_n sky130_fd_sc_hd__inv_2
+xdrv_pd pd_n 0 0 vio vio pd sky130_fd_sc_hd__inv_2
+xdrv_ce ce_n 0 0 vio vio ce sky130_fd_sc_hd__inv_2
+xdrv_we we_n 0 0 vio vio we sky130_fd_sc_hd__inv_2
+xdrv_a0 a0_n 0 0 vio vio a0 sky130_fd_sc_hd__inv_2
+xdrv_a1 a1_n 0 0 vio vio a1 sky130_fd_sc_hd__inv_2
+xdrv_a2 a2_n 0 0 vio vio a2 sky130_fd_sc_hd__inv_2
+xdrv_a3 a3_n 0 0 vio vio a3 sky130_fd_sc_hd__inv_2
+xdrv_d0 d0_n 0 0 vio vio d0 sky130_fd_sc_hd__inv_2
+xdrv_d1 d1_n 0 0 vio vio d1 sky130_fd_sc_hd__inv_2
+xdrv_d2 d2_n 0 0 vio vio d2 sky130_fd_sc_hd__inv_2
+xdrv_d3 d3_n 0 0 vio vio d3 sky130_fd_sc_hd__inv_2
+xdrv_d4 d4_n 0 0 vio vio d4 sky130_fd_sc_hd__inv_2
+xdrv_d5 d5_n 0 0 vio vio d5 sky130_fd_sc_hd__inv_2
+xdrv_d6 d6_n 0 0 vio vio d6 sky130_fd_sc_hd__inv_2
+xdrv_d7 d7_n 0 0 vio vio d7 sky130_fd_sc_hd__inv_2
+xdrv_d8 d8_n 0 0 vio vio d8 sky130_fd_sc_hd__inv_2
+xdrv_d9 d9_n 0 0 vio vio d9 sky130_fd_sc_hd__inv_2
+xdrv_d10 d10_n 0 0 vio vio d10 sky130_fd_sc_hd__inv_2
+xdrv_d11 d11_n 0 0 vio vio d11 sky130_fd_sc_hd__inv_2
+xdrv_d12 d12_n 0 0 vio vio d12 sky130_fd_sc_hd__inv_2
+xdrv_d13 d13_n 0 0 vio vio d13 sky130_fd_sc_hd__inv_2
+xdrv_d14 d14_n 0 0 vio vio d14 sky130_fd_sc_hd__inv_2
+xdrv_d15 d15_n 0 0 vio vio d15 sky130_fd_sc_hd__inv_2
+
+* bias current: 10 uA mirrored by an nfet, 0.5 pF of pin capacitance
+iref vio bias_gate 10u
+xbias_ref bias_gate bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xbias_out ibias_bench bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+cpin ibias_bench 0 0.5p
+vpin_meter ibias_bench ibias 0
+
+* the macro
+xmacro vdd 0 vddl clk rst_n ce we a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rdy ibias lst_macro
+
+* output loads: a kit buffer input and 10 fF
+xload0 q0 0 0 vio vio qb0 sky130_fd_sc_hd__buf_2
+xload1 q1 0 0 vio vio qb1 sky130_fd_sc_hd__buf_2
+xload2 q2 0 0 vio vio qb2 sky130_fd_sc_hd__buf_2
+xload3 q3 0 0 vio vio qb3 sky130_fd_sc_hd__buf_2
+xload4 q4 0 0 vio vio qb4 sky130_fd_sc_hd__buf_2
+xload5 q5 0 0 vio vio qb5 sky130_fd_sc_hd__buf_2
+xload6 q6 0 0 vio vio qb6 sky130_fd_sc_hd__buf_2
+xload7 q7 0 0 vio vio qb7 sky130_fd_sc_hd__buf_2
+xload8 q8 0 0 vio vio qb8 sky130_fd_sc_hd__buf_2
+xload9 q9 0 0 vio vio qb9 sky130_fd_sc_hd__buf_2
+xload10 q10 0 0 vio vio qb10 sky130_fd_sc_hd__buf_2
+xload11 q11 0 0 vio vio qb11 sky130_fd_sc_hd__buf_2
+xload12 q12 0 0 vio vio qb12 sky130_fd_sc_hd__buf_2
+xload13 q13 0 0 vio vio qb13 sky130_fd_sc_hd__buf_2
+xload14 q14 0 0 vio vio qb14 sky130_fd_sc_hd__buf_2
+xload15 q15 0 0 vio vio qb15 sky130_fd_sc_hd__buf_2
+cload0 q0 0 10f
+cload1 q1 0 10f
+cload2 q2 0 10f
+cload3 q3 0 10f
+cload4 q4 0 10f
+cload5 q5 0 10f
+cload6 q6 0 10f
+cload7 q7 0 10f
+cload8 q8 0 10f
+cload9 q9 0 10f
+cload10 q10 0 10f
+cload11 q11 0 10f
+cload12 q12 0 10f
+cload13 q13 0 10f
+cload14 q14 0 10f
+cload15 q15 0 10f

@@ -1,0 +1,81 @@
+LEAST macro: wake-up from power-down with a read every cycle
+.include cells/lst_column.sp
+.include cells/lst_macro.sp
+.include tb/drivers.sp
+.include tb/stim/wake.sp
+.include tb/stim/ic_checker.sp
+
+* PD held from power-on and released 1 ns after the CLK rise at 50 ns, the latest phase
+vsupply vdd_source 0 {vdd}
+vclk_n clk_n 0 pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)
+vrst_n rst_n_n 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
+vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd})
+
+.save v(clk) v(rdy) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
++ v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.se) v(xmacro.be) v(xmacro.bok) v(xmacro.pbias)
++ v(xmacro.refp) v(xmacro.xcol0.vb) i(vsupply)
+
+.control
+tran 0.5n 490n 0 0.5n uic
+let half = v(vio)[0] / 2
+let release = 51e-9
+
+* reads accepted with RDY high must all be right, from the first on; Q is sampled at the
+* access limit of 10 ns
+let first = -1
+let wrong = 0
+let cycle = 2
+while cycle < 24
+  let address = cycle % 16
+  let rise = 10e-9 + cycle * 20e-9
+  let ready = -99
+  meas tran ready find v(rdy) at=$&rise
+  if ready lt -50
+    echo "no sample of rdy"
+    quit 1
+  end
+  if ready gt half
+    let sample = rise + 10e-9
+    let errors = 0
+    let bit = 0
+    while bit < 16
+      let expected = (bit + address) % 2
+      let level = -99
+      meas tran level find v(q$&bit) at=$&sample
+      if level lt -50
+        echo "no sample of q$&bit"
+        quit 1
+      end
+      let errors = errors + ((level gt half) ne expected)
+      let bit = bit + 1
+    end
+    if errors gt 0
+      let wrong = wrong + 1
+    end
+    if first lt 0
+      let first = sample - release
+    end
+  end
+  let cycle = cycle + 1
+end
+echo "wrong_reads = $&wrong"
+if (first gt 0) and (wrong eq 0)
+  let t_wake_ns = first * 1e9
+  echo "t_wake_ns = $&t_wake_ns"
+end
+
+* VB of column 0 against its awake value, the mean over the last 20 ns
+let vb_awake = -1
+meas tran vb_awake avg v(xmacro.xcol0.vb) from=470n to=490n
+let vb_half = vb_awake * 0.5
+let vb_cross = -1
+meas tran vb_cross when v(xmacro.xcol0.vb)=$&vb_half rise=1 td=$&release
+let outside = abs(v(xmacro.xcol0.vb) - vb_awake) gt 5e-3
+let outside_times = outside * time
+let vb_last = vecmax(outside_times)
+if (vb_awake gt 0.3) and (vb_cross gt release) and (vb_last ge vb_cross)
+  let t_vb_settle_ns = (vb_last - release) * 1e9
+  echo "t_vb_settle_ns = $&t_vb_settle_ns"
+end
+.endc
+.end

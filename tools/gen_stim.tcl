@@ -1,0 +1,172 @@
+#!/usr/bin/env tclsh
+# gen_stim.tcl BENCH OUT: types out the input sources of a bench's access pattern. Each source
+# drives the input of a kit inverter, so it carries the complement of the pin's level.
+
+set period 20.0
+set first_rise 10.0
+set setup 7.0
+
+# one access a cycle: {cycle op address data}, op W (write), R (read) or N (no access)
+proc checker {address inverse} {
+    set word 0
+    for {set bit 0} {$bit < 16} {incr bit} {
+        if {(($bit + $address + $inverse) % 2) == 1} { set word [expr {$word | (1 << $bit)}] }
+    }
+    return $word
+}
+
+proc pattern_macro {} {
+    # write the checkerboard, read it, write its inverse, read that
+    set accesses {}
+    set cycle 12
+    foreach {op inverse} {W 0 R 0 W 1 R 1} {
+        for {set address 0} {$address < 16} {incr address} {
+            lappend accesses [list $cycle $op $address [checker $address $inverse]]
+            incr cycle
+        }
+    }
+    return $accesses
+}
+
+proc gray {n} { expr {$n ^ ($n >> 1)} }
+
+proc pattern_power {} {
+    # rows one address bit apart in turn: write a row with new data, then read the row
+    # written one step before, so a stale wordline on the write shows in that read
+    set accesses {}
+    set cycle 12
+    for {set step 0} {$step < 16} {incr step} {
+        lappend accesses [list $cycle W [gray $step] [checker $step 0]]
+        lappend accesses [list [expr {$cycle + 1}] R [gray [expr {($step + 15) % 16}]] 0]
+        incr cycle 2
+    }
+    lappend accesses [list $cycle N 0 0]
+    return $accesses
+}
+
+proc pattern_pd {} {
+    # a write in flight when PD rises, reads while the sequencer drains, then writes that must be
+    # ignored for 1 us of power-down, and after release a read of every word
+    set accesses [list [list 12 W 5 [checker 5 1]]]
+    for {set cycle 13} {$cycle < 16} {incr cycle} { lappend accesses [list $cycle R 3 0] }
+    for {set cycle 16} {$cycle < 66} {incr cycle} {
+        lappend accesses [list $cycle W [expr {$cycle % 16}] [checker $cycle [expr {$cycle % 3 == 0}]]]
+    }
+    lappend accesses [list 66 N 0 0]
+    for {set cycle 72} {$cycle < 88} {incr cycle} { lappend accesses [list $cycle R [expr {$cycle % 16}] 0] }
+    lappend accesses [list 88 N 0 0]
+    return $accesses
+}
+
+proc pattern_wake {} {
+    # a read every cycle from release on
+    set accesses {}
+    for {set cycle 2} {$cycle < 24} {incr cycle} { lappend accesses [list $cycle R [expr {$cycle % 16}] 0] }
+    return $accesses
+}
+
+proc pattern_psr {} {
+    # eight reads of words whose data alternate; the clock period of this bench is 21.25 ns, so
+    # each read meets the 100 MHz ripple 1.25 ns later in its phase
+    set ::period 21.25
+    set accesses {}
+    for {set cycle 12} {$cycle < 20} {incr cycle} { lappend accesses [list $cycle R [expr {$cycle - 12}] 0] }
+    lappend accesses [list 20 N 0 0]
+    return $accesses
+}
+
+proc pattern_park {} {
+    # reads up to the one in flight when PD rises at cycle 12; the clock then runs five more
+    # cycles and parks low
+    set ::clock_cycles 18
+    set accesses {}
+    for {set cycle 2} {$cycle < 17} {incr cycle} { lappend accesses [list $cycle R [expr {$cycle % 16}] 0] }
+    lappend accesses [list 17 N 0 0]
+    return $accesses
+}
+
+# a clock of a fixed number of cycles that then stays low, as the complement for the inverter
+proc write_clock {out cycles} {
+    global period first_rise
+    set line "vclk_n clk_n 0 pwl( 0 {vdd}"
+    set lines {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set rise [expr {$first_rise + $cycle * $period}]
+        set fall [expr {$rise + $period / 2}]
+        foreach {time value} [list $rise {{vdd}} [expr {$rise + 0.1}] 0 $fall 0 [expr {$fall + 0.1}] {{vdd}}] {
+            if {[string length $line] > 90} { lappend lines $line ; set line "+" }
+            append line " [format %.2f $time]n $value"
+        }
+    }
+    lappend lines "$line)"
+    puts $out [join $lines \n]
+}
+
+proc level {word bit} { expr {($word >> $bit) & 1} }
+
+proc write_sources {out accesses} {
+    global period first_rise setup
+    set names {ce we}
+    for {set bit 0} {$bit < 4} {incr bit} { lappend names a$bit }
+    for {set bit 0} {$bit < 16} {incr bit} { lappend names d$bit }
+    foreach name $names { set points($name) {} ; set last($name) 0 }
+
+    foreach access $accesses {
+        lassign $access cycle op address word
+        set time [expr {$first_rise + $cycle * $period - $setup}]
+        set value(ce) [expr {$op ne "N"}]
+        set value(we) [expr {$op eq "W"}]
+        for {set bit 0} {$bit < 4} {incr bit} { set value(a$bit) [level $address $bit] }
+        for {set bit 0} {$bit < 16} {incr bit} { set value(d$bit) [level $word $bit] }
+        foreach name $names {
+            if {$value($name) != $last($name)} {
+                lappend points($name) [list $time $last($name)] [list [expr {$time + 0.1}] $value($name)]
+                set last($name) $value($name)
+            }
+        }
+    }
+
+    foreach name $names {
+        set text "0 {vdd}"
+        foreach point $points($name) {
+            lassign $point time logic
+            append text " [format %.1f $time]n " [expr {$logic ? "0" : "{vdd}"}]
+        }
+        set line "v${name}_n ${name}_n 0 pwl("
+        set words [regexp -all -inline {\S+} $text]
+        set lines {}
+        foreach {time_word value_word} $words {
+            if {[string length $line] > 90} { lappend lines $line ; set line "+" }
+            append line " $time_word $value_word"
+        }
+        lappend lines "$line)"
+        puts $out [join $lines \n]
+    }
+}
+
+# stored data at the start: every cell's Q and QB set by .ic
+proc write_state {out inverse blank} {
+    puts $out ".ic v(xmacro.xctrl.ckl)=0 v(xmacro.xctrl.cklb)={vdd}"
+    for {set row 0} {$row < 16} {incr row} {
+        set word [expr {$blank ? 0 : [checker $row $inverse]}]
+        for {set column 0} {$column < 16} {incr column} {
+            set cell "xmacro.xcol$column.xcell$row"
+            set q [level $word $column]
+            puts $out ".ic v($cell.q)=[expr {$q ? "{vdd}" : "0"}] v($cell.qb)=[expr {$q ? "0" : "{vdd}"}]"
+        }
+    }
+}
+
+lassign $argv bench out_file
+set out [open $out_file w]
+puts $out "* generated by tools/gen_stim.tcl $bench; do not edit"
+switch -- $bench {
+    ic_zero    { write_state $out 0 1 }
+    ic_checker { write_state $out 0 0 }
+    default {
+        set accesses [pattern_$bench]
+        write_sources $out $accesses
+        if {[info exists clock_cycles]} { write_clock $out $clock_cycles }
+    }
+}
+close $out
