@@ -2,6 +2,8 @@ SIGNOFF   ?= signoff
 CONFIG    := signoff/least.toml
 CORNER    ?= tt_1v80_27
 SEEDS     ?= 40
+# a macro-scale transient holds about 4 GB, so at most five run together
+JOBS      ?= 5
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ_PORTS := CLK RST_N PD BOK BIAS_EN CKEN EN RDY
 
@@ -40,7 +42,7 @@ mc:
 
 test: seq netlists
 	git diff --exit-code -- cells tb/stim
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS); status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -15,12 +15,14 @@ xms VM PBIAS SM VDD sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps
 
 * cascode structure
 * mb: diode at mb1's density (1 uA/um, gm/id 14), so vm is the twin of vb
-xmb VG VG VM VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* mb, mb1, mb2 each in its own n-well tied to its source: with the well at vdd the body effect
+* carried 0.2 of every supply step into vb
+xmb VG VG VM VM sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 * mr: long triode nfet, gate on vm, holds vg about 50 mV above vss
 xmr VG VM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * mb1, mb2: cascodes of m5, m6 in place of the resistor; vsd about v_rbl
-xmb1 A VG VB VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmb2 Y VG VC VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmb1 A VG VB VB sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmb2 Y VG VC VC sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * decoupling
 * vb to vss: 32 um2 of gate, about 0.27 pF

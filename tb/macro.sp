@@ -20,7 +20,7 @@ vpd_n pd_n 0 {vdd}
 
 .control
 tran 0.5n 1545n 0 0.5n uic
-let half = v(vio)[0] / 2
+let half = @vio[dc] / 2
 
 * reads: cycles 28 to 43 (checkerboard) and 60 to 75 (inverse); cycle k rises at 10 ns + k 20 ns
 let errors = 0

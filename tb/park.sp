@@ -21,7 +21,7 @@ vpd_n pd_n 0 pwl(0 {vdd} 251n {vdd} 251.1n 0)
 
 .control
 tran 0.5n 1m 0 5u uic
-let half = v(vio)[0] / 2
+let half = @vio[dc] / 2
 
 * after the clock has stopped: bias off, every wordline and Q low
 let late = time gt 400n

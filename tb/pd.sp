@@ -17,7 +17,7 @@ vpd_n pd_n 0 pwl(0 {vdd} 253n {vdd} 253.1n 0 1253n 0 1253.1n {vdd})
 
 .control
 tran 0.5n 1775n 0 0.5n uic
-let half = v(vio)[0] / 2
+let half = @vio[dc] / 2
 
 * every word read back after release; word 5 holds the inverse written as PD rose
 let errors = 0

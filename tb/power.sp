@@ -15,10 +15,10 @@ vpd_n pd_n 0 {vdd}
 
 .control
 tran 0.5n 905n 0 0.5n uic
-let half = v(vio)[0] / 2
+let half = @vio[dc] / 2
 
 * steps 0 to 15: cycle 12 + 2 step writes, the next cycle reads the row of the step before,
-* which holds the data (bit + step - 1) mod 2
+* which holds the data (bit + step - 1) mod 2; step 0 reads word 8 as preloaded
 let errors = 0
 let step = 0
 while step < 16
@@ -27,6 +27,9 @@ while step < 16
   let bit = 0
   while bit < 16
     let expected = (bit + step + 1) % 2
+    if step eq 0
+      let expected = bit % 2
+    end
     let level = -99
     meas tran level find v(q$&bit) at=$&sample
     if level lt -50

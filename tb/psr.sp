@@ -15,20 +15,19 @@ vpd_n pd_n 0 {vdd}
 + v(q12) v(q13) v(q14) v(q15) v(xmacro.se) v(xmacro.xcol0.vb) v(vdd)
 
 .control
-let supply = v(vio)[0]
-let runs = 0
-let access = vector(2)
-let bit_errors = 0
-while runs < 2
-  if runs eq 1
-    let quiet = supply + 0.05
+* loop state in variables: each run makes a new plot, and vectors stay with their plot
+set runs = 0
+while $runs < 2
+  if $runs eq 1
+    let quiet = @vio[dc] + 0.05
     alter @vsupply[pulse] = [ $&quiet $&quiet 0 2e-10 2e-10 4.8e-9 1e-8 ]
   end
   tran 0.25n 435n 0 0.25n uic
-  let half = supply / 2
+  let half = @vio[dc] / 2
 
   * reads of words 0 to 7 at cycles 12 to 19; from the second on every bit changes
   let worst = 0
+  let errors = 0
   let cycle = 12
   while cycle < 20
     let address = cycle - 12
@@ -55,16 +54,19 @@ while runs < 2
           end
         end
       end
-      if runs eq 0
-        let bit_errors = bit_errors + wrong
-      end
+      let errors = errors + wrong
       let bit = bit + 1
     end
     let cycle = cycle + 1
   end
-  let access[runs] = worst
+  if $runs eq 0
+    set access_rippled = "$&worst"
+    set errors_rippled = "$&errors"
+  else
+    set access_quiet = "$&worst"
+  end
 
-  if runs eq 0
+  if $runs eq 0
     let vb_max = -1
     meas tran vb_max max v(xmacro.xcol0.vb) from=265n to=435n
     let vb_min = -1
@@ -73,17 +75,21 @@ while runs < 2
       echo "no VB range"
       quit 1
     end
-    let vb_pp_mv = (vb_max - vb_min) * 1e3
+    let vb_pp = (vb_max - vb_min) * 1e3
+    set vb_pp_mv = "$&vb_pp"
   end
-  let runs = runs + 1
+  let next = $runs + 1
+  set runs = "$&next"
 end
 
-echo "bit_errors = $&bit_errors"
-echo "vb_pp_mv = $&vb_pp_mv"
-if (access[0] gt 0) and (access[1] gt 0)
-  let access_slowdown_pct = (access[0] / access[1] - 1) * 100
-  let t_ripple_ns = access[0] * 1e9
-  let t_quiet_ns = access[1] * 1e9
+let rippled = $access_rippled
+let quiet = $access_quiet
+echo "bit_errors = $errors_rippled"
+echo "vb_pp_mv = $vb_pp_mv"
+if (rippled gt 0) and (quiet gt 0)
+  let access_slowdown_pct = (rippled / quiet - 1) * 100
+  let t_ripple_ns = rippled * 1e9
+  let t_quiet_ns = quiet * 1e9
   echo "t_ripple_ns = $&t_ripple_ns"
   echo "t_quiet_ns = $&t_quiet_ns"
   echo "access_slowdown_pct = $&access_slowdown_pct"

@@ -17,7 +17,7 @@ vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd})
 
 .control
 tran 0.5n 490n 0 0.5n uic
-let half = v(vio)[0] / 2
+let half = @vio[dc] / 2
 let release = 51e-9
 
 * reads accepted with RDY high must all be right, from the first on; Q is sampled at the
@@ -64,17 +64,36 @@ if (first gt 0) and (wrong eq 0)
   echo "t_wake_ns = $&t_wake_ns"
 end
 
-* VB of column 0 against its awake value, the mean over the last 20 ns
-let vb_awake = -1
-meas tran vb_awake avg v(xmacro.xcol0.vb) from=470n to=490n
-let vb_half = vb_awake * 0.5
-let vb_cross = -1
-meas tran vb_cross when v(xmacro.xcol0.vb)=$&vb_half rise=1 td=$&release
-let outside = abs(v(xmacro.xcol0.vb) - vb_awake) gt 5e-3
-let outside_times = outside * time
-let vb_last = vecmax(outside_times)
-if (vb_awake gt 0.3) and (vb_cross gt release) and (vb_last ge vb_cross)
-  let t_vb_settle_ns = (vb_last - release) * 1e9
+* VB of column 0 at the start of each access, against its awake value (the mean of the last
+* three starts); reads move it within a cycle, so it is sampled just ahead of each CLK rise
+let starts = vector(22)
+let cycle = 2
+while cycle < 24
+  let start = 10e-9 + cycle * 20e-9 - 0.05e-9
+  let vb_start = -99
+  meas tran vb_start find v(xmacro.xcol0.vb) at=$&start
+  if vb_start lt -50
+    echo "no sample of vb"
+    quit 1
+  end
+  let starts[cycle - 2] = vb_start
+  let cycle = cycle + 1
+end
+let vb_awake = (starts[19] + starts[20] + starts[21]) / 3
+let vb_release = -99
+meas tran vb_release find v(xmacro.xcol0.vb) at=$&release
+let settled = -1
+let cycle = 23
+while cycle ge 2
+  if abs(starts[cycle - 2] - vb_awake) gt 5e-3
+    break
+  end
+  let settled = 10e-9 + cycle * 20e-9
+  let cycle = cycle - 1
+end
+echo "vb_awake_v = $&vb_awake"
+if (vb_awake gt 0.3) and (vb_release gt -50) and (vb_release lt vb_awake / 2) and (settled gt release)
+  let t_vb_settle_ns = (settled - release) * 1e9
   echo "t_vb_settle_ns = $&t_vb_settle_ns"
 end
 .endc
