@@ -9,7 +9,7 @@ SEQ_PORTS := CLK RST_N PD BOK BIAS_EN CKEN EN RDY
 
 .PHONY: all seq netlists tt corners mc test clean
 
-STIMULI := macro power pd wake psr park ic_zero ic_checker
+STIMULI := macro power pd wake psr park ic_zero ic_checker ic_wake
 
 all: seq netlists
 

@@ -8,7 +8,7 @@ LEAST macro: clock parked low five cycles after PD rises, then 1 ms of power-dow
 * PD rises 1 ns after the CLK rise of cycle 12; the clock stops low after cycle 17
 vsupply vdd_source 0 {vdd}
 vrst_n rst_n_n 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
-vpd_n pd_n 0 pwl(0 {vdd} 251n {vdd} 251.1n 0)
+vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd} 251n {vdd} 251.1n 0)
 
 .save v(clk) v(rdy) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
 + v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.be) v(xmacro.cken) v(xmacro.rclk) v(xmacro.wclk)

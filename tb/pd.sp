@@ -9,7 +9,7 @@ LEAST macro: power-down entered during a write, 1 us with clock and inputs runni
 vsupply vdd_source 0 {vdd}
 vclk_n clk_n 0 pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)
 vrst_n rst_n_n 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
-vpd_n pd_n 0 pwl(0 {vdd} 253n {vdd} 253.1n 0 1253n 0 1253.1n {vdd})
+vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd} 253n {vdd} 253.1n 0 1253n 0 1253.1n {vdd})
 
 .save v(clk) v(rdy) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
 + v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.se) v(xmacro.be) v(xmacro.rclk) v(xmacro.wclk)

@@ -5,11 +5,12 @@ LEAST macro: reads under 100 mV of supply ripple at 100 MHz, then on a quiet sup
 .include tb/stim/psr.sp
 .include tb/stim/ic_checker.sp
 
-* ripple from vdd to vdd + 0.1 V with 200 ps edges; clock period 21.25 ns steps its phase
-vsupply vdd_source 0 pulse({vdd} {vdd+0.1} 0.3n 0.2n 0.2n 4.8n 10n)
+* ripple from vdd to vdd + 0.1 V with 200 ps edges, from 240 ns on, after the wake-up; the
+* clock period of 21.25 ns steps its phase
+vsupply vdd_source 0 pulse({vdd} {vdd+0.1} 240.3n 0.2n 0.2n 4.8n 10n)
 vclk_n clk_n 0 pulse({vdd} 0 10n 0.1n 0.1n 10.525n 21.25n)
 vrst_n rst_n_n 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
-vpd_n pd_n 0 {vdd}
+vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd})
 
 .save v(clk) v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
 + v(q12) v(q13) v(q14) v(q15) v(xmacro.se) v(xmacro.xcol0.vb) v(vdd)

@@ -3,7 +3,7 @@ LEAST macro: wake-up from power-down with a read every cycle
 .include cells/lst_macro.sp
 .include tb/drivers.sp
 .include tb/stim/wake.sp
-.include tb/stim/ic_checker.sp
+.include tb/stim/ic_wake.sp
 
 * PD held from power-on and released 1 ns after the CLK rise at 50 ns, the latest phase
 vsupply vdd_source 0 {vdd}
@@ -21,7 +21,7 @@ let half = @vio[dc] / 2
 let release = 51e-9
 
 * reads accepted with RDY high must all be right, from the first on; Q is sampled at the
-* access limit of 10 ns
+* access limit of 10 ns; the words hold the checkerboard with bit 0 cleared
 let first = -1
 let wrong = 0
 let cycle = 2
@@ -39,7 +39,7 @@ while cycle < 24
     let errors = 0
     let bit = 0
     while bit < 16
-      let expected = (bit + address) % 2
+      let expected = ((bit + address) % 2) * (bit ne 0)
       let level = -99
       meas tran level find v(q$&bit) at=$&sample
       if level lt -50
@@ -65,7 +65,8 @@ if (first gt 0) and (wrong eq 0)
 end
 
 * VB of column 0 at the start of each access, against its awake value (the mean of the last
-* three starts); reads move it within a cycle, so it is sampled just ahead of each CLK rise
+* three starts); column 0 holds 0 in every word, so reads leave its input at the idle current
+* and VB moves only with the bias, and VB is sampled just ahead of each CLK rise
 let starts = vector(22)
 let cycle = 2
 while cycle < 24

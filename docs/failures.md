@@ -39,3 +39,73 @@ QEN is low fixes it, so Q stays low until the first read.
 The first control bench drew 183 mA through the kit drivers: the inverter's pins had been taken
 as A Y VGND VNB VPB VPWR. The kit's order is the inputs, then VGND VNB VPB VPWR, with the output
 last.
+
+## Replica reference 16% low
+The replica first held a typed-in copy of the read stack at L = 1.2 um while the bitcell's had
+moved to 1.0 um. The replica now instantiates lst_bitcell, held at 1 through its own write port.
+
+## Replica bitline below the columns' level
+One clamp cannot carry a whole I_read, so the replica's M1 was starved and its bitline sat at
+0.27 V. Two column clamps in parallel each carry I_read/2, as a column's clamp does in a read-1.
+
+## Slow read-1 and a kicked VB
+Node Y swung rail to rail, took 8 ns to recover and kicked VG through MB2, moving VB by 60 mV.
+Swing limiters on Y and a VG-VB gate capacitor fixed it. A first high-side limiter, a diode
+from Y to M3's drain, did not limit, because that node rose with Y; a pfet follower replaced it.
+
+## Read-1 delay at I_B = 10 uA
+M1 fell to 4 uA in a read-1 and the delay grew to 2.5 to 2.9 ns. I_B is now 15 uA.
+
+## Phase margin of the FVF loop
+The loop first had about 55 degrees. 2.4 um2 of gate capacitance at node A brings it to 65 to
+72 degrees.
+
+## Bias start-up overshoot
+At wake-up PBIAS undershot by 90 mV and took about 300 ns to recover: the start-up pull-down
+overshot while the pin was still rising, and the isolation fed the pin. The pull-down is now
+proportional to the line's shortfall and waits for the pin to settle, the isolation closes on
+BOK, and BOK is latched.
+
+## VB moved with the supply
+VB moved 27 mV peak-to-peak under 100 mV of ripple at tt in the sense block deck. The cause was
+the body effect of MB1, MB2 and MB, whose n-wells were at VDD. Two attempts that held MB's
+source node to VSS through lvt diodes gave 4 mV per 100 mV at DC but still 26 to 28 mV under
+ripple, and cut M5's margin at ss; both were reverted. Tying each device's well to its own
+source gives 5.9 mV at tt and 7.1 mV at ss_1v62_m40 in the same deck. It lowers VB by about
+0.1 V, so RBL sits lower and the read-1 margin at ss, 85 C falls from 4.2 uA to 3.5 uA mean.
+
+## Benches that read nothing
+The first full macro run printed 480 bit errors because the threshold came from v(vio), which
+the bench did not save, so every comparison failed. The threshold now comes from the source's
+own value (@vio[dc]). The same run also counted the write cycles between the two read passes
+as reads.
+
+## Macro-scale runs too slow for CI
+The first full macro run did not finish in 30 minutes: the operating point of about 4400
+devices with latches went into gmin stepping for many minutes. The benches now start from
+initial conditions (uic, the array preloaded by .ic) and use the KLU solver, which brought a
+macro run to about 13 minutes.
+
+## Start-up with PD low
+Runs that started with every node at 0 V and PD low failed in ways the runs that start in
+power-down did not: at ff_1v98_85 the dummy column's comparator was high at the start of the
+first read, so the strobe fired with RCLK, 4 ns ahead of the columns' decisions; the power
+bench at tt misread 40 bits and the pd bench at fs_1v62_m40 8 bits. With the supply rippling
+from the start, the bias did not settle and VB moved by 0.5 to 1 V. The benches now hold PD
+high for the first 51 ns, as the pin table requires at power-on, and the supply ripple starts
+after wake-up. Rerun so, the macro bench at ff_1v98_85 reads with 0 errors and a strobe slack
+of +0.04 ns, the power bench at tt and the pd bench at fs_1v62_m40 with 0 errors. Why a cold
+start with PD low leaves the bias in a wrong state has not been traced.
+
+## VB moves with the reads
+In the psr bench VB of column 0 moves 92 mV peak-to-peak at tt while column 0 reads 1 and 0
+in turn, against 5.9 mV in the sense block deck under ripple alone. The read moves node A and
+node Y by about half a volt, and VB follows through the capacitance of MB1 and of the VG-VB
+capacitor, then settles slowly, so the shift of one read is still there at the next. Not fixed
+yet.
+
+## VB start-up figure spoiled by reads
+The wake bench first took VB on a column that read 1 and 0 in turn, and VB at the start of each
+access never came within 5 mV of its final value (239 to 419 ns, or not at all), because of the
+movement above. Column 0 now holds 0 in every word, so its input stays at the idle current
+during reads and VB shows the bias start-up alone.
