@@ -10,9 +10,10 @@ xsw_0 SWITCHED BE_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 p
 xm0 IBIAS IBIAS SWITCHED VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pin isolation
-* pbias rests on its gate load to vdd; about 30 kohm from the pin filters the pin's ripple 50 times at 100 MHz
+* pbias rests on about 5 pF of gate load to vdd; about 4 kohm from the pin still filters the pin's
+* ripple 12 times at 100 MHz and lets pbias settle in 20 ns (30 kohm left vb 260 ns from settled)
 * on from bok only: while pbias is still high it would feed the pin and hide the pin current
-xisolate IBIAS BOK PBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xisolate IBIAS BOK PBIAS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * bypass, closed between start-up and bok so the pin diode settles pbias
 * nfet alone: pbias is under vdd - 0.9 V whenever it is closed
 xbypass_n IBIAS BYPASS PBIAS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
