@@ -11,7 +11,8 @@ xm0 IBIAS IBIAS SWITCHED VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=2
 
 * pin isolation
 * pbias rests on about 5 pF of gate load to vdd; about 4 kohm from the pin still filters the pin's
-* ripple 12 times at 100 MHz and lets pbias settle in 20 ns (30 kohm left vb 260 ns from settled)
+* ripple about 12 times at 100 MHz, with a time constant near 20 ns; at 30 kohm the wake bench
+* saw vb settle 259 ns after release at ff and ss, at this size 179 ns
 * on from bok only: while pbias is still high it would feed the pin and hide the pin current
 xisolate IBIAS BOK PBIAS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * bypass, closed between start-up and bok so the pin diode settles pbias

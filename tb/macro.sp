@@ -92,7 +92,8 @@ while bit < 16
   let points = length(high)
   let after = time gt first
   let changes = abs(high[1,points-1] - high[0,points-2]) * after[1,points-1]
-  let count = mean(changes) * length(changes)
+  * mean times length leaves a rounding residue; the count is whole
+  let count = floor(mean(changes) * length(changes) + 0.5)
   let extra = extra + abs(count - 30)
   let bit = bit + 1
 end

@@ -35,7 +35,7 @@ while row < 16
 end
 let high = high + mean((v(xmacro.be) gt half) * late) * length(late)
 let high = high + mean((v(xmacro.cken) gt half) * late) * length(late)
-let high_samples = high
+let high_samples = floor(high + 0.5)
 
 * current of the settled power-down state, over the last 100 us
 let i_settled = 1

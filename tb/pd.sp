@@ -45,7 +45,7 @@ end
 let clocked = (v(xmacro.rclk) gt half) or (v(xmacro.wclk) gt half)
 let window = (time gt 400n) and (time lt 1250n)
 let wl_samples = clocked * window
-let wordline_samples = mean(wl_samples) * length(wl_samples)
+let wordline_samples = floor(mean(wl_samples) * length(wl_samples) + 0.5)
 
 * currents over the last 750 ns of power-down: VDD alone, and the IBIAS pin
 let i_pd = 1
