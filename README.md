@@ -53,7 +53,52 @@ sky130_fd_sc_hd and simulated as kit cells inside the transistor benches.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet, so no row is extracted and
+no model exists yet), made by `.ci/run` (`make test`, which runs `signoff run signoff/least.toml`)
+on a clean clone of commit 1f77367, on 8 cores with five simulations at a time. That run took
+30.8 minutes of wall time (1849 s) and ended SIGNOFF OPEN. "Worst at" names the corner of the
+worst figure; the range covers every corner or sample of the row. Rows not met or not built
+stand in signoff/pending with their reasons.
+
+| row | about | figure | limit | worst at | status |
+|---|---|---|---|---|---|
+| function_tt | whole macro on transistors, checkerboard and inverse written then read, typical corner | 0 bits | at most 0 bits | tt_1v80_27 | met on the schematic |
+| pattern_errors | pattern test, zero bit errors at every corner (transistors) | 0 bits | at most 0 bits | tt_1v80_27 | met on the schematic |
+| read_access_ns | read access, clock to valid Q, worst bit and read, extracted column in the macro | 4.4416 ns (2.988 to 4.4416) | at most 10 ns | ss_1v62_m40 | met on the schematic |
+| read_access_stretch_ns | stretch: read access at the worst corner (extracted) | 4.4416 ns (2.988 to 4.4416) | at most 6 ns | ss_1v62_m40 | met on the schematic (stretch) |
+| margin1_mean_ua | read-1 current minus reference, mean of 40 seeds | 3.4726 uA (3.4726 to 7.6421) | at least 0 uA | ss_1v62_m40 temp=85, mean of 40 samples | met on the schematic |
+| margin1_sigma_over_mean | read-1 margin: sigma/mean at most 0.2, so the mean exceeds 5 sigma | 0.18606 (0.10603 to 0.18606) | at most 0.2  | ss_1v62_m40 temp=85, sigma/mean of 40 samples | met on the schematic |
+| margin0_mean_ua | reference minus read-0 leakage, mean of 40 seeds | 5.8605 uA | at least 0 uA | ff_1v98_85, mean of 40 samples | met on the schematic |
+| margin0_sigma_over_mean | read-0 margin: sigma/mean at most 0.2, so the mean exceeds 5 sigma | 0.10581 | at most 0.2  | ff_1v98_85, sigma/mean of 40 samples | met on the schematic |
+| psr_errors | reads under 100 mV pk-pk supply ripple at 100 MHz (extracted) | 0 bits | at most 0 bits | tt_1v80_27 | met on the schematic |
+| psr_access_slowdown_pct | access under ripple against a quiet supply at the ripple's mean | 10.589 % (7.3754 to 10.589) | at most 15 % | tt_1v80_27 | met on the schematic |
+| psr_vb_ripple_mv | peak-to-peak movement of the FVF bias node VB under ripple | 94.573 mV (84.411 to 94.573) | at most 10 mV | tt_1v80_27 | missed on the schematic |
+| wake_ns | PD release to the first correct read, sequencer acting (transistors) | 169 ns | at most 200 ns | tt_1v80_27 | met on the schematic |
+| bias_startup_ns | start-up: VB within 5 mV of its final value after PD release, from its power-down state | 179 ns | at most 200 ns | tt_1v80_27 | met on the schematic |
+| pd_current_ua | macro current in power-down with data retained, sequencer excluded (transistors) | 0.12383 uA | at most 2 uA | ff_1v98_85 | met on the schematic |
+| pd_current_stretch_ua | stretch: power-down current at the fast corner, 85 C | 0.12383 uA | at most 1 uA | ff_1v98_85 | met on the schematic (stretch) |
+| pd_retention_errors | data read back after power-down, at every corner (transistors) | 0 bits | at most 0 bits | tt_1v80_27 | met on the schematic |
+| active_power_mw | alternating read and write at 50 MHz (transistors) | 1.7856 mW | at most 3 mW | tt_1v80_27 | met on the schematic |
+| fvf_phase_margin_deg | phase margin of the FVF loop with the read bitline at its input, every corner | 66.073 deg (66.073 to 72.162) | at least 45 deg | ss_1v62_m40 | met on the schematic |
+| column_area_um2 | area of the drawn sense column | none | no limit um2 | - | not measured (stretch) |
+| model_access_error_pct | model against the transistor macro on read access time, same corner | none | at most 10 % | - | not measured |
+| logic_bench_failures | self-checking bench of the sequencer around the model | none | at most 0  | - | not measured |
+| logic_reset_unknowns | outputs unknown after reset in Icarus | none | at most 0  | - | not measured |
+| flow_route_violations | detailed-route violations of the sequencer through OpenROAD with sky130_fd_sc_hd | none | at most 0  | - | not measured |
+| flow_derate_pct | on-chip-variation derate applied to the slack below | none | at least 5 % | - | not measured |
+| flow_setup_slack_slow_ns | setup slack at the slow corner, 5% derate | none | at least 0 ns | - | not measured |
+| flow_hold_slack_slow_ns | hold slack at the slow corner, 5% derate | none | at least 0 ns | - | not measured |
+| flow_setup_slack_fast_ns | setup slack at the fast corner, 5% derate | none | at least 0 ns | - | not measured |
+| flow_hold_slack_fast_ns | hold slack at the fast corner, 5% derate | none | at least 0 ns | - | not measured |
+| power_bit_errors | rows one address bit apart written and read back alternately: no stale wordline | 0 bits | at most 0 bits | tt_1v80_27 | met on the schematic |
+| q_single_edge | Q changes once per read and holds between strobes | 0 edges | at most 0 edges | tt_1v80_27 | met on the schematic |
+| strobe_slack_ns | every read-1 decision made before the sense strobe | 0.486 ns (0.486 to 1.308) | at least 0 ns | ff_1v98_85 | met on the schematic |
+| pd_wordline_samples | no wordline clock while in power-down with the clock and inputs running | 0 samples | at most 0 samples | tt_1v80_27 | met on the schematic |
+| pd_pin_current_ua | the IBIAS pin is opened in power-down | 0.00033714 uA (0.00017337 to 0.00033714) | at most 0.01 uA | sf_1v62_85 | met on the schematic |
+| park_high_samples | clock parked low five cycles after PD rises: bias, clock enable, wordlines and Q all low | 0 samples | at most 0 samples | ff_1v98_85 | met on the schematic |
+| park_settled_current_ua | power-down current after 1 ms with the clock parked, from the settled state | 0.052936 uA | at most 2 uA | ff_1v98_85 | met on the schematic |
+| wake_wrong_reads | every read accepted with RDY high after wake-up is correct | 0 reads | at most 0 reads | tt_1v80_27 | met on the schematic |
+
 
 ## Sign-off
 

@@ -17,12 +17,14 @@ sense strobe SE a margin after its own decision, and the data-out latches captur
 | read access, CLK rise to Q | see the results table in the README | |
 | power-down entry | CLK must run at least five cycles after PD rises, then may stop low | bias and clock enable drop at the falling edge after the fourth rising edge |
 | wake-up | RDY rises after the PD release is synchronised, three counted cycles and BOK | |
+| power-on | PD high from power-on until after RST_N has risen | a start with PD low left the bias wrong in simulation; the cause is not traced |
 
 ## Operating point
 
 Awake and idle with the reference injected, from the block deck tb/blocks/sense_read.sp
-(column, replica and bias input) run with `signoff sim` at each corner on commit 9889f5d.
-Schematic.
+(column, replica and bias input) run with `signoff sim` at each corner on commit 9889f5d,
+before the pin isolation of the bias input was lowered from about 30 kohm to 4 kohm, which
+moves the two start-up rows. Schematic.
 
 | quantity | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | sf_1v62_85 | fs_1v62_m40 |
 |---|---|---|---|---|---|
