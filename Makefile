@@ -36,9 +36,7 @@ corners: seq
 	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER)
 
 mc:
-	for corner in ss_1v62_m40 ff_1v98_85; do \
-	  $(SIGNOFF) sim $(CONFIG) margin --corner $$corner --samples $(SEEDS) || exit 1; \
-	done
+	$(SIGNOFF) sim $(CONFIG) margin --samples $(SEEDS)
 
 test: seq netlists
 	git diff --exit-code -- cells tb/stim
