@@ -7,7 +7,7 @@ JOBS      ?= 5
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ_PORTS := CLK RST_N PD BOK BIAS_EN CKEN EN RDY
 
-.PHONY: all seq netlists tt corners mc test clean
+.PHONY: all seq netlists tt corners mc measure-test test clean
 
 STIMULI := macro power pd wake psr park ic_zero ic_checker ic_wake
 
@@ -18,6 +18,7 @@ netlists:
 	tclsh tools/gen_rowdec.tcl > cells/lst_rowdec.sp
 	tclsh tools/gen_macro.tcl cells/lst_macro.sp
 	for stimulus in $(STIMULI); do tclsh tools/gen_stim.tcl $$stimulus tb/stim/$$stimulus.sp || exit 1; done
+	tclsh tools/gen_hold.tcl tb/stim/hold.sp
 
 # sequencer netlist of kit cells, generated and committed
 seq: cells/lst_seq.sp
@@ -38,7 +39,11 @@ corners: seq
 mc:
 	$(SIGNOFF) sim $(CONFIG) margin --samples $(SEEDS)
 
-test: seq netlists
+# known-answer tests of the measurement code in tb/measure.tcl
+measure-test:
+	tclsh tests/run.tcl
+
+test: seq netlists measure-test
 	git diff --exit-code -- cells tb/stim
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS); status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status

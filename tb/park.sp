@@ -10,7 +10,7 @@ vsupply vdd_source 0 {vdd}
 vrst_n rst_n_n 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
 vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd} 251n {vdd} 251.1n 0)
 
-.save v(clk) v(rdy) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
+.save v(vio) v(clk) v(rdy) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
 + v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.be) v(xmacro.cken) v(xmacro.rclk) v(xmacro.wclk)
 + v(xmacro.rwl0) v(xmacro.rwl1) v(xmacro.rwl2) v(xmacro.rwl3) v(xmacro.rwl4) v(xmacro.rwl5)
 + v(xmacro.rwl6) v(xmacro.rwl7) v(xmacro.rwl8) v(xmacro.rwl9) v(xmacro.rwl10) v(xmacro.rwl11)
@@ -21,35 +21,8 @@ vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd} 251n {vdd} 251.1n 0)
 
 .control
 tran 0.5n 1m 0 5u uic
-let half = @vio[dc] / 2
-
-* after the clock has stopped: bias off, every wordline and Q low
-let late = time gt 400n
-let high = 0
-let row = 0
-while row < 16
-  let high = high + mean((v(xmacro.rwl$&row) gt half) * late) * length(late)
-  let high = high + mean((v(xmacro.wwl$&row) gt half) * late) * length(late)
-  let high = high + mean((v(q$&row) gt half) * late) * length(late)
-  let row = row + 1
-end
-let high = high + mean((v(xmacro.be) gt half) * late) * length(late)
-let high = high + mean((v(xmacro.cken) gt half) * late) * length(late)
-let high_samples = floor(high + 0.5)
-
-* current of the settled power-down state, over the last 100 us
-let i_settled = 1
-meas tran i_settled avg i(vsupply) from=0.9m to=1m
-let i_entry = 1
-meas tran i_entry avg i(vsupply) from=1u to=2u
-if (i_settled gt 0) or (i_entry gt 0)
-  echo "no power-down current"
-  quit 1
-end
-let i_settled_ua = -i_settled * 1e6
-let i_entry_ua = -i_entry * 1e6
-echo "high_samples = $&high_samples"
-echo "i_entry_ua = $&i_entry_ua"
-echo "i_settled_ua = $&i_settled_ua"
+set wr_singlescale
+set wr_vecnames
+wrdata park.dat v(vio) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.be) v(xmacro.cken) v(xmacro.rwl0) v(xmacro.wwl0) v(xmacro.rwl1) v(xmacro.wwl1) v(xmacro.rwl2) v(xmacro.wwl2) v(xmacro.rwl3) v(xmacro.wwl3) v(xmacro.rwl4) v(xmacro.wwl4) v(xmacro.rwl5) v(xmacro.wwl5) v(xmacro.rwl6) v(xmacro.wwl6) v(xmacro.rwl7) v(xmacro.wwl7) v(xmacro.rwl8) v(xmacro.wwl8) v(xmacro.rwl9) v(xmacro.wwl9) v(xmacro.rwl10) v(xmacro.wwl10) v(xmacro.rwl11) v(xmacro.wwl11) v(xmacro.rwl12) v(xmacro.wwl12) v(xmacro.rwl13) v(xmacro.wwl13) v(xmacro.rwl14) v(xmacro.wwl14) v(xmacro.rwl15) v(xmacro.wwl15) i(vsupply)
 .endc
 .end

@@ -1,0 +1,518 @@
+#!/usr/bin/env tclsh
+# usage: tclsh tb/measure.tcl BENCH ?FOLDER?
+# reads the waveforms that the bench wrote with wrdata into FOLDER (default $SIGNOFF_DIR) and
+# prints its figures as "name = number"; any missing or unreadable input stops with exit 1
+
+namespace eval wave {}
+
+# waveform files
+# wrdata with wr_singlescale and wr_vecnames: a header of names, then one row a point
+proc wave::load {file} {
+    if {![file readable $file]} { error "no waveform file $file" }
+    set channel [open $file r]
+    set header [gets $channel]
+    set names [regexp -all -inline {\S+} $header]
+    if {[llength $names] < 2 || [lindex $names 0] ni {time frequency}} {
+        close $channel
+        error "no header of names in $file"
+    }
+    set count [llength $names]
+    foreach name $names { set columns($name) {} }
+    set row 1
+    while {[gets $channel line] >= 0} {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != $count} {
+            close $channel
+            error "$file line $row: [llength $fields] fields, header has $count"
+        }
+        foreach name $names field $fields {
+            if {![string is double -strict $field]} {
+                close $channel
+                error "$file line $row: not a number: $field"
+            }
+            lappend columns($name) $field
+        }
+    }
+    close $channel
+    if {[llength $columns([lindex $names 0])] < 2} { error "fewer than two points in $file" }
+    return [array get columns]
+}
+
+proc wave::column {wave name} {
+    if {![dict exists $wave $name]} { error "no vector $name in the waveforms" }
+    return [dict get $wave $name]
+}
+
+# index of the last point at or before time t (binary search)
+proc wave::index {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t outside the waveform ([lindex $times 0] to [lindex $times end])"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} { set low $middle } else { set high $middle }
+    }
+    return $low
+}
+
+# value at time t, linear between points
+proc wave::at {times values t} {
+    set i [wave::index $times $t]
+    if {$i >= [llength $times] - 1} { return [lindex $values end] }
+    set t0 [lindex $times $i]
+    set t1 [lindex $times $i+1]
+    set v0 [lindex $values $i]
+    set v1 [lindex $values $i+1]
+    if {$t1 == $t0} { return $v1 }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# first crossing of level after time from and before time to: rise, fall or either;
+# empty when there is none
+proc wave::cross {times values level direction from to} {
+    set i [wave::index $times $from]
+    set last [expr {[llength $times] - 1}]
+    while {$i < $last} {
+        set t0 [lindex $times $i]
+        if {$t0 > $to} break
+        set v0 [lindex $values $i]
+        set v1 [lindex $values $i+1]
+        set rising [expr {$v0 < $level && $v1 >= $level}]
+        set falling [expr {$v0 > $level && $v1 <= $level}]
+        if {($rising && $direction ne "fall") || ($falling && $direction ne "rise")} {
+            set t1 [lindex $times $i+1]
+            set t [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            if {$t >= $from && $t <= $to} { return $t }
+        }
+        incr i
+    }
+    return ""
+}
+
+proc wave::extreme {times values from to which} {
+    wave::index $times $from
+    wave::index $times $to
+    set result [wave::at $times $values $from]
+    set end [wave::at $times $values $to]
+    set result [expr {$which eq "max" ? max($result, $end) : min($result, $end)}]
+    foreach t $times v $values {
+        if {$t > $from && $t < $to} {
+            set result [expr {$which eq "max" ? max($result, $v) : min($result, $v)}]
+        }
+    }
+    return $result
+}
+
+# mean over a window, trapezoids between points
+proc wave::average {times values from to} {
+    if {$to <= $from} { error "empty window $from to $to" }
+    wave::index $times $from
+    wave::index $times $to
+    set area 0.0
+    set previous_t $from
+    set previous_v [wave::at $times $values $from]
+    foreach t $times v $values {
+        if {$t <= $from} continue
+        if {$t >= $to} break
+        set area [expr {$area + ($v + $previous_v) * ($t - $previous_t) / 2}]
+        set previous_t $t
+        set previous_v $v
+    }
+    set v [wave::at $times $values $to]
+    set area [expr {$area + ($v + $previous_v) * ($to - $previous_t) / 2}]
+    return [expr {$area / ($to - $from)}]
+}
+
+# changes of logic level (above or below level) between from and to
+proc wave::edges {times values level from to} {
+    set count 0
+    set state ""
+    foreach t $times v $values {
+        if {$t < $from} continue
+        if {$t > $to} break
+        set high [expr {$v > $level}]
+        if {$state ne "" && $high != $state} { incr count }
+        set state $high
+    }
+    if {$state eq ""} { error "no point between $from and $to" }
+    return $count
+}
+
+# points above level between from and to
+proc wave::points_high {times values level from to} {
+    set count 0
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to && $v > $level} { incr count }
+    }
+    return $count
+}
+
+namespace eval measure {}
+namespace eval bench {}
+
+# expected accesses, from tools/gen_stim.tcl: {op cycle address word} and the clock
+proc measure::expected {file} {
+    if {![file readable $file]} { error "no expectation file $file" }
+    set channel [open $file r]
+    set accesses {}
+    set timing {}
+    while {[gets $channel line] >= 0} {
+        if {[string match "#*" $line] || [string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 2 && [lindex $fields 0] in {period first_rise}} {
+            dict set timing [lindex $fields 0] [expr {[lindex $fields 1] * 1e-9}]
+        } elseif {[llength $fields] == 4 && [lindex $fields 0] in {W R X Z}
+                  && [string is integer -strict [lindex $fields 1]]} {
+            lappend accesses $fields
+        } else {
+            close $channel
+            error "$file: unreadable line: $line"
+        }
+    }
+    close $channel
+    if {![dict exists $timing period] || ![dict exists $timing first_rise]} {
+        error "$file: no clock"
+    }
+    return [list $timing $accesses]
+}
+
+proc measure::half {wave} {
+    set supply [lindex [wave::column $wave v(vio)] 0]
+    if {$supply < 1.0} { error "supply reference v(vio) reads $supply V" }
+    return [expr {$supply / 2}]
+}
+
+# reads against their expected words: bit errors at the end of each cycle, access time of every
+# bit that changes from the read before, edges that arrive late or never, and Q edges beyond one
+# per changed bit from the first read's sample on
+proc measure::reads {wave expectation {bits 16}} {
+    lassign $expectation timing accesses
+    set period [dict get $timing period]
+    set first_rise [dict get $timing first_rise]
+    set half [measure::half $wave]
+    set times [wave::column $wave time]
+    for {set bit 0} {$bit < $bits} {incr bit} { set q($bit) [wave::column $wave v(q$bit)] }
+
+    set errors 0
+    set missing 0
+    set worst 0.0
+    set previous ""
+    set first_sample ""
+    set last_sample ""
+    for {set bit 0} {$bit < $bits} {incr bit} { set changes($bit) 0 }
+    foreach access $accesses {
+        lassign $access op cycle address word
+        if {$op ne "R"} continue
+        set rise [expr {$first_rise + $cycle * $period}]
+        set sample [expr {$rise + $period - 0.5e-9}]
+        if {$first_sample eq ""} { set first_sample $sample }
+        set last_sample $sample
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set expected [expr {($word >> $bit) & 1}]
+            set got [expr {[wave::at $times $q($bit) $sample] > $half}]
+            if {$got != $expected} { incr errors }
+            if {$previous eq "" || ((($previous ^ $word) >> $bit) & 1) == 0} continue
+            incr changes($bit)
+            set edge [wave::cross $times $q($bit) $half either $rise [expr {$rise + $period}]]
+            if {$edge eq ""} {
+                incr missing
+            } else {
+                set worst [expr {max($worst, $edge - $rise)}]
+            }
+        }
+        set previous $word
+    }
+    if {$first_sample eq ""} { error "no read in the expectation" }
+
+    set extra 0
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set count [wave::edges $times $q($bit) $half $first_sample $last_sample]
+        incr extra [expr {abs($count - $changes($bit))}]
+    }
+    return [dict create bit_errors [expr {$errors + $missing}] edges_missing $missing \
+                access $worst q_extra_edges $extra]
+}
+
+# least time from a read-1 decision (OUT rising) to the sense strobe, over every read and bit;
+# a strobe or decision that never comes gives -20 ns
+proc measure::strobe_slack {wave expectation {bits 16}} {
+    lassign $expectation timing accesses
+    set period [dict get $timing period]
+    set first_rise [dict get $timing first_rise]
+    set half [measure::half $wave]
+    set times [wave::column $wave time]
+    set strobe [wave::column $wave v(xmacro.se)]
+    set slack ""
+    foreach access $accesses {
+        lassign $access op cycle address word
+        if {$op ne "R"} continue
+        set rise [expr {$first_rise + $cycle * $period}]
+        set se [wave::cross $times $strobe $half rise $rise [expr {$rise + $period / 2}]]
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            if {(($word >> $bit) & 1) == 0} continue
+            set out [wave::column $wave v(xmacro.out$bit)]
+            set decision [wave::cross $times $out $half rise $rise [expr {$rise + $period}]]
+            if {$se eq "" || $decision eq ""} {
+                set margin -20e-9
+            } else {
+                set margin [expr {$se - $decision}]
+            }
+            if {$slack eq "" || $margin < $slack} { set slack $margin }
+        }
+    }
+    if {$slack eq ""} { error "no read of a 1 in the expectation" }
+    return $slack
+}
+
+# reads accepted with RDY high: the first one's sample time, and how many were wrong; Q is
+# sampled at the specification's access limit after the rise
+proc measure::wake_reads {wave expectation access_limit {bits 16}} {
+    lassign $expectation timing accesses
+    set period [dict get $timing period]
+    set first_rise [dict get $timing first_rise]
+    set half [measure::half $wave]
+    set times [wave::column $wave time]
+    set ready [wave::column $wave v(rdy)]
+    for {set bit 0} {$bit < $bits} {incr bit} { set q($bit) [wave::column $wave v(q$bit)] }
+    set first ""
+    set wrong 0
+    set accepted 0
+    foreach access $accesses {
+        lassign $access op cycle address word
+        if {$op ne "R"} continue
+        set rise [expr {$first_rise + $cycle * $period}]
+        if {[wave::at $times $ready $rise] <= $half} continue
+        incr accepted
+        set sample [expr {$rise + $access_limit}]
+        set errors 0
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set got [expr {[wave::at $times $q($bit) $sample] > $half}]
+            if {$got != (($word >> $bit) & 1)} { incr errors }
+        }
+        if {$errors > 0} { incr wrong }
+        if {$first eq ""} { set first $sample }
+    }
+    return [dict create first $first wrong $wrong accepted $accepted]
+}
+
+# settling of a bias node after release: its awake value is the mean over the last span of
+# the run; the figure is the last time it is more than tolerance away, once it has crossed half
+# of the awake value after release; empty when it never leaves the tolerance band's far side
+# or is still outside it in the last span
+proc measure::settle {times values release span tolerance} {
+    set end [lindex $times end]
+    if {$end - $span <= $release} { error "run too short to take an awake value" }
+    set awake [wave::average $times $values [expr {$end - $span}] $end]
+    set start [wave::at $times $values $release]
+    if {$start >= $awake / 2} { return [list "" $awake] }
+    set crossed [wave::cross $times $values [expr {$awake / 2}] rise $release $end]
+    if {$crossed eq ""} { return [list "" $awake] }
+    set outside ""
+    foreach t $times v $values {
+        if {$t > $crossed && abs($v - $awake) > $tolerance} { set outside $t }
+    }
+    if {$outside eq ""} { set outside $crossed }
+    if {$outside > $end - $span} { return [list "" $awake] }
+    return [list [expr {$outside - $release}] $awake]
+}
+
+# read-1 and read-0 margins from triangle ramps of added bitline current: the decision flips
+# on the way up and back on the way down; the mean of the two cancels the comparator's lag
+proc measure::margin {wave start peak end low slope} {
+    set half [measure::half $wave]
+    set times [wave::column $wave time]
+    set result {}
+    foreach {name vector up down} {read1 v(out1) fall rise read0 v(out0) rise fall} {
+        set values [wave::column $wave $vector]
+        set first [wave::cross $times $values $half $up $start $peak]
+        set second [wave::cross $times $values $half $down $peak $end]
+        if {$first eq "" || $second eq ""} { error "no decision flip of $vector on both ramps" }
+        set current [expr {($slope * ($first - $start) + $slope * ($end - $second)) / 2 + $low}]
+        dict set result $name $current
+    }
+    return $result
+}
+
+# phase margin at the first fall of the loop gain through 0 dB
+proc measure::phase_margin {wave} {
+    set frequency [wave::column $wave frequency]
+    set gain [wave::column $wave gain_db]
+    set phase [wave::column $wave phase_deg]
+    if {[lindex $gain 0] <= 0} { error "loop gain at low frequency is [lindex $gain 0] dB" }
+    set unity [wave::cross $frequency $gain 0 fall [lindex $frequency 0] [lindex $frequency end]]
+    if {$unity eq ""} { error "loop gain never falls through 0 dB" }
+    set at_unity [wave::at $frequency $phase $unity]
+    set margin [expr {$at_unity > 0 ? $at_unity - 180 : $at_unity + 180}]
+    return [dict create pm $margin unity $unity dc_gain [lindex $gain 0]]
+}
+
+# hold: each input pin's change after a clock rise, and whether the latches took its new value;
+# changes before the stated hold sweep the latches' closing, which lies between the latest
+# change taken and the first later one refused, so the margin is taken from the latter
+proc measure::hold {wave expectation_file} {
+    set channel [open $expectation_file r]
+    set hold ""
+    set rises {}
+    set changes {}
+    while {[gets $channel line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string match "#*" $line] || [llength $fields] == 0} continue
+        switch -- [lindex $fields 0] {
+            hold   { set hold [expr {[lindex $fields 1] * 1e-9}] }
+            rise   { lappend rises [expr {[lindex $fields 1] * 1e-9}] }
+            change { lappend changes [lindex $fields 1] [lindex $fields 2] }
+            default { close $channel ; error "$expectation_file: unreadable line: $line" }
+        }
+    }
+    close $channel
+    if {$hold eq "" || [llength $rises] == 0 || [llength $changes] == 0} {
+        error "$expectation_file: no hold, rise or change"
+    }
+    set half [measure::half $wave]
+    set times [wave::column $wave time]
+    set clock [wave::column $wave v(clk)]
+    set latest ""
+    set violations 0
+    set refused {}
+    set cycle 0
+    foreach rise $rises {
+        set edge [wave::cross $times $clock $half rise [expr {$rise - 1e-9}] [expr {$rise + 1e-9}]]
+        if {$edge eq ""} { error "no clock rise near [expr {$rise * 1e9}] ns" }
+        foreach {pin rising} $changes {
+            set new [expr {$cycle % 2 == 0 ? $rising : 1 - $rising}]
+            set latched_name [expr {$pin in {ce we} ? "v(xctrl.${pin}l)" : "v([string index $pin 0]l[string range $pin 1 end])"}]
+            set change [wave::cross $times [wave::column $wave v($pin)] $half either [expr {$edge - 1e-9}] [expr {$edge + 5e-9}]]
+            if {$change eq ""} { error "no change of $pin after the rise at [expr {$rise * 1e9}] ns" }
+            set offset [expr {$change - $edge}]
+            set latched [expr {[wave::at $times [wave::column $wave $latched_name] [expr {$edge + 8e-9}]] > $half}]
+            if {$offset >= $hold} {
+                if {$latched == $new} { incr violations }
+            } elseif {$latched == $new} {
+                if {$latest eq "" || $offset > $latest} { set latest $offset }
+            } else {
+                lappend refused $offset
+            }
+        }
+        incr cycle
+    }
+    if {$latest eq ""} { error "no change taken: the changes do not bracket the latches' closing" }
+    set first_refused ""
+    foreach offset $refused {
+        if {$offset > $latest && ($first_refused eq "" || $offset < $first_refused)} { set first_refused $offset }
+    }
+    if {$first_refused eq ""} { error "no change refused after the latest taken: the changes do not bracket the latches' closing" }
+    return [dict create latest $latest refused $first_refused violations $violations hold $hold]
+}
+
+# benches
+
+proc bench::macro {folder} {
+    set wave [wave::load [file join $folder macro.dat]]
+    set expectation [measure::expected tb/stim/macro.exp]
+    set reads [measure::reads $wave $expectation]
+    set slack [measure::strobe_slack $wave $expectation]
+    puts "bit_errors = [dict get $reads bit_errors]"
+    puts "q_extra_edges = [dict get $reads q_extra_edges]"
+    puts "se_slack_ns = [expr {$slack * 1e9}]"
+    if {[dict get $reads edges_missing] == 0 && [dict get $reads access] > 0} {
+        puts "t_access_ns = [expr {[dict get $reads access] * 1e9}]"
+    }
+}
+
+proc bench::power {folder} {
+    set wave [wave::load [file join $folder power.dat]]
+    set reads [measure::reads $wave [measure::expected tb/stim/power.exp]]
+    set times [wave::column $wave time]
+    set power {}
+    foreach macro_v [wave::column $wave v(vdd_source)] macro_i [wave::column $wave i(vsupply)] \
+            logic_v [wave::column $wave v(vddl_source)] logic_i [wave::column $wave i(vlogic)] {
+        lappend power [expr {-$macro_v * $macro_i - $logic_v * $logic_i}]
+    }
+    # the 32 alternating write and read cycles
+    set p_active [wave::average $times $power 250e-9 890e-9]
+    if {$p_active <= 0} { error "supply power reads $p_active W" }
+    puts "bit_errors = [dict get $reads bit_errors]"
+    puts "p_active_mw = [expr {$p_active * 1e3}]"
+}
+
+proc bench::psr {folder} {
+    set expectation [measure::expected tb/stim/psr.exp]
+    foreach run {ripple quiet} {
+        set wave($run) [wave::load [file join $folder psr_$run.dat]]
+        set reads($run) [measure::reads $wave($run) $expectation]
+    }
+    set times [wave::column $wave(ripple) time]
+    set vb [wave::column $wave(ripple) v(xmacro.xcol0.vb)]
+    set vb_pp [expr {[wave::extreme $times $vb 265e-9 435e-9 max] - [wave::extreme $times $vb 265e-9 435e-9 min]}]
+    puts "bit_errors = [dict get $reads(ripple) bit_errors]"
+    puts "vb_pp_mv = [expr {$vb_pp * 1e3}]"
+    set rippled [dict get $reads(ripple) access]
+    set quiet [dict get $reads(quiet) access]
+    if {[dict get $reads(ripple) edges_missing] == 0 && [dict get $reads(quiet) edges_missing] == 0
+        && $rippled > 0 && $quiet > 0} {
+        puts "t_ripple_ns = [expr {$rippled * 1e9}]"
+        puts "t_quiet_ns = [expr {$quiet * 1e9}]"
+        puts "access_slowdown_pct = [expr {($rippled / $quiet - 1) * 100}]"
+    }
+}
+
+proc bench::park {folder} {
+    set wave [wave::load [file join $folder park.dat]]
+    set half [measure::half $wave]
+    set times [wave::column $wave time]
+    set end [lindex $times end]
+    # after the clock has stopped: bias off, every wordline and Q low
+    set high 0
+    set names {v(xmacro.be) v(xmacro.cken)}
+    for {set row 0} {$row < 16} {incr row} { lappend names v(xmacro.rwl$row) v(xmacro.wwl$row) v(q$row) }
+    foreach name $names {
+        incr high [wave::points_high $times [wave::column $wave $name] $half 400e-9 $end]
+    }
+    set current [wave::column $wave i(vsupply)]
+    set settled [wave::average $times $current 0.9e-3 1e-3]
+    set entry [wave::average $times $current 1e-6 2e-6]
+    if {$settled >= 0 || $entry >= 0} { error "no power-down current drawn from the supply" }
+    puts "high_samples = $high"
+    puts "i_entry_ua = [expr {-$entry * 1e6}]"
+    puts "i_settled_ua = [expr {-$settled * 1e6}]"
+}
+
+proc bench::margin {folder} {
+    set wave [wave::load [file join $folder margin.dat]]
+    # ramps from -6 to 14 uA at 0.3 uA/ns, from 10 ns to the peak at 76.667 ns and back
+    set margins [measure::margin $wave 10e-9 76.667e-9 143.333e-9 -6e-6 0.3e3]
+    puts "read1_margin_ua = [expr {[dict get $margins read1] * 1e6}]"
+    puts "read0_margin_ua = [expr {[dict get $margins read0] * 1e6}]"
+}
+
+proc bench::loop {folder} {
+    set result [measure::phase_margin [wave::load [file join $folder loop.dat]]]
+    puts "fvf_pm_deg = [dict get $result pm]"
+    puts "fvf_unity_mhz = [expr {[dict get $result unity] / 1e6}]"
+    puts "fvf_dc_gain_db = [dict get $result dc_gain]"
+}
+
+proc bench::hold {folder} {
+    set result [measure::hold [wave::load [file join $folder hold.dat]] tb/stim/hold.exp]
+    puts "hold_violations = [dict get $result violations]"
+    puts "hold_taken_ns = [expr {[dict get $result latest] * 1e9}]"
+    puts "hold_refused_ns = [expr {[dict get $result refused] * 1e9}]"
+    puts "hold_margin_ns = [expr {([dict get $result hold] - [dict get $result refused]) * 1e9}]"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "measure.tcl"} {
+    lassign $argv bench folder
+    if {$folder eq ""} {
+        if {![info exists env(SIGNOFF_DIR)]} { puts stderr "no folder and no SIGNOFF_DIR"; exit 1 }
+        set folder $env(SIGNOFF_DIR)
+    }
+    if {[info commands bench::$bench] eq ""} { puts stderr "no measurement for bench '$bench'"; exit 1 }
+    if {[catch {bench::$bench $folder} message]} {
+        puts stderr "measure $bench: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,66 @@
+# wake-up: the first read accepted with RDY high, wrong reads, and the settling of VB
+
+proc wake_wave {ready_at q_flips} {
+    set file $::scratch/wake.exp
+    write_expectation $file 20.0 10.0 {{R 1 0 0} {R 2 1 1} {R 3 2 0} {R 4 3 1} {R 5 4 0}}
+    set signals [dict create v(vio) {{0 1.8}} v(rdy) [logic 0 [list $ready_at]] v(q0) [logic 0 $q_flips]]
+    return [list [synthetic 140e-9 10e-12 $signals] [measure::expected $file]]
+}
+
+case first_accepted_read {
+    # RDY rises at 45 ns: the reads at 50, 70, 90 and 110 ns are accepted
+    lassign [wake_wave 45e-9 {53e-9 73e-9 93e-9 113e-9}] wave expectation
+    set result [measure::wake_reads $wave $expectation 10e-9 1]
+    near [dict get $result first] 60e-9 1e-12
+    same [dict get $result wrong] 0
+    same [dict get $result accepted] 4
+}
+
+case wrong_read_counted {
+    # Q stays high from 53 ns: the reads at 70 and 110 ns return 1 where 0 is stored
+    lassign [wake_wave 45e-9 {53e-9}] wave expectation
+    same [dict get [measure::wake_reads $wave $expectation 10e-9 1] wrong] 2
+}
+
+case refused_reads_not_judged {
+    # RDY high only from 85 ns: the first two reads are refused, whatever Q shows
+    lassign [wake_wave 85e-9 {73e-9 93e-9}] wave expectation
+    set result [measure::wake_reads $wave $expectation 10e-9 1]
+    near [dict get $result first] 100e-9 1e-12
+    same [dict get $result wrong] 1
+}
+
+case settle_of_an_exponential {
+    # 0 V at release (50 ns), then 1.2 V (1 - exp(-t / 20 ns)): within 5 mV after 20 ln(240) ns
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 5000} {incr i} {
+        set t [expr {$i * 0.1e-9}]
+        lappend times $t
+        lappend values [expr {$t < 50e-9 ? 0.0 : 1.2 * (1 - exp(-($t - 50e-9) / 20e-9))}]
+    }
+    lassign [measure::settle $times $values 50e-9 60e-9 5e-3] settle awake
+    near $settle [expr {20e-9 * log(1.2 / 5e-3)}] 0.2e-9
+    near $awake 1.2 1e-3
+}
+
+case settle_of_a_node_that_stays_up {
+    # VB never left its awake level: no start-up to show, so no figure
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 500} {incr i} { lappend times [expr {$i * 1e-9}] ; lappend values 1.2 }
+    lassign [measure::settle $times $values 50e-9 60e-9 5e-3] settle awake
+    same $settle ""
+}
+
+case settle_of_a_node_still_moving {
+    # a ramp that never settles: no figure
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 500} {incr i} {
+        lappend times [expr {$i * 1e-9}]
+        lappend values [expr {$i < 50 ? 0.0 : 0.8 + 0.001 * $i}]
+    }
+    lassign [measure::settle $times $values 50e-9 60e-9 5e-3] settle awake
+    same $settle ""
+}

@@ -129,5 +129,4 @@ A macro-scale transient holds about 4 GB, so `make test` runs five simulations a
 | tb/ | the benches, one plain ngspice deck each; tb/stim/ holds their generated stimuli; tb/blocks/ the block decks used while sizing |
 | tools/ | the generators of the typed-out netlists and stimuli |
 | signoff/ | the configuration, the byte copy of the locked limits, and the pending list |
-| docs/ | review table (review.md) and design failures (failures.md) |
-| doc/ | the second design review (design_review.rst) |
+| doc/ | datasheet, design failures (failures.md) and the review table (design_review.rst) |
