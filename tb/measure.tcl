@@ -496,6 +496,15 @@ proc bench::loop {folder} {
     puts "fvf_dc_gain_db = [dict get $result dc_gain]"
 }
 
+# four columns read word 0, which holds 1 in each, at the clock rises of cycles 0 and 1
+proc bench::strobe {folder} {
+    set wave [wave::load [file join $folder strobe.dat]]
+    set timing [dict create period 20e-9 first_rise 10e-9]
+    set accesses {{R 0 0 15} {R 1 0 15}}
+    set slack [measure::strobe_slack $wave [list $timing $accesses] 4]
+    puts "decision_slack_ns = [expr {$slack * 1e9}]"
+}
+
 proc bench::hold {folder} {
     set result [measure::hold [wave::load [file join $folder hold.dat]] tb/stim/hold.exp]
     puts "hold_violations = [dict get $result violations]"
