@@ -13,7 +13,7 @@ sense strobe SE a margin after its own decision, and the data-out latches captur
 |---|---|---|
 | clock | 50 MHz nominal, about 50% duty | the access runs in the high phase |
 | setup of CE, WE, A, D to CLK rise | inputs taken while CLK is low | the benches change inputs 7 ns ahead of the rise |
-| hold after CLK rise | 0.5 ns | the input latches close about 0.27 ns after the rise at tt |
+| hold after CLK rise | 1.0 ns | the hold bench (tb/hold.sp) changes every input 1.0 ns after the rise and finds no change taken at any corner; the latest input change still taken came 0.311 ns after the rise at ss_1v62_m40 (0.226 ns at tt), so 1.0 ns holds about 0.63 ns of margin at the worst corner (schematic, `signoff sim signoff/least.toml hold --corner C`, commit 9c378d4) |
 | read access, CLK rise to Q | see the results table in the README | |
 | power-down entry | CLK must run at least five cycles after PD rises, then may stop low | bias and clock enable drop at the falling edge after the fourth rising edge |
 | wake-up | RDY rises after the PD release is synchronised, three counted cycles and BOK | |
