@@ -1,0 +1,326 @@
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+
+# device sizes, w and l in um, copied from the schematics
+set size(pu)       {0.42 0.25}
+set size(pd)       {0.64 0.15}
+set size(ax)       {0.42 0.15}
+set size(rd)       {0.42 1.0}
+set size(pc_bl)    {0.84 0.15}
+set size(eq)       {0.42 0.15}
+set size(park)     {0.42 0.15}
+set size(sw_bc)    {6 0.25}
+set size(sw_m)     {1 0.25}
+set size(m56)      {15 1}
+set size(ms)       {2.5 1}
+set size(mb)       {2.5 0.5}
+set size(mr)       {0.42 1}
+set size(mb12)     {15 0.5}
+set size(cap_b)    {8 4}
+set size(cap_g)    {4 4}
+set size(cap_m)    {2 2}
+set size(m13)      {4 1}
+set size(m24)      {3 0.5}
+set size(cap_a)    {2 1.2}
+set size(limit)    {2 0.5}
+set size(sw_8)     {4 0.25}
+set size(m8)       {5 1}
+set size(m7)       {2 0.15}
+set size(m10)      {1.26 0.25}
+set size(m9)       {0.42 0.15}
+set size(clamp_y)  {0.42 0.15}
+set size(clamp_z)  {0.42 0.25}
+set size(sw_ref)   {2 0.25}
+set size(ref)      {4 1}
+
+# column pitch and routing grid
+set pitch 14.0
+set track 0.8
+set lane_pitch 0.75
+set gap 0.35
+
+drc off
+cellname rename (UNNAMED) lst_column
+load lst_column
+
+proc um {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
+
+# a share of w: n devices in parallel, each w/n
+proc part {key n} {
+    lassign $::size($key) w l
+    return [list [expr {$w / double($n)}] $l]
+}
+
+# one generated transistor, its origin at the middle of its gate
+proc transistor {type name w l x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf 1 guard 0 topc 1 botc 1
+    select cell $name
+    set cell [lindex [what -list] 2 0 1]
+    delete
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+# substrate or well tap with its first metal
+proc tap {kind x y} {
+    square [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}] $x $y 0.205
+    square [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}] $x $y 0.085
+    square locali $x $y 0.165
+    square viali $x $y 0.085
+    square metal1 $x $y 0.145
+}
+
+# a terminal: a via on the device, a second-metal stub to its net's track in the channel
+set terminals {}
+proc terminal {net x y channel} {
+    lappend ::terminals [list $net $x $y $channel]
+}
+
+# a row of devices between its gate channel (below) and its source-drain channel (above)
+# items: {n|p name sizekey parts gate a b ?body?}, {tap n|p net}, {space um}
+proc row {name ybase items} {
+    global gap track
+    set gates {}; set sds {}; set half 0.5
+    foreach item $items {
+        switch [lindex $item 0] {
+            n - p {
+                lassign $item type dev key n g a b
+                lassign [part $key $n] w l
+                set half [expr {max($half, $w / 2.0 + ($type eq "p" ? 0.32 : 0.275) + 0.2)}]
+                if {$g ni $gates} { lappend gates $g }
+                foreach net [list $a $b] { if {$net ni $sds} { lappend sds $net } }
+            }
+            tap { if {[lindex $item 2] ni $sds} { lappend sds [lindex $item 2] } }
+        }
+    }
+    set y [expr {$ybase + 0.35 + [llength $gates] * $track + $half}]
+    set ytop [expr {$y + $half + 0.35 + [llength $sds] * $track}]
+    for {set i 0} {$i < [llength $gates]} {incr i} {
+        dict set ::track_y $name.g [lindex $gates $i] [expr {$y - $half - 0.35 - $i * $track}]
+    }
+    for {set i 0} {$i < [llength $sds]} {incr i} {
+        dict set ::track_y $name.s [lindex $sds $i] [expr {$y + $half + 0.35 + $i * $track}]
+    }
+    # place left to right; a new n-well, or leaving one, costs well spacing
+    set x 0.5; set well ""; set wells {}
+    foreach item $items {
+        set kind [lindex $item 0]
+        if {$kind eq "space"} { set x [expr {$x + [lindex $item 1]}]; continue }
+        set body ""
+        if {$kind eq "p"} { set body [expr {[llength $item] > 7 ? [lindex $item 7] : "VDD"}] }
+        if {$kind eq "tap" && [lindex $item 1] eq "n"} { set body [lindex $item 2] }
+        if {$body ne $well} {
+            if {$well ne ""} { lset wells end 1 [expr {$x - $gap + 0.2}] }
+            if {$x > 0.5} { set x [expr {$x + ($well ne "" && $body ne "" ? 1.4 : 0.45)}] }
+            if {$body ne ""} { lappend wells [list [expr {$x - 0.2}] 0 $half] }
+            set well $body
+        }
+        if {$kind eq "tap"} {
+            set x [expr {$x + 0.205}]
+            tap [lindex $item 1] $x $y
+            terminal [lindex $item 2] $x $y $name.s
+            set x [expr {$x + 0.205 + $gap}]
+            continue
+        }
+        lassign $item type dev key n g a b
+        lassign [part $key $n] w l
+        set x [expr {$x + $l / 2.0 + 0.29}]
+        transistor $type $dev $w $l $x $y
+        set s [expr {$l / 2.0 + 0.145}]
+        set pad [expr {$w / 2.0 + ($type eq "p" ? 0.32 : 0.275)}]
+        terminal $g $x [expr {$y - $pad}] $name.g
+        # the unused top gate contact, grown to the first metal's least area
+        rect metal1 [expr {$x - 0.145}] [expr {$y + $pad - 0.115}] [expr {$x + 0.145}] [expr {$y + $pad + 0.2}]
+        terminal $a [expr {$x - $s}] $y $name.s
+        terminal $b [expr {$x + $s}] $y $name.s
+        set x [expr {$x + $l / 2.0 + 0.29 + $gap}]
+    }
+    if {$well ne ""} { lset wells end 1 [expr {$x - $gap + 0.2}] }
+    foreach wl $wells {
+        lassign $wl x0 x1
+        rect nwell $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+    }
+    if {$x > $::pitch} { puts stderr "row $name is [format %.2f $x] um wide, over the pitch" }
+    return $ytop
+}
+
+# bitcell, one row
+proc bitcell {k ybase} {
+    set q Q$k; set qb QB$k; set stack STACK$k
+    row cell$k $ybase [list \
+        [list tap n VDD] \
+        [list p xcell${k}_pu_q pu 1 $qb $q VDD] \
+        [list p xcell${k}_pu_qb pu 1 $q VDD $qb] \
+        [list n xcell${k}_pd_q pd 1 $qb $q VSS] \
+        [list n xcell${k}_pd_qb pd 1 $q VSS $qb] \
+        [list n xcell${k}_ax_q ax 1 WWL$k WBL $q] \
+        [list n xcell${k}_ax_qb ax 1 WWL$k $qb WBLB] \
+        [list n xcell${k}_rd_q rd 1 $q VSS $stack] \
+        [list n xcell${k}_rd_wl rd 1 RWL$k $stack RBL] \
+        [list tap p VSS]]
+}
+
+set track_y {}
+set y 0.0
+
+# sense strip, bottom up
+set y [row caps $y {
+    {tap p VSS}
+    {n xcap_b0 cap_b 2 VB VSS VSS} {n xcap_b1 cap_b 2 VB VSS VSS}
+    {n xm9 m9 1 Z OUT VSS} {n xclamp_y clamp_y 1 BE_N Y VSS}
+}]
+set y [row capg $y {
+    {tap p VSS}
+    {n xcap_g cap_g 1 VB VG VG} {n xmr mr 1 VM VG VSS} {n xcap_a cap_a 1 A VSS VSS} {n xcap_m cap_m 1 VM VSS VSS}
+}]
+set y [row cascode $y {
+    {tap n VB} {p xmb1_0 mb12 2 VG A VB VB} {p xmb1_1 mb12 2 VG VB A VB}
+    {tap n VM} {p xmb mb 1 VG VG VM VM}
+    {tap n VC} {p xmb2_0 mb12 2 VG Y VC VC} {p xmb2_1 mb12 2 VG VC Y VC}
+}]
+# m5, m6 common centroid over two rows, dummies at the ends
+set y [row sources0 $y {
+    {tap n VDD} {p xdummy_p0 m56 4 VDD VDD VDD}
+    {p xm5_0 m56 4 PBIAS VB SB} {p xm6_0 m56 4 PBIAS SC VC} {p xm6_1 m56 4 PBIAS VC SC} {p xm5_1 m56 4 PBIAS SB VB}
+    {p xdummy_p1 m56 4 VDD VDD VDD}
+}]
+set y [row sources1 $y {
+    {tap n VDD} {p xdummy_p2 m56 4 VDD VDD VDD}
+    {p xm6_2 m56 4 PBIAS VC SC} {p xm5_2 m56 4 PBIAS SB VB} {p xm5_3 m56 4 PBIAS VB SB} {p xm6_3 m56 4 PBIAS SC VC}
+    {p xdummy_p3 m56 4 VDD VDD VDD}
+}]
+set y [row switches $y {
+    {tap n VDD}
+    {p xsw_b0 sw_bc 2 BE_N SB VDD} {p xsw_c0 sw_bc 2 BE_N VDD SC} {p xsw_b1 sw_bc 2 BE_N VDD SB} {p xsw_c1 sw_bc 2 BE_N SC VDD}
+    {p xsw_m sw_m 1 BE_N SM VDD} {p xms ms 1 PBIAS VM SM}
+}]
+# m2, m4 and m1, m3 interdigitated, dummies at the ends
+set y [row cascodes $y {
+    {tap p VSS} {n xdummy_n0 m24 2 VSS VSS VSS}
+    {n xm2_0 m24 2 VB A RBL} {n xm4_0 m24 2 VB D3 Y} {n xm2_1 m24 2 VB RBL A} {n xm4_1 m24 2 VB Y D3}
+    {n xdummy_n1 m24 2 VSS VSS VSS}
+    {n xlimit_low limit 1 VB S8 Y} {n xm7 m7 1 Y Z VSS}
+}]
+set y [row inputs $y {
+    {tap p VSS} {n xdummy_n2 m13 2 VSS VSS VSS}
+    {n xm1_0 m13 2 A RBL VSS} {n xm3_0 m13 2 A VSS D3} {n xm1_1 m13 2 A VSS RBL} {n xm3_1 m13 2 A D3 VSS}
+    {n xdummy_n3 m13 2 VSS VSS VSS}
+}]
+# reference output beside the read bitline
+set y [row outputs $y {
+    {tap n VDD}
+    {p xsw_8 sw_8 1 BE_N S8 VDD} {p xm8 m8 1 PBIAS Z S8} {p xclamp_z clamp_z 1 BE Z VDD}
+    {p xm10 m10 1 Z OUT VDD} {p xlimit_high limit 1 VSS VSS Y}
+    {p xsw_ref sw_ref 1 BE_N SR VDD} {p xref ref 1 REFP SR RBL}
+}]
+set strip_top $y
+
+# precharge and park
+set y [row precharge $y {
+    {tap n VDD}
+    {p xpc_bl pc_bl 1 PCH_N WBL VDD} {p xeq eq 1 PCH_N WBL WBLB} {p xpc_blb pc_bl 1 PCH_N VDD WBLB}
+    {n xpark park 1 BE_N RBL VSS} {tap p VSS}
+}]
+
+# sixteen bitcells
+for {set k 0} {$k < 16} {incr k} { set y [bitcell $k $y] }
+set height [expr {$y + 0.3}]
+
+# second-metal stubs from each terminal to its track
+foreach t $terminals {
+    lassign $t net x y0 channel
+    set y1 [dict get $track_y $channel $net]
+    square via1 $x $y0 0.13
+    # pads long across a gate contact, along a source or drain
+    set across [expr {$y1 < $y0 ? 0.16 : 0.13}]
+    set along [expr {$y1 < $y0 ? 0.13 : 0.16}]
+    foreach layer {metal1 metal2} {
+        rect $layer [expr {$x - $across}] [expr {$y0 - $along}] [expr {$x + $across}] [expr {$y0 + $along}]
+    }
+    rect metal2 [expr {$x - 0.07}] [expr {min($y0, $y1)}] [expr {$x + 0.07}] [expr {max($y0, $y1)}]
+    square via2 $x $y1 0.14
+    rect metal2 [expr {$x - 0.14}] [expr {$y1 - 0.185}] [expr {$x + 0.14}] [expr {$y1 + 0.185}]
+    dict lappend reach $channel $net $x
+}
+
+# fourth-metal lanes: rails through the whole column, then every net on more than one channel
+set rails {VSS 0.6 VDD [expr {$pitch - 0.6}] WBL 1.35 WBLB [expr {$pitch - 1.35}] RBL 2.1}
+set rails [subst $rails]
+set lanes {}
+foreach {net x} $rails { dict set lanes $net [list $x 0 $height] }
+set spans {}
+dict for {channel nets} $track_y {
+    dict for {net ty} $nets { dict lappend spans $net $ty }
+}
+dict for {net ys} $spans {
+    if {[dict exists $lanes $net] || [llength $ys] < 2} continue
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+    set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    for {set x 2.85} {$x < $pitch - 1.3} {set x [expr {$x + $lane_pitch}]} {
+        set free 1
+        dict for {other lane} $lanes {
+            lassign $lane ox oy0 oy1
+            if {abs($ox - $x) < 0.6 && $oy0 < $y1 && $y0 < $oy1} { set free 0; break }
+        }
+        if {$free} break
+    }
+    if {!$free} { error "no lane left for $net" }
+    dict set lanes $net [list $x $y0 $y1]
+}
+
+# third-metal tracks, joined to their lanes
+dict for {channel nets} $track_y {
+    dict for {net ty} $nets {
+        set xs [dict get $reach $channel]
+        set xs [lmap {n x} $xs { if {$n eq $net} { set x } else continue }]
+        if {[dict exists $lanes $net]} {
+            set lx [lindex [dict get $lanes $net] 0]
+            lappend xs $lx
+            square via3 $lx $ty 0.16
+        }
+        if {[regexp {^(RWL[0-9]+|WWL[0-9]+|PCH_N|BE|BE_N|PBIAS|REFP|OUT)$} $net] && ![info exists labelled($net)]} {
+            lappend xs 0
+            set labelled($net) [list $ty metal3]
+        }
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $x0 + 0.7)}]
+        rect metal3 $x0 [expr {$ty - 0.2}] $x1 [expr {$ty + 0.2}]
+    }
+}
+dict for {net lane} $lanes {
+    lassign $lane x y0 y1
+    rect metal4 [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1
+}
+
+# ports, in the schematic's order
+set order {}
+for {set k 0} {$k < 16} {incr k} { lappend order RWL$k }
+for {set k 0} {$k < 16} {incr k} { lappend order WWL$k }
+lappend order WBL WBLB PCH_N BE BE_N PBIAS REFP OUT VDD VSS
+set index 0
+foreach net $order {
+    if {[info exists labelled($net)]} {
+        set ty [lindex $labelled($net) 0]
+        box values [um 0] [um [expr {$ty - 0.2}]] [um 0.3] [um [expr {$ty + 0.2}]]
+        label $net e metal3
+    } else {
+        set x [lindex [dict get $lanes $net] 0]
+        box values [um [expr {$x - 0.17}]] [um [expr {$height - 0.3}]] [um [expr {$x + 0.17}]] [um $height]
+        label $net n metal4
+    }
+    port make [incr index]
+}
+
+puts "column: [format %.2f $pitch] um x [format %.2f $height] um, sense strip [format %.2f $strip_top] um"
+file mkdir $out
+cd $out
+select top cell
+writeall force
+gds write lst_column.gds
+quit -noprompt
