@@ -32,41 +32,4 @@ xsw_ref SR BE_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.
 * offset: 4 um2 gate; 1.5 uA/um, gm/id 10
 xref RBL REFP SR VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire: 16 cells at 3 um pitch, 0.15 fF/um
-cwire_rbl RBL VSS 7.2f
-cwire_wbl WBL VSS 7.2f
-cwire_wblb WBLB VSS 7.2f
-* estimated wire: 5 um of each wordline across the column
-cwire_rwl0 RWL0 VSS 0.75f
-cwire_rwl1 RWL1 VSS 0.75f
-cwire_rwl2 RWL2 VSS 0.75f
-cwire_rwl3 RWL3 VSS 0.75f
-cwire_rwl4 RWL4 VSS 0.75f
-cwire_rwl5 RWL5 VSS 0.75f
-cwire_rwl6 RWL6 VSS 0.75f
-cwire_rwl7 RWL7 VSS 0.75f
-cwire_rwl8 RWL8 VSS 0.75f
-cwire_rwl9 RWL9 VSS 0.75f
-cwire_rwl10 RWL10 VSS 0.75f
-cwire_rwl11 RWL11 VSS 0.75f
-cwire_rwl12 RWL12 VSS 0.75f
-cwire_rwl13 RWL13 VSS 0.75f
-cwire_rwl14 RWL14 VSS 0.75f
-cwire_rwl15 RWL15 VSS 0.75f
-cwire_wwl0 WWL0 VSS 0.75f
-cwire_wwl1 WWL1 VSS 0.75f
-cwire_wwl2 WWL2 VSS 0.75f
-cwire_wwl3 WWL3 VSS 0.75f
-cwire_wwl4 WWL4 VSS 0.75f
-cwire_wwl5 WWL5 VSS 0.75f
-cwire_wwl6 WWL6 VSS 0.75f
-cwire_wwl7 WWL7 VSS 0.75f
-cwire_wwl8 WWL8 VSS 0.75f
-cwire_wwl9 WWL9 VSS 0.75f
-cwire_wwl10 WWL10 VSS 0.75f
-cwire_wwl11 WWL11 VSS 0.75f
-cwire_wwl12 WWL12 VSS 0.75f
-cwire_wwl13 WWL13 VSS 0.75f
-cwire_wwl14 WWL14 VSS 0.75f
-cwire_wwl15 WWL15 VSS 0.75f
 .ends
