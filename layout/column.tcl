@@ -249,20 +249,26 @@ foreach t $terminals {
     dict lappend reach $channel $net $x
 }
 
-# fourth-metal lanes: rails through the whole column, then every net on more than one channel
-set rails {VSS 0.6 VDD [expr {$pitch - 0.6}] WBL 1.35 WBLB [expr {$pitch - 1.35}] RBL 2.1}
-set rails [subst $rails]
+# fourth-metal lanes: rails through the whole column, the read bitline beside the read stacks,
+# then every other net on more than one channel
+set rails [list VSS 0.6 VDD [expr {$pitch - 0.6}] WBL 1.35 WBLB [expr {$pitch - 1.35}]]
 set lanes {}
 foreach {net x} $rails { dict set lanes $net [list $x 0 $height] }
 set spans {}
 dict for {channel nets} $track_y {
     dict for {net ty} $nets { dict lappend spans $net $ty }
 }
-dict for {net ys} $spans {
-    if {[dict exists $lanes $net] || [llength $ys] < 2} continue
+set fixed [list RBL [expr {$pitch - 2.1}]]
+foreach net [concat [dict keys $fixed] [dict keys $spans]] {
+    set ys [dict get $spans $net]
+    if {[dict exists $lanes $net] || ([llength $ys] < 2 && ![dict exists $fixed $net])} continue
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
-    for {set x 2.85} {$x < $pitch - 1.3} {set x [expr {$x + $lane_pitch}]} {
+    if {[dict exists $fixed $net]} {
+        dict set lanes $net [list [dict get $fixed $net] $y0 $y1]
+        continue
+    }
+    for {set x 2.1} {$x < $pitch - 1.3} {set x [expr {$x + $lane_pitch}]} {
         set free 1
         dict for {other lane} $lanes {
             lassign $lane ox oy0 oy1
