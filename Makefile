@@ -7,7 +7,7 @@ JOBS      ?= 5
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ_PORTS := CLK RST_N PD BOK BIAS_EN CKEN EN RDY
 
-.PHONY: all seq netlists tt corners mc measure-test test clean
+.PHONY: all seq netlists layout drc lvs pex column-png tt corners mc measure-test test clean
 
 STIMULI := macro power pd wake psr park ic_zero ic_checker ic_wake
 
@@ -19,6 +19,31 @@ netlists:
 	tclsh tools/gen_macro.tcl cells/lst_macro.sp
 	for stimulus in $(STIMULI); do tclsh tools/gen_stim.tcl $$stimulus tb/stim/$$stimulus.sp || exit 1; done
 	tclsh tools/gen_hold.tcl tb/stim/hold.sp
+
+# the drawn sense column, built by Magic from the kit's device generators
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+COLUMN    := signoff/column.toml
+
+layout: build/layout/lst_column.gds
+
+build/layout/lst_column.gds: layout/column.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/column.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep "^column:" build/layout/magic.log
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+drc: layout
+	$(SIGNOFF) run $(COLUMN) --only drc
+
+lvs: layout
+	$(SIGNOFF) run $(COLUMN) --only lvs
+
+pex: layout
+	$(SIGNOFF) extract $(COLUMN) lst_column
+
+column-png: layout
+	$(PYTHON_EXE) tools/plot_column.py build/layout/lst_column.gds doc/column.png
 
 # sequencer netlist of kit cells, generated and committed
 seq: cells/lst_seq.sp
@@ -43,10 +68,12 @@ mc:
 measure-test:
 	tclsh tests/run.tcl
 
-test: seq netlists measure-test
+test: seq netlists measure-test layout
 	git diff --exit-code -- cells tb/stim
+	$(SIGNOFF) run $(COLUMN); column=$$?; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS); status=$$?; \
-	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	echo "--- signoff/pending"; cat signoff/pending; \
+	if [ $$column -ne 0 ]; then exit $$column; fi; exit $$status
 
 clean:
 	rm -rf build

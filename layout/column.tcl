@@ -34,7 +34,7 @@ set size(ref)      {4 1}
 
 # column pitch and routing grid
 set pitch 14.0
-set track 0.8
+set track 0.7
 set lane_pitch 0.75
 set gap 0.35
 
@@ -146,7 +146,7 @@ proc row {name ybase items} {
         lassign $wl x0 x1
         rect nwell $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
     }
-    if {$x > $::pitch} { puts stderr "row $name is [format %.2f $x] um wide, over the pitch" }
+    if {$x > $::pitch} { error "row $name is [format %.2f $x] um wide, over the pitch" }
     return $ytop
 }
 
@@ -169,20 +169,15 @@ proc bitcell {k ybase} {
 set track_y {}
 set y 0.0
 
-# sense strip, bottom up
+# sense strip, bottom up: bias and its decoupling, then the comparator; node y, which sets the
+# read delay, spans only the cascode rows and the amplifier
 set y [row caps $y {
     {tap p VSS}
     {n xcap_b0 cap_b 2 VB VSS VSS} {n xcap_b1 cap_b 2 VB VSS VSS}
-    {n xm9 m9 1 Z OUT VSS} {n xclamp_y clamp_y 1 BE_N Y VSS}
 }]
 set y [row capg $y {
     {tap p VSS}
-    {n xcap_g cap_g 1 VB VG VG} {n xmr mr 1 VM VG VSS} {n xcap_a cap_a 1 A VSS VSS} {n xcap_m cap_m 1 VM VSS VSS}
-}]
-set y [row cascode $y {
-    {tap n VB} {p xmb1_0 mb12 2 VG A VB VB} {p xmb1_1 mb12 2 VG VB A VB}
-    {tap n VM} {p xmb mb 1 VG VG VM VM}
-    {tap n VC} {p xmb2_0 mb12 2 VG Y VC VC} {p xmb2_1 mb12 2 VG VC Y VC}
+    {n xcap_g cap_g 1 VB VG VG} {n xmr mr 1 VM VG VSS} {n xcap_m cap_m 1 VM VSS VSS}
 }]
 # m5, m6 common centroid over two rows, dummies at the ends
 set y [row sources0 $y {
@@ -200,24 +195,34 @@ set y [row switches $y {
     {p xsw_b0 sw_bc 2 BE_N SB VDD} {p xsw_c0 sw_bc 2 BE_N VDD SC} {p xsw_b1 sw_bc 2 BE_N VDD SB} {p xsw_c1 sw_bc 2 BE_N SC VDD}
     {p xsw_m sw_m 1 BE_N SM VDD} {p xms ms 1 PBIAS VM SM}
 }]
-# m2, m4 and m1, m3 interdigitated, dummies at the ends
-set y [row cascodes $y {
-    {tap p VSS} {n xdummy_n0 m24 2 VSS VSS VSS}
-    {n xm2_0 m24 2 VB A RBL} {n xm4_0 m24 2 VB D3 Y} {n xm2_1 m24 2 VB RBL A} {n xm4_1 m24 2 VB Y D3}
-    {n xdummy_n1 m24 2 VSS VSS VSS}
-    {n xlimit_low limit 1 VB S8 Y} {n xm7 m7 1 Y Z VSS}
-}]
+# m1, m3 and m2, m4 interdigitated, dummies at the ends
 set y [row inputs $y {
     {tap p VSS} {n xdummy_n2 m13 2 VSS VSS VSS}
     {n xm1_0 m13 2 A RBL VSS} {n xm3_0 m13 2 A VSS D3} {n xm1_1 m13 2 A VSS RBL} {n xm3_1 m13 2 A D3 VSS}
     {n xdummy_n3 m13 2 VSS VSS VSS}
 }]
-# reference output beside the read bitline
-set y [row outputs $y {
+# mb between mb1 and mb2
+set y [row cascode $y {
+    {tap n VB} {p xmb1_0 mb12 2 VG A VB VB} {p xmb1_1 mb12 2 VG VB A VB}
+    {tap n VM} {p xmb mb 1 VG VG VM VM}
+    {tap n VC} {p xmb2_0 mb12 2 VG Y VC VC} {p xmb2_1 mb12 2 VG VC Y VC}
+}]
+set y [row cascodes $y {
+    {tap p VSS} {n xdummy_n0 m24 2 VSS VSS VSS}
+    {n xm2_0 m24 2 VB A RBL} {n xm4_0 m24 2 VB D3 Y} {n xm2_1 m24 2 VB RBL A} {n xm4_1 m24 2 VB Y D3}
+    {n xdummy_n1 m24 2 VSS VSS VSS}
+    {n xm7 m7 1 Y Z VSS} {n xcap_a cap_a 1 A VSS VSS}
+}]
+set y [row amplifier $y {
+    {tap p VSS}
+    {n xm9 m9 1 Z OUT VSS} {n xclamp_y clamp_y 1 BE_N Y VSS} {n xlimit_low limit 1 VB S8 Y}
     {tap n VDD}
-    {p xsw_8 sw_8 1 BE_N S8 VDD} {p xm8 m8 1 PBIAS Z S8} {p xclamp_z clamp_z 1 BE Z VDD}
-    {p xm10 m10 1 Z OUT VDD} {p xlimit_high limit 1 VSS VSS Y}
-    {p xsw_ref sw_ref 1 BE_N SR VDD} {p xref ref 1 REFP SR RBL}
+    {p xlimit_high limit 1 VSS VSS Y} {p xm10 m10 1 Z OUT VDD} {p xclamp_z clamp_z 1 BE Z VDD}
+    {p xm8 m8 1 PBIAS Z S8} {p xsw_8 sw_8 1 BE_N S8 VDD}
+}]
+# reference output beside the read bitline
+set y [row reference $y {
+    {tap n VDD} {p xsw_ref sw_ref 1 BE_N SR VDD} {p xref ref 1 REFP SR RBL}
 }]
 set strip_top $y
 
@@ -268,7 +273,16 @@ foreach net [concat [dict keys $fixed] [dict keys $spans]] {
         dict set lanes $net [list [dict get $fixed $net] $y0 $y1]
         continue
     }
-    for {set x 2.1} {$x < $pitch - 1.3} {set x [expr {$x + $lane_pitch}]} {
+    # the free place nearest the middle of the net's terminals, so its tracks stay short
+    set xs {}
+    dict for {channel nets} $reach {
+        foreach {n x} $nets { if {$n eq $net} { lappend xs $x } }
+    }
+    set middle [expr {[tcl::mathfunc::min {*}$xs] / 2.0 + [tcl::mathfunc::max {*}$xs] / 2.0}]
+    set places {}
+    for {set x 2.1} {$x < $pitch - 1.3} {set x [expr {$x + $lane_pitch}]} { lappend places [list $x [expr {abs($x - $middle)}]] }
+    foreach place [lsort -real -index 1 $places] {
+        set x [lindex $place 0]
         set free 1
         dict for {other lane} $lanes {
             lassign $lane ox oy0 oy1

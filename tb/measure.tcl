@@ -408,6 +408,16 @@ proc measure::hold {wave expectation_file} {
     return [dict create latest $latest refused $first_refused violations $violations hold $hold]
 }
 
+# delay from the trigger's crossing of level (rise or fall) to the target's next crossing
+# (rise or fall), both between from and to; an edge that never comes is an error
+proc measure::delay {times trigger trigger_edge target target_edge level from to} {
+    set start [wave::cross $times $trigger $level $trigger_edge $from $to]
+    if {$start eq ""} { error "no trigger $trigger_edge between $from and $to" }
+    set end [wave::cross $times $target $level $target_edge $start $to]
+    if {$end eq ""} { error "no target $target_edge between $start and $to" }
+    return [expr {$end - $start}]
+}
+
 # benches
 
 proc bench::macro {folder} {
@@ -503,6 +513,26 @@ proc bench::strobe {folder} {
     set accesses {{R 0 0 15} {R 1 0 15}}
     set slack [measure::strobe_slack $wave [list $timing $accesses] 4]
     puts "decision_slack_ns = [expr {$slack * 1e9}]"
+}
+
+proc bench::column {folder} {
+    set wave [wave::load [file join $folder column.dat]]
+    set times [wave::column $wave time]
+    set supply [lindex [wave::column $wave v(vdd)] 0]
+    if {$supply < 1.0} { error "supply v(vdd) reads $supply V" }
+    set half [expr {$supply / 2}]
+    set word0 [wave::column $wave v(rwl0)]
+    set word1 [wave::column $wave v(rwl1)]
+    set out [wave::column $wave v(out)]
+    # word 0 holds 1 and is read at 150 and 190 ns, word 1 holds 0 and is read at 170 ns
+    set idle [measure::delay $times $word0 rise $out rise $half 145e-9 165e-9]
+    set release [measure::delay $times $word0 fall $out fall $half 155e-9 185e-9]
+    set again [measure::delay $times $word0 rise $out rise $half 185e-9 205e-9]
+    set zero_high [wave::extreme $times $out 172e-9 180e-9 max]
+    puts "t_read1_ns = [expr {max($idle, $again) * 1e9}]"
+    puts "t_read1_idle_ns = [expr {$idle * 1e9}]"
+    puts "t_release_ns = [expr {$release * 1e9}]"
+    puts "read0_out_max_v = $zero_high"
 }
 
 proc bench::hold {folder} {
