@@ -32,6 +32,9 @@ set size(clamp_z)  {0.42 0.25}
 set size(sw_ref)   {2 0.25}
 set size(ref)      {4 1}
 
+# nets whose capacitance sets the read delay, in order of weight
+set nearest {Y A Z RBL}
+
 # column pitch and routing grid
 set pitch 14.0
 set track 0.7
@@ -98,6 +101,11 @@ proc row {name ybase items} {
             }
             tap { if {[lindex $item 2] ni $sds} { lappend sds [lindex $item 2] } }
         }
+    }
+    # the sensed nets take the tracks nearest the devices, so their stubs stay short
+    foreach list {gates sds} {
+        set first [lmap net $::nearest { if {$net in [set $list]} { set net } else continue }]
+        set $list [concat $first [lmap net [set $list] { if {$net ni $first} { set net } else continue }]]
     }
     set y [expr {$ybase + 0.35 + [llength $gates] * $track + $half}]
     set ytop [expr {$y + $half + 0.35 + [llength $sds] * $track}]
