@@ -418,6 +418,23 @@ proc measure::delay {times trigger trigger_edge target target_edge level from to
     return [expr {$end - $start}]
 }
 
+# one column: word 0 holds 1 and is read at 150 and 190 ns, word 1 holds 0 and is read at
+# 170 ns; read1 is the worse of the read after idle and the read after a read of 0
+proc measure::column {wave} {
+    set times [wave::column $wave time]
+    set supply [lindex [wave::column $wave v(vdd)] 0]
+    if {$supply < 1.0} { error "supply v(vdd) reads $supply V" }
+    set half [expr {$supply / 2}]
+    set word0 [wave::column $wave v(rwl0)]
+    set out [wave::column $wave v(out)]
+    set idle [measure::delay $times $word0 rise $out rise $half 145e-9 165e-9]
+    set release [measure::delay $times $word0 fall $out fall $half 155e-9 185e-9]
+    set again [measure::delay $times $word0 rise $out rise $half 185e-9 205e-9]
+    set zero_high [wave::extreme $times $out 172e-9 180e-9 max]
+    if {$zero_high > $half} { error "the read of 0 gives [format %.3f $zero_high] V at the output" }
+    return [dict create read1 [expr {max($idle, $again)}] idle $idle again $again release $release read0_high $zero_high]
+}
+
 # benches
 
 proc bench::macro {folder} {
@@ -516,23 +533,11 @@ proc bench::strobe {folder} {
 }
 
 proc bench::column {folder} {
-    set wave [wave::load [file join $folder column.dat]]
-    set times [wave::column $wave time]
-    set supply [lindex [wave::column $wave v(vdd)] 0]
-    if {$supply < 1.0} { error "supply v(vdd) reads $supply V" }
-    set half [expr {$supply / 2}]
-    set word0 [wave::column $wave v(rwl0)]
-    set word1 [wave::column $wave v(rwl1)]
-    set out [wave::column $wave v(out)]
-    # word 0 holds 1 and is read at 150 and 190 ns, word 1 holds 0 and is read at 170 ns
-    set idle [measure::delay $times $word0 rise $out rise $half 145e-9 165e-9]
-    set release [measure::delay $times $word0 fall $out fall $half 155e-9 185e-9]
-    set again [measure::delay $times $word0 rise $out rise $half 185e-9 205e-9]
-    set zero_high [wave::extreme $times $out 172e-9 180e-9 max]
-    puts "t_read1_ns = [expr {max($idle, $again) * 1e9}]"
-    puts "t_read1_idle_ns = [expr {$idle * 1e9}]"
-    puts "t_release_ns = [expr {$release * 1e9}]"
-    puts "read0_out_max_v = $zero_high"
+    set result [measure::column [wave::load [file join $folder column.dat]]]
+    puts "t_read1_ns = [expr {[dict get $result read1] * 1e9}]"
+    puts "t_read1_idle_ns = [expr {[dict get $result idle] * 1e9}]"
+    puts "t_release_ns = [expr {[dict get $result release] * 1e9}]"
+    puts "read0_out_max_v = [dict get $result read0_high]"
 }
 
 proc bench::hold {folder} {
