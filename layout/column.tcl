@@ -1,36 +1,15 @@
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
-# device sizes, w and l in um, copied from the schematics
-set size(pu)       {0.42 0.25}
-set size(pd)       {0.64 0.15}
-set size(ax)       {0.42 0.15}
-set size(rd)       {0.42 1.0}
-set size(pc_bl)    {0.84 0.15}
-set size(eq)       {0.42 0.15}
-set size(park)     {0.42 0.15}
-set size(sw_bc)    {6 0.25}
-set size(sw_m)     {1 0.25}
-set size(m56)      {15 1}
-set size(ms)       {2.5 1}
-set size(mb)       {2.5 0.5}
-set size(mr)       {0.42 1}
-set size(mb12)     {15 0.5}
-set size(cap_b)    {8 4}
-set size(cap_g)    {4 4}
-set size(cap_m)    {2 2}
-set size(m13)      {4 1}
-set size(m24)      {3 0.5}
-set size(cap_a)    {2 1.2}
-set size(limit)    {2 0.5}
-set size(sw_8)     {4 0.25}
-set size(m8)       {5 1}
-set size(m7)       {2 0.15}
-set size(m10)      {1.26 0.25}
-set size(m9)       {0.42 0.15}
-set size(clamp_y)  {0.42 0.15}
-set size(clamp_z)  {0.42 0.25}
-set size(sw_ref)   {2 0.25}
-set size(ref)      {4 1}
+# device sizes, w and l in um, read from the schematics: size(m5) is xm5's
+foreach file {lst_bitcell lst_precharge lst_vbias lst_fvfcc lst_column} {
+    set channel [open cells/$file.sp r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^x(\S+)\s.*sky130_fd_pr__[np]fet_01v8\s.*\mw=([0-9.]+)\s+l=([0-9.]+)} $line -> name w l]} {
+            set size($name) [list $w $l]
+        }
+    }
+    close $channel
+}
 
 # nets whose capacitance sets the read delay, in order of weight
 set nearest {Y A Z RBL}
@@ -163,14 +142,14 @@ proc bitcell {k ybase} {
     set q Q$k; set qb QB$k; set stack STACK$k
     row cell$k $ybase [list \
         [list tap n VDD] \
-        [list p xcell${k}_pu_q pu 1 $qb $q VDD] \
-        [list p xcell${k}_pu_qb pu 1 $q VDD $qb] \
-        [list n xcell${k}_pd_q pd 1 $qb $q VSS] \
-        [list n xcell${k}_pd_qb pd 1 $q VSS $qb] \
-        [list n xcell${k}_ax_q ax 1 WWL$k WBL $q] \
-        [list n xcell${k}_ax_qb ax 1 WWL$k $qb WBLB] \
-        [list n xcell${k}_rd_q rd 1 $q VSS $stack] \
-        [list n xcell${k}_rd_wl rd 1 RWL$k $stack RBL] \
+        [list p xcell${k}_pu_q pu_q 1 $qb $q VDD] \
+        [list p xcell${k}_pu_qb pu_qb 1 $q VDD $qb] \
+        [list n xcell${k}_pd_q pd_q 1 $qb $q VSS] \
+        [list n xcell${k}_pd_qb pd_qb 1 $q VSS $qb] \
+        [list n xcell${k}_ax_q ax_q 1 WWL$k WBL $q] \
+        [list n xcell${k}_ax_qb ax_qb 1 WWL$k $qb WBLB] \
+        [list n xcell${k}_rd_q rd_q 1 $q VSS $stack] \
+        [list n xcell${k}_rd_wl rd_wl 1 RWL$k $stack RBL] \
         [list tap p VSS]]
 }
 
@@ -189,55 +168,55 @@ set y [row capg $y {
 }]
 # m5, m6 common centroid over two rows, dummies at the ends
 set y [row sources0 $y {
-    {tap n VDD} {p xdummy_p0 m56 4 VDD VDD VDD}
-    {p xm5_0 m56 4 PBIAS VB SB} {p xm6_0 m56 4 PBIAS SC VC} {p xm6_1 m56 4 PBIAS VC SC} {p xm5_1 m56 4 PBIAS SB VB}
-    {p xdummy_p1 m56 4 VDD VDD VDD}
+    {tap n VDD} {p xdummy_p0 m5 4 VDD VDD VDD}
+    {p xm5_0 m5 4 PBIAS VB SB} {p xm6_0 m6 4 PBIAS SC VC} {p xm6_1 m6 4 PBIAS VC SC} {p xm5_1 m5 4 PBIAS SB VB}
+    {p xdummy_p1 m5 4 VDD VDD VDD}
 }]
 set y [row sources1 $y {
-    {tap n VDD} {p xdummy_p2 m56 4 VDD VDD VDD}
-    {p xm6_2 m56 4 PBIAS VC SC} {p xm5_2 m56 4 PBIAS SB VB} {p xm5_3 m56 4 PBIAS VB SB} {p xm6_3 m56 4 PBIAS SC VC}
-    {p xdummy_p3 m56 4 VDD VDD VDD}
+    {tap n VDD} {p xdummy_p2 m5 4 VDD VDD VDD}
+    {p xm6_2 m6 4 PBIAS VC SC} {p xm5_2 m5 4 PBIAS SB VB} {p xm5_3 m5 4 PBIAS VB SB} {p xm6_3 m6 4 PBIAS SC VC}
+    {p xdummy_p3 m5 4 VDD VDD VDD}
 }]
 set y [row switches $y {
     {tap n VDD}
-    {p xsw_b0 sw_bc 2 BE_N SB VDD} {p xsw_c0 sw_bc 2 BE_N VDD SC} {p xsw_b1 sw_bc 2 BE_N VDD SB} {p xsw_c1 sw_bc 2 BE_N SC VDD}
+    {p xsw_b0 sw_b 2 BE_N SB VDD} {p xsw_c0 sw_c 2 BE_N VDD SC} {p xsw_b1 sw_b 2 BE_N VDD SB} {p xsw_c1 sw_c 2 BE_N SC VDD}
     {p xsw_m sw_m 1 BE_N SM VDD} {p xms ms 1 PBIAS VM SM}
 }]
 # m1, m3 and m2, m4 interdigitated, dummies at the ends
 set y [row inputs $y {
-    {tap p VSS} {n xdummy_n2 m13 2 VSS VSS VSS}
-    {n xm1_0 m13 2 A RBL VSS} {n xm3_0 m13 2 A VSS D3} {n xm1_1 m13 2 A VSS RBL} {n xm3_1 m13 2 A D3 VSS}
-    {n xdummy_n3 m13 2 VSS VSS VSS}
+    {tap p VSS} {n xdummy_n2 m1 2 VSS VSS VSS}
+    {n xm1_0 m1 2 A RBL VSS} {n xm3_0 m3 2 A VSS D3} {n xm1_1 m1 2 A VSS RBL} {n xm3_1 m3 2 A D3 VSS}
+    {n xdummy_n3 m1 2 VSS VSS VSS}
 }]
 # mb between mb1 and mb2
 set y [row cascode $y {
-    {tap n VB} {p xmb1_0 mb12 2 VG A VB VB} {p xmb1_1 mb12 2 VG VB A VB}
+    {tap n VB} {p xmb1_0 mb1 2 VG A VB VB} {p xmb1_1 mb1 2 VG VB A VB}
     {tap n VM} {p xmb mb 1 VG VG VM VM}
-    {tap n VC} {p xmb2_0 mb12 2 VG Y VC VC} {p xmb2_1 mb12 2 VG VC Y VC}
+    {tap n VC} {p xmb2_0 mb2 2 VG Y VC VC} {p xmb2_1 mb2 2 VG VC Y VC}
 }]
 set y [row cascodes $y {
-    {tap p VSS} {n xdummy_n0 m24 2 VSS VSS VSS}
-    {n xm2_0 m24 2 VB A RBL} {n xm4_0 m24 2 VB D3 Y} {n xm2_1 m24 2 VB RBL A} {n xm4_1 m24 2 VB Y D3}
-    {n xdummy_n1 m24 2 VSS VSS VSS}
+    {tap p VSS} {n xdummy_n0 m2 2 VSS VSS VSS}
+    {n xm2_0 m2 2 VB A RBL} {n xm4_0 m4 2 VB D3 Y} {n xm2_1 m2 2 VB RBL A} {n xm4_1 m4 2 VB Y D3}
+    {n xdummy_n1 m2 2 VSS VSS VSS}
     {n xm7 m7 1 Y Z VSS} {n xcap_a cap_a 1 A VSS VSS}
 }]
 set y [row amplifier $y {
     {tap p VSS}
-    {n xm9 m9 1 Z OUT VSS} {n xclamp_y clamp_y 1 BE_N Y VSS} {n xlimit_low limit 1 VB S8 Y}
+    {n xm9 m9 1 Z OUT VSS} {n xclamp_y clamp_y 1 BE_N Y VSS} {n xlimit_low limit_low 1 VB S8 Y}
     {tap n VDD}
-    {p xlimit_high limit 1 VSS VSS Y} {p xm10 m10 1 Z OUT VDD} {p xclamp_z clamp_z 1 BE Z VDD}
+    {p xlimit_high limit_high 1 VSS VSS Y} {p xm10 m10 1 Z OUT VDD} {p xclamp_z clamp_z 1 BE Z VDD}
     {p xm8 m8 1 PBIAS Z S8} {p xsw_8 sw_8 1 BE_N S8 VDD}
 }]
 # reference output beside the read bitline
 set y [row reference $y {
-    {tap n VDD} {p xsw_ref sw_ref 1 BE_N SR VDD} {p xref ref 1 REFP SR RBL}
+    {tap n VDD} {space 8.0} {p xsw_ref sw_ref 1 BE_N VDD SR} {p xref ref 1 REFP SR RBL}
 }]
 set strip_top $y
 
 # precharge and park
 set y [row precharge $y {
     {tap n VDD}
-    {p xpc_bl pc_bl 1 PCH_N WBL VDD} {p xeq eq 1 PCH_N WBL WBLB} {p xpc_blb pc_bl 1 PCH_N VDD WBLB}
+    {p xpc_bl pc_bl 1 PCH_N WBL VDD} {p xeq eq 1 PCH_N WBL WBLB} {p xpc_blb pc_blb 1 PCH_N VDD WBLB}
     {n xpark park 1 BE_N RBL VSS} {tap p VSS}
 }]
 
