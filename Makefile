@@ -26,7 +26,7 @@ COLUMN    := signoff/column.toml
 
 layout: build/layout/lst_column.gds
 
-build/layout/lst_column.gds: layout/column.tcl
+build/layout/lst_column.gds: layout/column.tcl cells/lst_column.sp cells/lst_bitcell.sp cells/lst_precharge.sp cells/lst_vbias.sp cells/lst_fvfcc.sp
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) layout/column.tcl < /dev/null > build/layout/magic.log 2>&1
