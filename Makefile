@@ -43,7 +43,8 @@ pex: layout
 	$(SIGNOFF) extract $(COLUMN) lst_column
 
 column-png: layout
-	$(PYTHON_EXE) tools/plot_column.py build/layout/lst_column.gds doc/column.png
+	$(PYTHON_EXE) tools/plot_column.py build/layout/lst_column.gds doc/column.png \
+	  $$(sed -n 's/.*sense strip \([0-9.]*\) um/\1/p' build/layout/magic.log)
 
 # sequencer netlist of kit cells, generated and committed
 seq: cells/lst_seq.sp
@@ -70,7 +71,7 @@ measure-test:
 
 test: seq netlists measure-test layout
 	git diff --exit-code -- cells tb/stim
-	$(SIGNOFF) run $(COLUMN); column=$$?; \
+	$(SIGNOFF) run $(COLUMN) -j $(JOBS); column=$$?; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS); status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	if [ $$column -ne 0 ]; then exit $$column; fi; exit $$status

@@ -5,7 +5,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
-strip_um = float(sys.argv[3]) if len(sys.argv) > 3 else 105.0
+strip_um = float(sys.argv[3])
 
 layout = db.Layout()
 layout.read(gds)
