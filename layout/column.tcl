@@ -190,15 +190,15 @@ set y [row inputs $y {
 }]
 # mb between mb1 and mb2
 set y [row cascode $y {
-    {tap n VB} {p xmb1_0 mb1 2 VG A VB VB} {p xmb1_1 mb1 2 VG VB A VB}
-    {tap n VM} {p xmb mb 1 VG VG VM VM}
     {tap n VC} {p xmb2_0 mb2 2 VG Y VC VC} {p xmb2_1 mb2 2 VG VC Y VC}
+    {tap n VM} {p xmb mb 1 VG VG VM VM}
+    {tap n VB} {p xmb1_0 mb1 2 VG A VB VB} {p xmb1_1 mb1 2 VG VB A VB}
 }]
 set y [row cascodes $y {
-    {tap p VSS} {n xdummy_n0 m2 2 VSS VSS VSS}
+    {tap p VSS} {n xm7 m7 1 Y VSS Z} {n xdummy_n0 m2 2 VSS VSS VSS}
     {n xm2_0 m2 2 VB A RBL} {n xm4_0 m4 2 VB D3 Y} {n xm2_1 m2 2 VB RBL A} {n xm4_1 m4 2 VB Y D3}
     {n xdummy_n1 m2 2 VSS VSS VSS}
-    {n xm7 m7 1 Y Z VSS} {n xcap_a cap_a 1 A VSS VSS}
+    {n xcap_a cap_a 1 A VSS VSS}
 }]
 set y [row amplifier $y {
     {tap p VSS}
