@@ -103,7 +103,8 @@ stand in signoff/pending with their reasons.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine; it is not part of
-this repository. `make test` runs `signoff run signoff/least.toml` whole and then prints
+this repository. `make test` draws the column, runs `signoff run signoff/column.toml` (the
+drawn column alone) and `signoff run signoff/least.toml` whole, and then prints
 signoff/pending, the list of rows, cells and faults not met or not built yet, with the reason
 for each. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands on the pending list.
@@ -116,6 +117,10 @@ SIGNOFF OPEN means that everything that failed stands on the pending list.
 | `make mc SEEDS=40` | the sense-margin mismatch run at its rows' corners |
 | `make seq` | the sequencer's kit-cell netlist from rtl/lst_seq.sv (Yosys) |
 | `make netlists` | the typed-out netlists (row decoder, macro top level) and bench stimuli |
+| `make layout` | the column's GDS from layout/column.tcl (Magic), in build/layout |
+| `make drc`, `make lvs` | signoff's DRC (KLayout deck and Magic's full rules) and LVS of the drawn column |
+| `make pex` | the column's extracted netlist (capacitance only), build/extracted/lst_column.spice |
+| `make column-png` | doc/column.png from the drawn GDS (KLayout) |
 
 A macro-scale transient holds about 4 GB, so `make test` runs five simulations at a time
 (`JOBS`).
@@ -127,6 +132,7 @@ A macro-scale transient holds about 4 GB, so `make test` runs five simulations a
 | cells/ | one block a file, each a hand-written subcircuit, except lst_rowdec.sp, lst_macro.sp and lst_seq.sp, which are generated (each says so on its first line) |
 | rtl/ | the sequencer and its synthesis script |
 | tb/ | the benches, one plain ngspice deck each; tb/stim/ holds their generated stimuli; tb/blocks/ the block decks used while sizing |
-| tools/ | the generators of the typed-out netlists and stimuli |
-| signoff/ | the configuration, the byte copy of the locked limits, and the pending list |
+| tools/ | the generators of the typed-out netlists and stimuli, and the column plot |
+| layout/ | the Magic script that draws the column |
+| signoff/ | the configurations (least.toml for the macro, column.toml for the drawn column), the byte copy of the locked limits, and the pending list |
 | doc/ | datasheet, design failures (failures.md) and the review table (design_review.rst) |

@@ -54,3 +54,78 @@ under 100 mV of ripple in the block deck tb/blocks/sense_psr.sp. With the wells 
 the same deck gives 5.9 mV at tt and 7.1 mV at ss_1v62_m40 (schematic, `signoff sim`, commit
 9889f5d). The macro-level figure, which includes the movement of VB during reads, is the psr
 bench's row in the README.
+
+## Column layout
+
+![Drawn column](column.png)
+
+The column (lst_column) is drawn by layout/column.tcl in Magic from the kit's nfet_01v8 and
+pfet_01v8 generators, one finger per device, under the kit's ordinary logic rules. The figure
+shows the whole column on its side, bitcells on the left, and below it the sense strip at twice
+the scale. Each row of devices has its gate tracks below it and its source and drain tracks
+above it on the third metal, and the nets that join rows run on fourth-metal lanes. VSS, WBL,
+WBLB and VDD run through the whole column on the fourth metal, and RBL runs beside the read
+stacks from the top cell down to M1. Every port is labelled on metal in the top cell. The
+script reads each device's W and L from the schematics, so a resized device is redrawn by
+`make layout` alone.
+
+| part | height (um) | contents |
+|---|---|---|
+| sense strip | 102.24 | VB decoupling, M5/M6, source switches, M1/M3, MB1/MB/MB2, M2/M4, amplifier, reference output |
+| precharge | 7.48 | write bitline precharge and equaliser, RBL park |
+| bitcells | 16 x 10.69 | one row of the cell's eight transistors each |
+| column | 281.06 | at a pitch of 14.0 um |
+
+The drawn bounding box is 13.8 um by 281.06 um, which gives the area row's figure of
+3878.6 um2 (lst_column.area_um2). Two columns placed at the 14.0 um pitch give no error in
+Magic's full rules (a check run outside CI on a two-column GDS; the same columns 0.7 um closer
+give 92 errors).
+
+Matching follows the device pairs of the comparator and bias. M1 and M3 (two fingers each)
+and M2 and M4 (two fingers each) are interdigitated in one row each with a dummy at each end.
+M5 and M6 are four fingers each in a common-centroid group over two rows, with a dummy at
+each end of each row. MB sits between MB1 and MB2, each in its own n-well tied to its source. The
+reference mirror output (xref) sits directly under the RBL lane, next to the precharge row.
+
+### Sense delay, extracted and schematic
+
+Read-1 delay from the read wordline to the comparator output (tb/column.sp), the worse of a
+read after idle and a read after a read of 0. Extracted: `signoff run signoff/column.toml`
+(capacitance only, from the layout of commit 6e0fb58). Schematic: `signoff sim
+signoff/column.toml column --schematic` on the same commit, where the schematic carries no
+wire loads.
+
+| corner | schematic (ns) | extracted (ns) |
+|---|---|---|
+| tt_1v80_27 | 2.30 | 3.68 |
+| ss_1v62_m40 | 2.29 | 3.57 |
+| ff_1v98_85 | 2.44 | 3.93 |
+
+The column's own row, sense_read1_ns, holds the extracted delay to at most 4.5 ns. Most of the
+increase comes from node Y. In a copy of the extracted netlist at ff_1v98_85 with the wiring
+capacitance of one net removed, an earlier drawing's 4.38 ns fell to 3.11 ns without Y's,
+3.84 ns without node A's, 3.86 ns without node Z's and 4.32 ns without RBL's.
+
+| net | wiring capacitance (fF) |
+|---|---|
+| RBL | 53.8 (23.2 of it to WBLB) |
+| node A | 19.4 |
+| node Y | 16.4 |
+| node Z | 10.9 |
+| whole column | 674.5 |
+
+### FVF loop with the drawn wiring
+
+The loop bench (tb/loop.sp) builds its column from the block subcircuits and still carries
+the estimated 7.2 fF on RBL, so its phase margin does not see the drawn column. With the
+wiring capacitance above lumped to ground on RBL, node A and node Y in a copy of that bench's
+deck, the phase margin falls by 12 to 13 degrees at every corner (schematic devices, lumped
+extracted wiring, an estimate).
+
+| corner | bench as committed (deg) | with the drawn wiring (deg) |
+|---|---|---|
+| tt_1v80_27 | 68.6 | 56.1 |
+| ss_1v62_m40 | 66.1 | 53.3 |
+| ff_1v98_85 | 72.2 | 60.6 |
+| sf_1v62_85 | 70.2 | 57.6 |
+| fs_1v62_m40 | 66.7 | 54.3 |

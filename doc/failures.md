@@ -109,3 +109,17 @@ The wake bench first took VB on a column that read 1 and 0 in turn, and VB at th
 access never came within 5 mV of its final value (239 to 419 ns, or not at all), because of the
 movement above. Column 0 now holds 0 in every word, so its input stays at the idle current
 during reads and VB shows the bias start-up alone.
+
+## Extracted sense delay of the drawn column
+The first drawn column read a 1 in 4.37 ns at ff_1v98_85 after extraction, against 2.44 ns on
+the schematic (`signoff sim signoff/column.toml column`), close to its 4.5 ns row. Runs on a
+copy of the extracted netlist, each without the wiring capacitance of one net, showed node Y
+as the cause (1.3 ns), then nodes A and Z (0.5 ns each); RBL's 55 fF cost 0.06 ns. Giving the
+sensed nets the tracks nearest their devices brought the delay to 4.30 ns. Placing MB2 on the
+side of the strip where M4, the limiters and the clamp of node Y sit, and M7 at the same end
+of its row, brought it to 3.93 ns (3.68 ns at tt, 3.57 ns at ss_1v62_m40).
+
+## Read bitline lane moved away from WBLB
+Moving the RBL lane 1.55 um further from the WBLB lane halved their coupling (25.6 to
+12.8 fF), but the read delay at ff_1v98_85 rose from 4.37 to 4.38 ns, because the lane then
+passed next to node Y's lane. The lane went back beside the read stacks.
