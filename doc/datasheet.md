@@ -91,7 +91,7 @@ reference mirror output (xref) sits directly under the RBL lane, next to the pre
 
 Read-1 delay from the read wordline to the comparator output (tb/column.sp), the worse of a
 read after idle and a read after a read of 0. Extracted: `signoff run signoff/column.toml`
-(capacitance only, from the layout of commit 6e0fb58). Schematic: `signoff sim
+(capacitance only, from the layout of commit 54281d8). Schematic: `signoff sim
 signoff/column.toml column --schematic` on the same commit, where the schematic carries no
 wire loads.
 
