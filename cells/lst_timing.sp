@@ -10,8 +10,8 @@ xdrv_pl dwl_n VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.2 ad=0.17 as=0.17 pd
 xdrv_p dwl dwl_n VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdrv_n dwl dwl_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* dummy row
-* write wordline tied high: the bitline pair holds each core, 0 in the loads, 1 at the far end
+* dummy row: 15 load cells, write wordline tied high so the bitline pair holds each core at 0;
+* the 16th cell on the dummy wordline is the dummy column's cell 15, below
 xrow0 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
 xrow1 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
 xrow2 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
@@ -27,35 +27,19 @@ xrow11 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
 xrow12 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
 xrow13 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
 xrow14 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
-xrow15 dwl VDD VDD VSS drbl VDD VSS lst_bitcell
 * estimated wire: 16 segments of 5 um
 cwire_dwl dwl VSS 12f
 
-* dummy column, 15 unselected cells holding 0
-xcol0 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
-xcol1 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
-xcol2 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
-xcol3 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
-xcol4 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
-xcol5 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
-xcol6 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
-xcol7 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
-xcol8 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
-xcol9 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
-xcol10 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
-xcol11 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
-xcol12 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
-xcol13 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
-xcol14 VSS VDD VSS VDD drbl VDD VSS lst_bitcell
-* estimated wire: 16 cells at 3 um pitch
-cwire_drbl drbl VSS 7.2f
-
-* dummy sense, as in a column
-xpark drbl BE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbias PBIAS BE BE_N vb a y VDD VSS lst_vbias
-xcomparator drbl vb a a y PBIAS BE BE_N dout VDD VSS lst_fvfcc
-xsw_ref sr BE_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref drbl REFP sr VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dummy column: the data column itself, drawn and extracted with the data columns, so that
+* its bitline, comparator nodes A and Y and its wiring are theirs and the strobe tracks them.
+* Every cell holds 1 through its held-open write port (WWL at VDD, WBL high, WBLB low), cell 15
+* is read by the dummy wordline; precharge off (PCH_N high), RBL parked in power-down by the
+* column's own precharge block. The other 15 cells' read-stack leakage makes the dummy a little
+* faster than a data column whose other cells hold 0: the strobe margin and the mismatch run
+* (tb/strobe.sp) cover it.
+xdummy VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS dwl
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VDD VSS VDD BE BE_N PBIAS REFP dout VDD VSS lst_column
 
 * strobe margin, about 0.5 ns at tt
 * long channels: the delay tracks the comparator over the corners

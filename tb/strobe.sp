@@ -69,70 +69,70 @@ xmacro vdd 0 clk ce we ibias be lst_strobe_copy
 
 * word 0 holds 1 in every column, the other 15 words 0, so only the selected stack draws current
 
-.ic v(xmacro.xcol0.xcell0.q)={vdd} v(xmacro.xcol0.xcell0.qb)=0
-.ic v(xmacro.xcol0.xcell1.q)=0 v(xmacro.xcol0.xcell1.qb)={vdd}
-.ic v(xmacro.xcol0.xcell2.q)=0 v(xmacro.xcol0.xcell2.qb)={vdd}
-.ic v(xmacro.xcol0.xcell3.q)=0 v(xmacro.xcol0.xcell3.qb)={vdd}
-.ic v(xmacro.xcol0.xcell4.q)=0 v(xmacro.xcol0.xcell4.qb)={vdd}
-.ic v(xmacro.xcol0.xcell5.q)=0 v(xmacro.xcol0.xcell5.qb)={vdd}
-.ic v(xmacro.xcol0.xcell6.q)=0 v(xmacro.xcol0.xcell6.qb)={vdd}
-.ic v(xmacro.xcol0.xcell7.q)=0 v(xmacro.xcol0.xcell7.qb)={vdd}
-.ic v(xmacro.xcol0.xcell8.q)=0 v(xmacro.xcol0.xcell8.qb)={vdd}
-.ic v(xmacro.xcol0.xcell9.q)=0 v(xmacro.xcol0.xcell9.qb)={vdd}
-.ic v(xmacro.xcol0.xcell10.q)=0 v(xmacro.xcol0.xcell10.qb)={vdd}
-.ic v(xmacro.xcol0.xcell11.q)=0 v(xmacro.xcol0.xcell11.qb)={vdd}
-.ic v(xmacro.xcol0.xcell12.q)=0 v(xmacro.xcol0.xcell12.qb)={vdd}
-.ic v(xmacro.xcol0.xcell13.q)=0 v(xmacro.xcol0.xcell13.qb)={vdd}
-.ic v(xmacro.xcol0.xcell14.q)=0 v(xmacro.xcol0.xcell14.qb)={vdd}
-.ic v(xmacro.xcol0.xcell15.q)=0 v(xmacro.xcol0.xcell15.qb)={vdd}
-.ic v(xmacro.xcol1.xcell0.q)={vdd} v(xmacro.xcol1.xcell0.qb)=0
-.ic v(xmacro.xcol1.xcell1.q)=0 v(xmacro.xcol1.xcell1.qb)={vdd}
-.ic v(xmacro.xcol1.xcell2.q)=0 v(xmacro.xcol1.xcell2.qb)={vdd}
-.ic v(xmacro.xcol1.xcell3.q)=0 v(xmacro.xcol1.xcell3.qb)={vdd}
-.ic v(xmacro.xcol1.xcell4.q)=0 v(xmacro.xcol1.xcell4.qb)={vdd}
-.ic v(xmacro.xcol1.xcell5.q)=0 v(xmacro.xcol1.xcell5.qb)={vdd}
-.ic v(xmacro.xcol1.xcell6.q)=0 v(xmacro.xcol1.xcell6.qb)={vdd}
-.ic v(xmacro.xcol1.xcell7.q)=0 v(xmacro.xcol1.xcell7.qb)={vdd}
-.ic v(xmacro.xcol1.xcell8.q)=0 v(xmacro.xcol1.xcell8.qb)={vdd}
-.ic v(xmacro.xcol1.xcell9.q)=0 v(xmacro.xcol1.xcell9.qb)={vdd}
-.ic v(xmacro.xcol1.xcell10.q)=0 v(xmacro.xcol1.xcell10.qb)={vdd}
-.ic v(xmacro.xcol1.xcell11.q)=0 v(xmacro.xcol1.xcell11.qb)={vdd}
-.ic v(xmacro.xcol1.xcell12.q)=0 v(xmacro.xcol1.xcell12.qb)={vdd}
-.ic v(xmacro.xcol1.xcell13.q)=0 v(xmacro.xcol1.xcell13.qb)={vdd}
-.ic v(xmacro.xcol1.xcell14.q)=0 v(xmacro.xcol1.xcell14.qb)={vdd}
-.ic v(xmacro.xcol1.xcell15.q)=0 v(xmacro.xcol1.xcell15.qb)={vdd}
-.ic v(xmacro.xcol2.xcell0.q)={vdd} v(xmacro.xcol2.xcell0.qb)=0
-.ic v(xmacro.xcol2.xcell1.q)=0 v(xmacro.xcol2.xcell1.qb)={vdd}
-.ic v(xmacro.xcol2.xcell2.q)=0 v(xmacro.xcol2.xcell2.qb)={vdd}
-.ic v(xmacro.xcol2.xcell3.q)=0 v(xmacro.xcol2.xcell3.qb)={vdd}
-.ic v(xmacro.xcol2.xcell4.q)=0 v(xmacro.xcol2.xcell4.qb)={vdd}
-.ic v(xmacro.xcol2.xcell5.q)=0 v(xmacro.xcol2.xcell5.qb)={vdd}
-.ic v(xmacro.xcol2.xcell6.q)=0 v(xmacro.xcol2.xcell6.qb)={vdd}
-.ic v(xmacro.xcol2.xcell7.q)=0 v(xmacro.xcol2.xcell7.qb)={vdd}
-.ic v(xmacro.xcol2.xcell8.q)=0 v(xmacro.xcol2.xcell8.qb)={vdd}
-.ic v(xmacro.xcol2.xcell9.q)=0 v(xmacro.xcol2.xcell9.qb)={vdd}
-.ic v(xmacro.xcol2.xcell10.q)=0 v(xmacro.xcol2.xcell10.qb)={vdd}
-.ic v(xmacro.xcol2.xcell11.q)=0 v(xmacro.xcol2.xcell11.qb)={vdd}
-.ic v(xmacro.xcol2.xcell12.q)=0 v(xmacro.xcol2.xcell12.qb)={vdd}
-.ic v(xmacro.xcol2.xcell13.q)=0 v(xmacro.xcol2.xcell13.qb)={vdd}
-.ic v(xmacro.xcol2.xcell14.q)=0 v(xmacro.xcol2.xcell14.qb)={vdd}
-.ic v(xmacro.xcol2.xcell15.q)=0 v(xmacro.xcol2.xcell15.qb)={vdd}
-.ic v(xmacro.xcol3.xcell0.q)={vdd} v(xmacro.xcol3.xcell0.qb)=0
-.ic v(xmacro.xcol3.xcell1.q)=0 v(xmacro.xcol3.xcell1.qb)={vdd}
-.ic v(xmacro.xcol3.xcell2.q)=0 v(xmacro.xcol3.xcell2.qb)={vdd}
-.ic v(xmacro.xcol3.xcell3.q)=0 v(xmacro.xcol3.xcell3.qb)={vdd}
-.ic v(xmacro.xcol3.xcell4.q)=0 v(xmacro.xcol3.xcell4.qb)={vdd}
-.ic v(xmacro.xcol3.xcell5.q)=0 v(xmacro.xcol3.xcell5.qb)={vdd}
-.ic v(xmacro.xcol3.xcell6.q)=0 v(xmacro.xcol3.xcell6.qb)={vdd}
-.ic v(xmacro.xcol3.xcell7.q)=0 v(xmacro.xcol3.xcell7.qb)={vdd}
-.ic v(xmacro.xcol3.xcell8.q)=0 v(xmacro.xcol3.xcell8.qb)={vdd}
-.ic v(xmacro.xcol3.xcell9.q)=0 v(xmacro.xcol3.xcell9.qb)={vdd}
-.ic v(xmacro.xcol3.xcell10.q)=0 v(xmacro.xcol3.xcell10.qb)={vdd}
-.ic v(xmacro.xcol3.xcell11.q)=0 v(xmacro.xcol3.xcell11.qb)={vdd}
-.ic v(xmacro.xcol3.xcell12.q)=0 v(xmacro.xcol3.xcell12.qb)={vdd}
-.ic v(xmacro.xcol3.xcell13.q)=0 v(xmacro.xcol3.xcell13.qb)={vdd}
-.ic v(xmacro.xcol3.xcell14.q)=0 v(xmacro.xcol3.xcell14.qb)={vdd}
-.ic v(xmacro.xcol3.xcell15.q)=0 v(xmacro.xcol3.xcell15.qb)={vdd}
+.ic v(xmacro.xcol0.xcell0_q)={vdd} v(xmacro.xcol0.xcell0_qb)=0
+.ic v(xmacro.xcol0.xcell1_q)=0 v(xmacro.xcol0.xcell1_qb)={vdd}
+.ic v(xmacro.xcol0.xcell2_q)=0 v(xmacro.xcol0.xcell2_qb)={vdd}
+.ic v(xmacro.xcol0.xcell3_q)=0 v(xmacro.xcol0.xcell3_qb)={vdd}
+.ic v(xmacro.xcol0.xcell4_q)=0 v(xmacro.xcol0.xcell4_qb)={vdd}
+.ic v(xmacro.xcol0.xcell5_q)=0 v(xmacro.xcol0.xcell5_qb)={vdd}
+.ic v(xmacro.xcol0.xcell6_q)=0 v(xmacro.xcol0.xcell6_qb)={vdd}
+.ic v(xmacro.xcol0.xcell7_q)=0 v(xmacro.xcol0.xcell7_qb)={vdd}
+.ic v(xmacro.xcol0.xcell8_q)=0 v(xmacro.xcol0.xcell8_qb)={vdd}
+.ic v(xmacro.xcol0.xcell9_q)=0 v(xmacro.xcol0.xcell9_qb)={vdd}
+.ic v(xmacro.xcol0.xcell10_q)=0 v(xmacro.xcol0.xcell10_qb)={vdd}
+.ic v(xmacro.xcol0.xcell11_q)=0 v(xmacro.xcol0.xcell11_qb)={vdd}
+.ic v(xmacro.xcol0.xcell12_q)=0 v(xmacro.xcol0.xcell12_qb)={vdd}
+.ic v(xmacro.xcol0.xcell13_q)=0 v(xmacro.xcol0.xcell13_qb)={vdd}
+.ic v(xmacro.xcol0.xcell14_q)=0 v(xmacro.xcol0.xcell14_qb)={vdd}
+.ic v(xmacro.xcol0.xcell15_q)=0 v(xmacro.xcol0.xcell15_qb)={vdd}
+.ic v(xmacro.xcol1.xcell0_q)={vdd} v(xmacro.xcol1.xcell0_qb)=0
+.ic v(xmacro.xcol1.xcell1_q)=0 v(xmacro.xcol1.xcell1_qb)={vdd}
+.ic v(xmacro.xcol1.xcell2_q)=0 v(xmacro.xcol1.xcell2_qb)={vdd}
+.ic v(xmacro.xcol1.xcell3_q)=0 v(xmacro.xcol1.xcell3_qb)={vdd}
+.ic v(xmacro.xcol1.xcell4_q)=0 v(xmacro.xcol1.xcell4_qb)={vdd}
+.ic v(xmacro.xcol1.xcell5_q)=0 v(xmacro.xcol1.xcell5_qb)={vdd}
+.ic v(xmacro.xcol1.xcell6_q)=0 v(xmacro.xcol1.xcell6_qb)={vdd}
+.ic v(xmacro.xcol1.xcell7_q)=0 v(xmacro.xcol1.xcell7_qb)={vdd}
+.ic v(xmacro.xcol1.xcell8_q)=0 v(xmacro.xcol1.xcell8_qb)={vdd}
+.ic v(xmacro.xcol1.xcell9_q)=0 v(xmacro.xcol1.xcell9_qb)={vdd}
+.ic v(xmacro.xcol1.xcell10_q)=0 v(xmacro.xcol1.xcell10_qb)={vdd}
+.ic v(xmacro.xcol1.xcell11_q)=0 v(xmacro.xcol1.xcell11_qb)={vdd}
+.ic v(xmacro.xcol1.xcell12_q)=0 v(xmacro.xcol1.xcell12_qb)={vdd}
+.ic v(xmacro.xcol1.xcell13_q)=0 v(xmacro.xcol1.xcell13_qb)={vdd}
+.ic v(xmacro.xcol1.xcell14_q)=0 v(xmacro.xcol1.xcell14_qb)={vdd}
+.ic v(xmacro.xcol1.xcell15_q)=0 v(xmacro.xcol1.xcell15_qb)={vdd}
+.ic v(xmacro.xcol2.xcell0_q)={vdd} v(xmacro.xcol2.xcell0_qb)=0
+.ic v(xmacro.xcol2.xcell1_q)=0 v(xmacro.xcol2.xcell1_qb)={vdd}
+.ic v(xmacro.xcol2.xcell2_q)=0 v(xmacro.xcol2.xcell2_qb)={vdd}
+.ic v(xmacro.xcol2.xcell3_q)=0 v(xmacro.xcol2.xcell3_qb)={vdd}
+.ic v(xmacro.xcol2.xcell4_q)=0 v(xmacro.xcol2.xcell4_qb)={vdd}
+.ic v(xmacro.xcol2.xcell5_q)=0 v(xmacro.xcol2.xcell5_qb)={vdd}
+.ic v(xmacro.xcol2.xcell6_q)=0 v(xmacro.xcol2.xcell6_qb)={vdd}
+.ic v(xmacro.xcol2.xcell7_q)=0 v(xmacro.xcol2.xcell7_qb)={vdd}
+.ic v(xmacro.xcol2.xcell8_q)=0 v(xmacro.xcol2.xcell8_qb)={vdd}
+.ic v(xmacro.xcol2.xcell9_q)=0 v(xmacro.xcol2.xcell9_qb)={vdd}
+.ic v(xmacro.xcol2.xcell10_q)=0 v(xmacro.xcol2.xcell10_qb)={vdd}
+.ic v(xmacro.xcol2.xcell11_q)=0 v(xmacro.xcol2.xcell11_qb)={vdd}
+.ic v(xmacro.xcol2.xcell12_q)=0 v(xmacro.xcol2.xcell12_qb)={vdd}
+.ic v(xmacro.xcol2.xcell13_q)=0 v(xmacro.xcol2.xcell13_qb)={vdd}
+.ic v(xmacro.xcol2.xcell14_q)=0 v(xmacro.xcol2.xcell14_qb)={vdd}
+.ic v(xmacro.xcol2.xcell15_q)=0 v(xmacro.xcol2.xcell15_qb)={vdd}
+.ic v(xmacro.xcol3.xcell0_q)={vdd} v(xmacro.xcol3.xcell0_qb)=0
+.ic v(xmacro.xcol3.xcell1_q)=0 v(xmacro.xcol3.xcell1_qb)={vdd}
+.ic v(xmacro.xcol3.xcell2_q)=0 v(xmacro.xcol3.xcell2_qb)={vdd}
+.ic v(xmacro.xcol3.xcell3_q)=0 v(xmacro.xcol3.xcell3_qb)={vdd}
+.ic v(xmacro.xcol3.xcell4_q)=0 v(xmacro.xcol3.xcell4_qb)={vdd}
+.ic v(xmacro.xcol3.xcell5_q)=0 v(xmacro.xcol3.xcell5_qb)={vdd}
+.ic v(xmacro.xcol3.xcell6_q)=0 v(xmacro.xcol3.xcell6_qb)={vdd}
+.ic v(xmacro.xcol3.xcell7_q)=0 v(xmacro.xcol3.xcell7_qb)={vdd}
+.ic v(xmacro.xcol3.xcell8_q)=0 v(xmacro.xcol3.xcell8_qb)={vdd}
+.ic v(xmacro.xcol3.xcell9_q)=0 v(xmacro.xcol3.xcell9_qb)={vdd}
+.ic v(xmacro.xcol3.xcell10_q)=0 v(xmacro.xcol3.xcell10_qb)={vdd}
+.ic v(xmacro.xcol3.xcell11_q)=0 v(xmacro.xcol3.xcell11_qb)={vdd}
+.ic v(xmacro.xcol3.xcell12_q)=0 v(xmacro.xcol3.xcell12_qb)={vdd}
+.ic v(xmacro.xcol3.xcell13_q)=0 v(xmacro.xcol3.xcell13_qb)={vdd}
+.ic v(xmacro.xcol3.xcell14_q)=0 v(xmacro.xcol3.xcell14_qb)={vdd}
+.ic v(xmacro.xcol3.xcell15_q)=0 v(xmacro.xcol3.xcell15_qb)={vdd}
 
 .save v(vio) v(xmacro.se) v(xmacro.out0) v(xmacro.out1) v(xmacro.out2) v(xmacro.out3) v(xmacro.rwl0) v(xmacro.xtiming.dout)
 

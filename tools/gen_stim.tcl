@@ -169,7 +169,9 @@ proc write_sources {out accesses} {
     }
 }
 
-# stored data at the start: every cell's Q and QB set by .ic
+# stored data at the start: every cell's Q and QB set by .ic. The macro benches simulate the
+# extracted column, a flat netlist whose storage nets are labelled xcellN_q and xcellN_qb
+# (layout/column.tcl), so the names are the extracted ones, not the schematic's xcellN.q.
 proc write_state {out inverse blank {mask 0xFFFF}} {
     puts $out ".ic v(xmacro.xctrl.ckl)=0 v(xmacro.xctrl.cklb)={vdd}"
     for {set row 0} {$row < 16} {incr row} {
@@ -177,7 +179,7 @@ proc write_state {out inverse blank {mask 0xFFFF}} {
         for {set column 0} {$column < 16} {incr column} {
             set cell "xmacro.xcol$column.xcell$row"
             set q [level $word $column]
-            puts $out ".ic v($cell.q)=[expr {$q ? "{vdd}" : "0"}] v($cell.qb)=[expr {$q ? "0" : "{vdd}"}]"
+            puts $out ".ic v(${cell}_q)=[expr {$q ? "{vdd}" : "0"}] v(${cell}_qb)=[expr {$q ? "0" : "{vdd}"}]"
         }
     }
 }
