@@ -123,3 +123,21 @@ of its row, brought it to 3.93 ns (3.68 ns at tt, 3.57 ns at ss_1v62_m40).
 Moving the RBL lane 1.55 um further from the WBLB lane halved their coupling (25.6 to
 12.8 fF), but the read delay at ff_1v98_85 rose from 4.37 to 4.38 ns, because the lane then
 passed next to node Y's lane. The lane went back beside the read stacks.
+
+## Strobe fired before the extracted columns decided
+With the drawn column extracted into the strobe bench (tb/strobe.sp, `signoff sim
+signoff/least.toml strobe --corner ff_1v98_85 --samples 0`), SE rose 1.05 ns before the four
+columns' read-1 decisions. The dummy column in the timing block was a schematic copy with 7 fF
+of estimated wire on its bitline and none on nodes A and Y, while the drawn column carries
+54 fF on RBL, 19 fF on A and 16 fF on Y; the dummy decided about 1.6 ns ahead of the columns it
+stands for. Fix: the dummy column is now an instance of the data column itself (lst_column,
+every cell holding 1 through its held-open write port, cell 15 on the dummy wordline), so it is
+drawn and extracted with the data columns. Same run afterwards: slack +0.58 ns, decisions at
+14.32 ns, SE at 14.92 ns (clock rise at 10 ns), waveforms read from strobe.dat.
+
+## Initial conditions lost on the extracted column
+Every macro bench stopped with ".ic syntax error" once the column was extracted: the extracted
+column is a flat netlist whose storage nets are xcellN_q and xcellN_qb, and signoff renames a
+schematic path such as xcolumn.xcell0.q only where the drawn cell is instantiated in the deck
+itself, not inside lst_macro. Fix: tools/gen_stim.tcl and tb/strobe.sp write the extracted
+names (xmacro.xcolC.xcellR_q), the view that every macro bench simulates.
