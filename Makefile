@@ -7,7 +7,7 @@ JOBS      ?= 5
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ_PORTS := CLK RST_N PD BOK BIAS_EN CKEN EN RDY
 
-.PHONY: all seq netlists layout drc lvs pex column-png tt corners mc measure-test test clean
+.PHONY: all seq netlists layout drc lvs pex column-png tt corners mc crossings measure-test test clean
 
 STIMULI := macro power pd wake psr park ic_zero ic_checker ic_wake
 
@@ -64,6 +64,16 @@ corners: seq
 
 mc:
 	$(SIGNOFF) sim $(CONFIG) margin --samples $(SEEDS)
+
+# each block's shortest bench at the crossings of the specification's ranges that the locked
+# corners leave out (signoff/crossings.toml), once, outside CI; the datasheet records the table
+CROSSINGS       := ss_1v62_m40_rclow ff_1v62_85_rchigh ff_1v98_m40_rchigh
+CROSSING_BENCHES := margin loop hold strobe
+crossings: seq netlists layout
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $$corner --samples 0 -j 2 \
+	    --out build/crossings/$$bench-$$corner > build/crossings-$$bench-$$corner.log 2>&1; \
+	  echo "$$bench $$corner exit $$?"; tail -3 build/crossings-$$bench-$$corner.log; done; done
 
 # known-answer tests of the measurement code in tb/measure.tcl
 measure-test:
