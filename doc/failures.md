@@ -141,3 +141,12 @@ column is a flat netlist whose storage nets are xcellN_q and xcellN_qb, and sign
 schematic path such as xcolumn.xcell0.q only where the drawn cell is instantiated in the deck
 itself, not inside lst_macro. Fix: tools/gen_stim.tcl and tb/strobe.sp write the extracted
 names (xmacro.xcolC.xcellR_q), the view that every macro bench simulates.
+
+## Strobe margin under mismatch at the fast corner
+With the dummy column drawn like the data columns, the strobe mismatch run at ff_1v98_85
+(`signoff sim signoff/least.toml strobe --corner ff_1v98_85 --samples 40 -j 2`, extracted
+column, four delay stages) gave a decision-to-SE slack of -0.156 to 0.929 ns, mean 0.381 ns,
+sigma 0.269 ns: 4 of 40 samples negative. In the worst sample (sample 5) the dummy decided
+0.25 ns early and column 2 0.45 ns late. The delay after the dummy's decision was 0.58 ns
+against a sigma of 0.27 ns. Fix: eight delay stages, 1.10 ns of slack at ff without mismatch
+(same bench, `--samples 0`); the 40-sample runs at ss and ff follow below.
