@@ -41,24 +41,21 @@ xdummy VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS dwl
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + VDD VSS VDD BE BE_N PBIAS REFP dout VDD VSS lst_column
 
-* strobe margin, eight long-channel stages: SE 1.1 ns after a nominal column's decision at
-* ff_1v98_85 (tb/strobe.sp, extracted column); the mismatch run there put the slack's sigma at
-* 0.27 ns, and four stages (0.58 ns) left 4 of 40 samples negative
-* long channels: the delay tracks the comparator over the corners
+* strobe margin: four stages after the dummy's decision. Long-channel inverters slow down at
+* ss_1v62_m40 while the comparator, fed by I_B, does not, and the mismatch runs (tb/strobe.sp,
+* extracted column) need the most margin at ff_1v98_85 (slack sigma 0.27 ns against 0.17 ns at
+* ss). So the second stage's rising edge, on SE's path, is starved by a PBIAS source: its delay
+* goes as C V_DD / I_B, longer at ff's higher supply, like the margin it must give.
 xdelay0 dout d0 VDD VSS lst_timing_slow
-xdelay1 d0 d1 VDD VSS lst_timing_slow
+xdelay1 d0 d1 PBIAS VDD VSS lst_timing_starved
 xdelay2 d1 d2 VDD VSS lst_timing_slow
 xdelay3 d2 d3 VDD VSS lst_timing_slow
-xdelay4 d3 d4 VDD VSS lst_timing_slow
-xdelay5 d4 d5 VDD VSS lst_timing_slow
-xdelay6 d5 d6 VDD VSS lst_timing_slow
-xdelay7 d6 d7 VDD VSS lst_timing_slow
 
 * strobe, reads only, falls with RCLK
 xse_nr se_n RCLK se_s VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xse_nd se_s d7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xse_nd se_s d3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xse_pr se_n RCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xse_pd se_n d7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xse_pd se_n d3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * 16 data-out strobe inputs and 80 um of line, about 55 fF
 xse_p SE se_n VDD VDD sky130_fd_pr__pfet_01v8 w=6.3 l=0.2 ad=1.83 as=1.83 pd=13.18 ps=13.18
 xse_n SE se_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
@@ -73,4 +70,13 @@ xdwlf_n DWLF dwl_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 .subckt lst_timing_slow A Y VDD VSS
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends
+
+.subckt lst_timing_starved A Y PBIAS VDD VSS
+* source: PBIAS sets about 1 uA/um at l=1 (as M5 and M6); w=3 gives SE 1.2 ns after a nominal
+* column's decision at ff_1v98_85 (12 uA gave 0.49 ns, 4 uA 0.98 ns; tb/strobe.sp, --samples 0);
+* off in power-down, when Y rests low
+xsrc S PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp Y A S VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends

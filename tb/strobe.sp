@@ -137,7 +137,7 @@ xmacro vdd 0 clk ce we ibias be lst_strobe_copy
 .save v(vio) v(xmacro.se) v(xmacro.out0) v(xmacro.out1) v(xmacro.out2) v(xmacro.out3) v(xmacro.rwl0) v(xmacro.xtiming.dout)
 
 .control
-tran 50p 36n
+tran 50p 40n
 set wr_singlescale
 set wr_vecnames
 wrdata strobe.dat v(vio) v(xmacro.se) v(xmacro.out0) v(xmacro.out1) v(xmacro.out2) v(xmacro.out3)

@@ -150,3 +150,15 @@ sigma 0.269 ns: 4 of 40 samples negative. In the worst sample (sample 5) the dum
 0.25 ns early and column 2 0.45 ns late. The delay after the dummy's decision was 0.58 ns
 against a sigma of 0.27 ns. Fix: eight delay stages, 1.10 ns of slack at ff without mismatch
 (same bench, `--samples 0`); the 40-sample runs at ss and ff follow below.
+
+## Strobe delay of long-channel inverters slow at the cold corner
+Eight long-channel delay stages (above) gave, at ss_1v62_m40 over 40 samples (`signoff sim
+signoff/least.toml strobe --corner ss_1v62_m40 --samples 40 -j 2`, extracted column), a slack
+of 1.50 to 2.08 ns (mean 1.75, sigma 0.17 ns) where SE came inside the window, and in 10
+samples SE of the second read came after the bench's 36 ns end, so those read -20 ns (no SE).
+The inverters slow down at ss, 1.62 V, -40 C while the comparator, fed by the constant bias
+current, does not: the margin grew where it is least needed and cost read access. Fix: four
+stages again, the second one's rising edge starved by a PBIAS source, so its delay goes as
+C V_DD / I_B and is longest at ff_1v98_85, where the mismatch needs it; the bench runs to 40 ns.
+At ff_1v98_85 and ss_1v62_m40 without mismatch: a 12 uA source gave 0.49 and 0.77 ns of slack,
+4 uA gave 0.98 and 1.17 ns.
