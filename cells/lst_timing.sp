@@ -73,7 +73,7 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2
 .ends
 
 .subckt lst_timing_starved A Y PBIAS VDD VSS
-* source: PBIAS sets about 1 uA/um at l=1 (as M5 and M6); w=3 gives SE 1.2 ns after a nominal
+* source: PBIAS sets about 1 uA/um at l=1 (as M5 and M6); w=3 gives SE 1.30 ns after a nominal
 * column's decision at ff_1v98_85 (12 uA gave 0.49 ns, 4 uA 0.98 ns; tb/strobe.sp, --samples 0);
 * off in power-down, when Y rests low
 xsrc S PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

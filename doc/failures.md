@@ -162,3 +162,8 @@ stages again, the second one's rising edge starved by a PBIAS source, so its del
 C V_DD / I_B and is longest at ff_1v98_85, where the mismatch needs it; the bench runs to 40 ns.
 At ff_1v98_85 and ss_1v62_m40 without mismatch: a 12 uA source gave 0.49 and 0.77 ns of slack,
 4 uA gave 0.98 and 1.17 ns.
+A 3 uA source gave 1.30 ns at ff_1v98_85 without mismatch, and over 40 samples a slack of
+0.368 to 1.773 ns at ff_1v98_85 (sigma 0.31 ns, worst sample 24: column 3 decided 0.80 ns after
+column 1, SE 0.40 ns after it) and 0.697 to 1.738 ns at ss_1v62_m40 (sigma 0.21 ns), all
+samples positive (`signoff sim signoff/least.toml strobe --corner C --samples 40 -j 2`,
+extracted column, commit after this note); waveforms of the worst sample read from strobe.dat.
