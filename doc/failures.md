@@ -166,4 +166,4 @@ A 3 uA source gave 1.30 ns at ff_1v98_85 without mismatch, and over 40 samples a
 0.368 to 1.773 ns at ff_1v98_85 (sigma 0.31 ns, worst sample 24: column 3 decided 0.80 ns after
 column 1, SE 0.40 ns after it) and 0.697 to 1.738 ns at ss_1v62_m40 (sigma 0.21 ns), all
 samples positive (`signoff sim signoff/least.toml strobe --corner C --samples 40 -j 2`,
-extracted column, commit after this note); waveforms of the worst sample read from strobe.dat.
+extracted column, commit 4ba4ef7); waveforms of the worst sample read from strobe.dat.
