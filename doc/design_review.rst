@@ -169,7 +169,12 @@ netlist of the sense column it ran on).
      - transient mismatch run of a column with the dummy column (tb/strobe.sp: the timing,
        replica and four columns with every column's load), 40 fixed seeds at ss_1v62_m40 and
        ff_1v98_85; the least decision-to-SE slack over the samples is a row
-     - strobe bench, row strobe_mismatch_slack_ns; RESULT_C5
+     - strobe bench, row strobe_mismatch_slack_ns; met over 40 samples: least
+       slack 0.368 ns at ff_1v98_85 (sigma 0.31 ns) and 0.697 ns at ss_1v62_m40 (sigma 0.21 ns),
+       extracted column, commit 4ba4ef7, `signoff sim signoff/least.toml strobe --corner C
+       --samples 40 -j 2`. On the extracted column the schematic dummy fired SE 1.05 ns before
+       the columns decided; the dummy column is now the drawn data column, and the SE delay's
+       second stage is starved by PBIAS (doc/failures.md)
    * - C6 no known-answer test of the benches' measurement code
      - medium
      - measurement moved from the decks into tb/measure.tcl; tests/cases/ feeds it signals with a
