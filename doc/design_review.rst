@@ -174,7 +174,8 @@ netlist of the sense column it ran on).
        extracted column, commit 4ba4ef7, `signoff sim signoff/least.toml strobe --corner C
        --samples 40 -j 2`. On the extracted column the schematic dummy fired SE 1.05 ns before
        the columns decided; the dummy column is now the drawn data column, and the SE delay's
-       second stage is starved by PBIAS (doc/failures.md)
+       second stage is starved by PBIAS (Design failures, "Strobe delay of long-channel inverters slow at
+       the cold corner")
    * - C6 no known-answer test of the benches' measurement code
      - medium
      - measurement moved from the decks into tb/measure.tcl; tests/cases/ feeds it signals with a
