@@ -154,7 +154,8 @@ proc wave::points_high {times values level from to} {
 namespace eval measure {}
 namespace eval bench {}
 
-# expected accesses, from tools/gen_stim.tcl: {op cycle address word} and the clock
+# expected accesses, from tools/gen_stim.tcl: {op cycle address word} and the clock; op P is a
+# word stored before the run (cycle -1)
 proc measure::expected {file} {
     if {![file readable $file]} { error "no expectation file $file" }
     set channel [open $file r]
@@ -165,7 +166,7 @@ proc measure::expected {file} {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 2 && [lindex $fields 0] in {period first_rise}} {
             dict set timing [lindex $fields 0] [expr {[lindex $fields 1] * 1e-9}]
-        } elseif {[llength $fields] == 4 && [lindex $fields 0] in {W R X Z}
+        } elseif {[llength $fields] == 4 && [lindex $fields 0] in {P W R X Z}
                   && [string is integer -strict [lindex $fields 1]]} {
             lappend accesses $fields
         } else {
@@ -180,8 +181,9 @@ proc measure::expected {file} {
     return [list $timing $accesses]
 }
 
+# half the input supply at the run's end (a start-up bench ramps it from 0)
 proc measure::half {wave} {
-    set supply [lindex [wave::column $wave v(vio)] 0]
+    set supply [lindex [wave::column $wave v(vio)] end]
     if {$supply < 1.0} { error "supply reference v(vio) reads $supply V" }
     return [expr {$supply / 2}]
 }
@@ -299,6 +301,23 @@ proc measure::wake_reads {wave expectation access_limit {bits 16}} {
     return [dict create first $first wrong $wrong accepted $accepted]
 }
 
+# the time Q is valid in the read whose clock rises at rise: its latest Q edge within limit of
+# the rise, or the rise itself when no bit changes
+proc measure::valid_after {wave rise limit {bits 16}} {
+    set half [measure::half $wave]
+    set times [wave::column $wave time]
+    set valid $rise
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set values [wave::column $wave v(q$bit)]
+        set from $rise
+        while {[set edge [wave::cross $times $values $half either $from [expr {$rise + $limit}]]] ne ""} {
+            set valid [expr {max($valid, $edge)}]
+            set from [expr {$edge + 1e-12}]
+        }
+    }
+    return $valid
+}
+
 # settling of a bias node after release: its awake value is the mean over the last span of
 # the run; the figure is the last time it is more than tolerance away, once it has crossed half
 # of the awake value after release; empty when it never leaves the tolerance band's far side
@@ -318,6 +337,157 @@ proc measure::settle {times values release span tolerance} {
     if {$outside eq ""} { set outside $crossed }
     if {$outside > $end - $span} { return [list "" $awake] }
     return [list [expr {$outside - $release}] $awake]
+}
+
+# every access of the expectation as the macro met it: RDY and the clock gate CKEN at its CLK
+# rise, the word on Q at the access limit after the rise (reads), and, while RDY is low and the
+# gate open, the Q edges from the rise until the gate closes or the cycle ends
+proc measure::accesses {wave expectation access_limit {bits 16}} {
+    lassign $expectation timing accesses
+    set period [dict get $timing period]
+    set first_rise [dict get $timing first_rise]
+    set half [measure::half $wave]
+    set times [wave::column $wave time]
+    set ready [wave::column $wave v(rdy)]
+    set gate [wave::column $wave v(xmacro.cken)]
+    for {set bit 0} {$bit < $bits} {incr bit} { set q($bit) [wave::column $wave v(q$bit)] }
+    set records {}
+    foreach access $accesses {
+        lassign $access op cycle address word
+        if {$op eq "P"} continue
+        set rise [expr {$first_rise + $cycle * $period}]
+        set end [expr {$rise + $period}]
+        set record [dict create op $op cycle $cycle address $address word $word rise $rise]
+        set is_ready [expr {[wave::at $times $ready $rise] > $half}]
+        set is_open [expr {[wave::at $times $gate $rise] > $half}]
+        dict set record ready $is_ready
+        dict set record gate $is_open
+        set got ""
+        if {$op in {R Z}} {
+            set got 0
+            set sample [expr {$rise + $access_limit}]
+            for {set bit 0} {$bit < $bits} {incr bit} {
+                if {[wave::at $times $q($bit) $sample] > $half} { set got [expr {$got | (1 << $bit)}] }
+            }
+        }
+        dict set record got $got
+        set edges 0
+        if {!$is_ready && $is_open} {
+            set close [wave::cross $times $gate $half fall $rise $end]
+            if {$close eq ""} { set close $end }
+            for {set bit 0} {$bit < $bits} {incr bit} {
+                incr edges [wave::edges $times $q($bit) $half $rise $close]
+            }
+        }
+        dict set record edges $edges
+        lappend records $record
+    }
+    return $records
+}
+
+proc measure::ones {word} {
+    set count 0
+    while {$word != 0} { incr count [expr {$word & 1}] ; set word [expr {$word >> 1}] }
+    return $count
+}
+
+# refused accesses (X, Z): those that met RDY high, the bits that the first read with RDY high
+# after a refused write finds changed, and the Q edges while the gate was open; the expectation
+# holds every refused write as not taken
+proc measure::refused {records {bits 16}} {
+    set mask [expr {(1 << $bits) - 1}]
+    set taken 0
+    set changed 0
+    set q_edges 0
+    set open 0
+    set pending {}
+    foreach record $records {
+        foreach key {op address word ready gate got edges} { set $key [dict get $record $key] }
+        if {$op in {X Z}} {
+            if {$ready} { incr taken }
+            if {!$ready && $gate} { incr open ; incr q_edges $edges }
+            if {$op eq "X"} { dict set pending $address 1 }
+        } elseif {$op eq "W" && $ready} {
+            dict unset pending $address
+        } elseif {$op eq "R" && $ready && [dict exists $pending $address]} {
+            incr changed [measure::ones [expr {($got ^ $word) & $mask}]]
+            dict unset pending $address
+        }
+    }
+    if {[dict size $pending] > 0} {
+        error "refused writes to [join [lsort -integer [dict keys $pending]] {, }] never read back"
+    }
+    return [dict create taken $taken changed_bits $changed q_edges $q_edges open_cycles $open]
+}
+
+# reads from a cold start: the data are unknown until a write taken with RDY high; every read
+# with RDY high of a known word is judged; the cycles of reads refused with RDY low are listed
+proc measure::cold_reads {records {bits 16}} {
+    set mask [expr {(1 << $bits) - 1}]
+    set errors 0
+    set wrong 0
+    set judged 0
+    set refused {}
+    foreach record $records {
+        foreach key {op cycle address word ready got} { set $key [dict get $record $key] }
+        if {$op eq "W" && $ready} { set memory($address) [expr {$word & $mask}] }
+        if {$op ne "R"} continue
+        if {!$ready} { lappend refused $cycle ; continue }
+        if {![info exists memory($address)]} continue
+        incr judged
+        set count [measure::ones [expr {($got ^ $memory($address)) & $mask}]]
+        incr errors $count
+        if {$count > 0} { incr wrong }
+    }
+    return [dict create bit_errors $errors wrong $wrong judged $judged refused $refused]
+}
+
+# power-down entry: the write in flight as PD rises (the write whose cycle holds the rise) may
+# complete or not, so its word reads back wholly old or wholly new until the next write to it;
+# every other read with RDY high gives the expected word; an access that meets RDY otherwise than
+# its op expects (W, R high; X, Z low) is a sequence error
+proc measure::pd_entry {records expectation pd_rises {bits 16}} {
+    lassign $expectation timing accesses
+    set period [dict get $timing period]
+    set mask [expr {(1 << $bits) - 1}]
+    foreach access $accesses {
+        lassign $access op cycle address word
+        if {$op eq "P"} { set memory($address) [expr {$word & $mask}] }
+    }
+    set in_flight {}
+    foreach t $pd_rises {
+        set found ""
+        foreach record $records {
+            set rise [dict get $record rise]
+            if {[dict get $record op] eq "W" && $rise <= $t && $t < $rise + $period} { set found [dict get $record cycle] }
+        }
+        if {$found eq ""} { error "no write in flight at the PD rise at [expr {$t * 1e9}] ns" }
+        lappend in_flight $found
+    }
+    set sequence 0
+    set partial 0
+    set errors 0
+    foreach record $records {
+        foreach key {op cycle address word ready got} { set $key [dict get $record $key] }
+        set word [expr {$word & $mask}]
+        if {($op in {W R}) != $ready} { incr sequence }
+        if {$op eq "W" && $cycle in $in_flight} {
+            if {![info exists memory($address)]} { error "write in flight at cycle $cycle to a word not known" }
+            set either($address) [list $memory($address) $word]
+            set memory($address) $word
+        } elseif {$op eq "W" && $ready} {
+            set memory($address) $word
+            unset -nocomplain either($address)
+        } elseif {$op eq "R" && $ready} {
+            set got [expr {$got & $mask}]
+            if {[info exists either($address)]} {
+                if {$got ni $either($address)} { incr partial }
+            } else {
+                incr errors [measure::ones [expr {$got ^ $word}]]
+            }
+        }
+    }
+    return [dict create sequence $sequence partial $partial bit_errors $errors in_flight [llength $in_flight]]
 }
 
 # read-1 and read-0 margins from triangle ramps of added bitline current: the decision flips
@@ -546,6 +716,144 @@ proc bench::hold {folder} {
     puts "hold_taken_ns = [expr {[dict get $result latest] * 1e9}]"
     puts "hold_refused_ns = [expr {[dict get $result refused] * 1e9}]"
     puts "hold_margin_ns = [expr {([dict get $result hold] - [dict get $result refused]) * 1e9}]"
+}
+
+# start-up of the two-column copy from every node at 0 V: PD low, PD high, and the pin open
+proc bench::startup {folder} {
+    set expectation [measure::expected tb/stim/startup.exp]
+    set errors 0
+    set wrong 0
+    set refused 0
+    set q_edges 0
+    foreach run {pdlow pdhigh} {
+        set wave [wave::load [file join $folder startup_$run.dat]]
+        set records [measure::accesses $wave $expectation 10e-9 2]
+        set reads [measure::cold_reads $records 2]
+        if {[dict get $reads judged] == 0} { error "$run: no read judged" }
+        incr errors [dict get $reads bit_errors]
+        incr wrong [dict get $reads wrong]
+        # the checkerboard pass, from cycle 18 (tools/gen_stim.tcl), must be accepted whole
+        foreach cycle [dict get $reads refused] { if {$cycle >= 18} { incr refused } }
+        foreach record $records { incr q_edges [dict get $record edges] }
+        # the bias start-up, from power-on or from PD's fall, taken from the waveform
+        set times [wave::column $wave time]
+        set release [expr {$run eq "pdlow" ? 0.0 : [wave::cross $times [wave::column $wave v(pd)] [measure::half $wave] fall 40e-9 70e-9]}]
+        if {$release eq ""} { error "$run: no PD release" }
+        lassign [measure::settle $times [wave::column $wave v(xmacro.xcol0.vb)] $release 100e-9 5e-3] settle awake
+        if {$settle ne ""} { puts "vb_settle_${run}_ns = [expr {$settle * 1e9}]" }
+        puts "reads_judged_$run = [dict get $reads judged]"
+    }
+    puts "bit_errors = $errors"
+    puts "wrong_reads = $wrong"
+    puts "reads_refused = $refused"
+    puts "refused_q_edges = $q_edges"
+
+    # pin open: RDY low after the supply ramp, through the cold start and a second wake-up
+    set wave [wave::load [file join $folder startup_nopin.dat]]
+    set half [measure::half $wave]
+    set times [wave::column $wave time]
+    set gate [wave::column $wave v(xmacro.cken)]
+    set end [lindex $times end]
+    if {[wave::edges $times $gate $half 25e-9 $end] < 3} {
+        error "nopin: the clock gate did not open, close and open again: the sequencer did not wake twice"
+    }
+    puts "nopin_rdy_samples = [wave::points_high $times [wave::column $wave v(rdy)] $half 25e-9 $end]"
+}
+
+# power-down entered at eight phases of the clock on the two-column copy
+proc bench::pdphase {folder} {
+    set wave [wave::load [file join $folder pdphase.dat]]
+    set expectation [measure::expected tb/stim/pdphase.exp]
+    set half [measure::half $wave]
+    set times [wave::column $wave time]
+    set pd [wave::column $wave v(pd)]
+    set rises {}
+    set from 60e-9
+    while {[set t [wave::cross $times $pd $half rise $from [lindex $times end]]] ne ""} {
+        lappend rises $t
+        set from [expr {$t + 1e-9}]
+    }
+    if {[llength $rises] != 8} { error "[llength $rises] PD rises, not 8" }
+    # the phase of each rise after the CLK rise before it
+    set clock [wave::column $wave v(clk)]
+    set phases {}
+    foreach t $rises {
+        set edge ""
+        set from [expr {$t - 20e-9}]
+        while {[set next [wave::cross $times $clock $half rise $from $t]] ne ""} {
+            set edge $next
+            set from [expr {$next + 1e-9}]
+        }
+        if {$edge eq ""} { error "no CLK rise before the PD rise at [expr {$t * 1e9}] ns" }
+        lappend phases [format %.1f [expr {($t - $edge) * 1e9}]]
+    }
+    if {[llength [lsort -unique -real $phases]] != 8} { error "PD phases not distinct: $phases" }
+    set records [measure::accesses $wave $expectation 10e-9 2]
+    set entry [measure::pd_entry $records $expectation $rises 2]
+    set refused [measure::refused $records 2]
+    if {[dict get $refused open_cycles] == 0} { error "no refused access with the clock gate open" }
+    puts "pd_phases_ns = [join $phases {, }]"
+    puts "phases_run = [llength $phases]"
+    puts "phase_errors = [expr {[dict get $entry sequence] + [dict get $entry partial] + [dict get $entry bit_errors]}]"
+    puts "partial_words = [dict get $entry partial]"
+    puts "sequence_errors = [dict get $entry sequence]"
+    puts "refused_data_errors = [expr {[dict get $refused taken] + [dict get $refused changed_bits]}]"
+    puts "refused_q_edges = [dict get $refused q_edges]"
+    puts "refused_open_cycles = [dict get $refused open_cycles]"
+}
+
+# wake-up from power-down with a read every cycle once RDY is high
+proc bench::wake {folder} {
+    set wave [wave::load [file join $folder wake.dat]]
+    set expectation [measure::expected tb/stim/wake.exp]
+    set half [measure::half $wave]
+    set times [wave::column $wave time]
+    set release [wave::cross $times [wave::column $wave v(pd)] $half fall 40e-9 60e-9]
+    if {$release eq ""} { error "no PD release near 51 ns" }
+    set reads [measure::wake_reads $wave $expectation 10e-9]
+    if {[dict get $reads accepted] == 0} { error "no read accepted with RDY high" }
+    puts "wrong_reads = [dict get $reads wrong]"
+    # wake-up: PD release to the time Q is valid in the first accepted read, its latest Q edge
+    if {[dict get $reads wrong] == 0} {
+        set valid [measure::valid_after $wave [expr {[dict get $reads first] - 10e-9}] 10e-9]
+        puts "t_wake_ns = [expr {($valid - $release) * 1e9}]"
+    }
+    # VB of column 0, which holds 0 in every word, from the waveform
+    lassign [measure::settle $times [wave::column $wave v(xmacro.xcol0.vb)] $release 60e-9 5e-3] settle awake
+    puts "vb_awake_v = $awake"
+    if {$settle ne ""} { puts "t_vb_settle_ns = [expr {$settle * 1e9}]" }
+    set refused [measure::refused [measure::accesses $wave $expectation 10e-9] 16]
+    if {[dict get $refused open_cycles] == 0} { error "no refused access with the clock gate open" }
+    puts "refused_data_errors = [expr {[dict get $refused taken] + [dict get $refused changed_bits]}]"
+    puts "refused_q_edges = [dict get $refused q_edges]"
+    puts "refused_open_cycles = [dict get $refused open_cycles]"
+}
+
+# power-down during a write, 1 us with clock and inputs running, read back
+proc bench::pd {folder} {
+    set wave [wave::load [file join $folder pd.dat]]
+    set expectation [measure::expected tb/stim/pd.exp]
+    set half [measure::half $wave]
+    set times [wave::column $wave time]
+    set reads [measure::reads $wave $expectation]
+    # wordline clocks while in power-down, after the access in flight
+    set clocked 0
+    foreach name {v(xmacro.rclk) v(xmacro.wclk)} {
+        incr clocked [wave::points_high $times [wave::column $wave $name] $half 400e-9 1250e-9]
+    }
+    # currents over the last 750 ns of power-down: VDD alone, and the IBIAS pin
+    set i_pd [wave::average $times [wave::column $wave i(vsupply)] 500e-9 1250e-9]
+    set i_pin [wave::average $times [wave::column $wave i(vpin_meter)] 500e-9 1250e-9]
+    if {$i_pd >= 0} { error "no power-down current drawn from the supply" }
+    set refused [measure::refused [measure::accesses $wave $expectation 10e-9] 16]
+    if {[dict get $refused open_cycles] == 0} { error "no refused access with the clock gate open" }
+    puts "bit_errors = [dict get $reads bit_errors]"
+    puts "i_pd_ua = [expr {-$i_pd * 1e6}]"
+    puts "i_pin_pd_ua = [expr {-$i_pin * 1e6}]"
+    puts "wordline_samples = $clocked"
+    puts "refused_data_errors = [expr {[dict get $refused taken] + [dict get $refused changed_bits]}]"
+    puts "refused_q_edges = [dict get $refused q_edges]"
+    puts "refused_open_cycles = [dict get $refused open_cycles]"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "measure.tcl"} {

@@ -70,39 +70,48 @@ proc pattern_power {} {
 }
 
 proc pattern_pd {} {
-    # a write in flight when PD rises, reads while the sequencer drains, then writes that must be
-    # ignored for 1 us of power-down, and after release a read of every word
+    # a write in flight when PD rises 3 ns into cycle 12, reads while the sequencer drains, a read
+    # in the drain cycle (16), writes of the complement of the stored word for 1 us of
+    # power-down, writes and reads in the wake count (66 to 69), all to be refused, and after
+    # release a read of every word; the drain read's word differs in every bit from Q
     set accesses [list [list 12 W 5 [checker 5 1]]]
     for {set cycle 13} {$cycle < 16} {incr cycle} { lappend accesses [list $cycle R 3 0] }
-    for {set cycle 16} {$cycle < 66} {incr cycle} {
-        lappend accesses [list $cycle W [expr {$cycle % 16}] [checker $cycle [expr {$cycle % 3 == 0}]]]
+    lappend accesses [list 16 Z 0 0]
+    for {set cycle 17} {$cycle < 70} {incr cycle} {
+        set op [expr {$cycle < 66 || $cycle % 2 == 0 ? "X" : "Z"}]
+        lappend accesses [list $cycle $op [expr {$cycle % 16}] 0]
     }
-    lappend accesses [list 66 N 0 0]
+    lappend accesses [list 70 N 0 0]
     for {set cycle 72} {$cycle < 88} {incr cycle} { lappend accesses [list $cycle R [expr {$cycle % 16}] 0] }
     lappend accesses [list 88 N 0 0]
     return $accesses
 }
 
 proc pattern_wake {} {
-    # a read every cycle from release on
+    # PD falls 1 ns after the CLK rise of cycle 2: the sequencer wakes at 5, opens the clock gate
+    # from 6 and raises RDY at 10; until then writes of the complement of the stored word and
+    # reads, all to be refused, to words 8 on, which are read from 10 on; then a read every cycle
     set accesses {}
-    for {set cycle 2} {$cycle < 24} {incr cycle} { lappend accesses [list $cycle R [expr {$cycle % 16}] 0] }
+    for {set cycle 2} {$cycle < 10} {incr cycle} {
+        lappend accesses [list $cycle [expr {$cycle % 2 ? "Z" : "X"}] [expr {($cycle + 8) % 16}] 0]
+    }
+    for {set cycle 10} {$cycle < 24} {incr cycle} { lappend accesses [list $cycle R [expr {$cycle % 16}] 0] }
     return $accesses
 }
 
 proc pattern_startup {} {
-    # from a cold start: a write and a read of word 0 in turn from the reset on, with data that
-    # change every pair, so a read accepted too early shows; then, once RDY is high, the
-    # checkerboard to every word, read it, its inverse, read that
+    # from a cold start: a write and a read of word 0 in turn from cycle 2, with data that change
+    # every pair, so a read accepted too early shows; from cycle 18, once RDY is high, the
+    # checkerboard to every word, then a read of every word
     set accesses {}
-    for {set cycle 24} {$cycle < 40} {incr cycle 2} {
+    for {set cycle 2} {$cycle < 18} {incr cycle 2} {
         lappend accesses [list $cycle W 0 [checker 0 [expr {($cycle / 2) % 2}]]]
         lappend accesses [list [expr {$cycle + 1}] R 0 0]
     }
-    set cycle 40
-    foreach {op inverse} {W 0 R 0 W 1 R 1} {
+    set cycle 18
+    foreach op {W R} {
         for {set address 0} {$address < 16} {incr address} {
-            lappend accesses [list $cycle $op $address [checker $address $inverse]]
+            lappend accesses [list $cycle $op $address [checker $address 0]]
             incr cycle
         }
     }
@@ -117,21 +126,30 @@ set pd_phases {0.5 3 5.5 8 10.5 13 15.5 18}
 set pd_cycles 6
 
 proc pattern_pdphase {} {
-    # event k: a write of the inverse to word k as PD rises, reads of word k while the sequencer
-    # drains, then from the drain cycle on a write of the inverse to word 8 + k and a read of it
-    # in turn, through power-down and the wake count; after the eighth event a read of every word
+    # event k, from cycle s = 14 + 20 k: a write of the inverse to word k as PD rises; reads of
+    # word k at s + 1 to s + 3, while RDY is still high; the drain cycle s + 4 and the wake count
+    # s + 10 to s + 13 with the clock gate open and RDY low, power-down between: writes of the
+    # complement of word 8 + k and reads of it in turn, all to be refused (the drain cycle reads
+    # for even k, writes for odd k; a read of word 8 + k there would move Q in every bit); from
+    # s + 14, with RDY high, word 8 + k read, written with its complement, read, and word k read
+    # again; after the eighth event a read of every word
     global pd_first pd_spacing pd_phases
     set ::pd_source 1
     set accesses {}
     for {set event 0} {$event < [llength $pd_phases]} {incr event} {
         set start [expr {$pd_first + $event * $pd_spacing}]
+        set other [expr {8 + $event}]
         lappend accesses [list $start W $event [checker $event 1]]
         for {set step 1} {$step < 4} {incr step} { lappend accesses [list [expr {$start + $step}] R $event 0] }
-        set other [expr {8 + $event}]
-        for {set step 4} {$step < $pd_spacing} {incr step} {
-            set op [expr {$step % 2 ? "R" : "W"}]
-            lappend accesses [list [expr {$start + $step}] $op $other [checker $other 1]]
+        for {set step 4} {$step < 14} {incr step} {
+            set op [expr {($step + $event) % 2 ? "X" : "Z"}]
+            lappend accesses [list [expr {$start + $step}] $op $other 0]
         }
+        lappend accesses [list [expr {$start + 14}] R $other 0]
+        lappend accesses [list [expr {$start + 15}] W $other [checker $other 1]]
+        lappend accesses [list [expr {$start + 16}] R $other 0]
+        lappend accesses [list [expr {$start + 17}] R $event 0]
+        lappend accesses [list [expr {$start + 18}] N 0 0]
     }
     set cycle [expr {$pd_first + [llength $pd_phases] * $pd_spacing}]
     for {set address 0} {$address < 16} {incr address} {
@@ -255,31 +273,61 @@ proc write_state {out inverse blank {mask 0xFFFF} {columns 16}} {
     }
 }
 
-# expected words: each read's data from the preload and the writes taken before it
-proc write_expected {out accesses preload} {
-    global period first_rise
-    for {set row 0} {$row < 16} {incr row} {
-        switch -- $preload {
-            zero    { set memory($row) 0 }
-            checker { set memory($row) [checker $row 0] }
-            wake    { set memory($row) [expr {[checker $row 0] & 0xFFFE}] }
-        }
+# the preload of each bench, and the data of each refused write: the complement of the word
+# stored at its address, so a write that lands changes every bit
+array set preloads {
+    macro zero power checker pd checker psr checker park checker wake wake startup none
+    pdphase checker
+}
+
+proc preload {kind row} {
+    switch -- $kind {
+        zero    { return 0 }
+        checker { return [checker $row 0] }
+        wake    { return [expr {[checker $row 0] & 0xFFFE}] }
+        none    { return -1 }
     }
-    puts $out "period $period"
-    puts $out "first_rise $first_rise"
+    error "no preload $kind"
+}
+
+proc complement_refused {accesses kind} {
+    for {set row 0} {$row < 16} {incr row} { set memory($row) [preload $kind $row] }
+    set result {}
     foreach access $accesses {
         lassign $access cycle op address word
         switch -- $op {
             W { set memory($address) $word }
-            R { set word $memory($address) }
-            X - Z { set word $memory($address) }
+            X {
+                if {$memory($address) < 0} { error "refused write at cycle $cycle to a word not known" }
+                set word [expr {~$memory($address) & 0xFFFF}]
+            }
+        }
+        lappend result [list $cycle $op $address $word]
+    }
+    return $result
+}
+
+# expected words: the preload (P, where it is known), then each read's data from the preload and
+# the writes taken before it, -1 where nothing is known yet (a cold start); a refused write or
+# read (X, Z) carries the word that must stay stored
+proc write_expected {out accesses kind} {
+    global period first_rise
+    for {set row 0} {$row < 16} {incr row} { set memory($row) [preload $kind $row] }
+    puts $out "period $period"
+    puts $out "first_rise $first_rise"
+    for {set row 0} {$row < 16} {incr row} {
+        if {$memory($row) >= 0} { puts $out [format "P -1 %d %d" $row $memory($row)] }
+    }
+    foreach access $accesses {
+        lassign $access cycle op address word
+        switch -- $op {
+            W { set memory($address) $word }
+            R - X - Z { set word $memory($address) }
             N { continue }
         }
         puts $out [format "%s %d %d %d" $op $cycle $address $word]
     }
 }
-
-array set preloads {macro zero power checker pd checker psr checker park checker wake wake}
 
 lassign $argv bench out_file
 set out [open $out_file w]
@@ -290,7 +338,7 @@ switch -- $bench {
     ic_wake    { write_state $out 0 0 0xFFFE }
     ic_narrow  { write_state $out 0 0 0xFFFF 2 }
     default {
-        set accesses [pattern_$bench]
+        set accesses [complement_refused [pattern_$bench] $preloads($bench)]
         write_sources $out $accesses
         if {[info exists clock_cycles]} { write_clock $out $clock_cycles }
         if {[info exists pd_source]} { write_pd $out }

@@ -64,3 +64,31 @@ case settle_of_a_node_still_moving {
     lassign [measure::settle $times $values 50e-9 60e-9 5e-3] settle awake
     same $settle ""
 }
+
+proc valid_wave {flips0 flips1} {
+    set signals [dict create v(vio) {{0 1.8}} v(q0) [logic 0 $flips0] v(q1) [logic 0 $flips1]]
+    return [synthetic 100e-9 10e-12 $signals]
+}
+
+case valid_is_the_latest_edge {
+    # read at 50 ns: Q0 at 53 ns, Q1 at 54.5 ns
+    near [measure::valid_after [valid_wave {53e-9} {54.5e-9}] 50e-9 10e-9 2] 54.525e-9 0.01e-9
+}
+
+case valid_latest_in_either_order {
+    near [measure::valid_after [valid_wave {54.5e-9} {53e-9}] 50e-9 10e-9 2] 54.525e-9 0.01e-9
+}
+
+case valid_counts_a_glitch_end {
+    # Q0 rises at 53 ns, falls at 56 ns, rises at 57 ns: valid from the last edge
+    near [measure::valid_after [valid_wave {53e-9 56e-9 57e-9} {}] 50e-9 10e-9 2] 57.025e-9 0.01e-9
+}
+
+case valid_without_edges_is_the_rise {
+    # no edge within 10 ns of the rise; the edge at 65 ns belongs to the next cycle
+    near [measure::valid_after [valid_wave {65e-9} {}] 50e-9 10e-9 2] 50e-9 1e-15
+}
+
+case valid_missing_q_fails {
+    fails { measure::valid_after [valid_wave {53e-9} {}] 50e-9 10e-9 3 } "no vector v(q2)*"
+}
