@@ -72,8 +72,9 @@ module lst_seq #(
     end
   end
 
-  // the bias restarts as soon as PD falls, ahead of the synchronised release
-  assign BIAS_EN = awake | ~PD;
+  // the bias restarts as soon as PD falls, ahead of the synchronised release; reset holds it off,
+  // so a power-on with PD low starts the bias from its power-down state, as a wake-up does
+  assign BIAS_EN = awake | (~PD & RST_N);
   assign CKEN    = awake;
   assign EN      = enable;
   assign RDY     = enable;
