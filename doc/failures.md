@@ -94,8 +94,22 @@ bench at tt misread 40 bits and the pd bench at fs_1v62_m40 8 bits. With the sup
 from the start, the bias did not settle and VB moved by 0.5 to 1 V. The benches now hold PD
 high for the first 51 ns, as the pin table requires at power-on, and the supply ripple starts
 after wake-up. Rerun so, the macro bench at ff_1v98_85 reads with 0 errors and a strobe slack
-of +0.04 ns, the power bench at tt and the pd bench at fs_1v62_m40 with 0 errors. Why a cold
-start with PD low leaves the bias in a wrong state has not been traced.
+of +0.04 ns, the power bench at tt and the pd bench at fs_1v62_m40 with 0 errors.
+
+The cause was traced later with the start-up bench (tb/startup.sp, two-column macro copy, every
+node at 0 V, supplies ramped over 20 ns, RST_N low to 25 ns). With PD low the sequencer drove
+BIAS_EN high from power-on, so the bias input never passed through its power-down state. Its
+bias-good flag holds itself (ok = pin flag and line flag, or BOK), and the delay node before BOK
+is capacitively tied to VDD, so BOK rose with the supply ramp and held. With BOK set, the
+start-up pull-down on PBIAS never ran: PBIAS, carried to 1.55 V by its gate capacitance to VDD,
+came down only through the 10 uA of the pin, about 450 ns, and VB stayed near 0.13 V for the
+first 130 ns. RDY rose at 160 ns on the wake count and the early BOK, and at tt the reads of
+cycles 9 and 11 returned 11 for both words (2 wrong reads); with the pin open RDY was high from
+160 ns (792 waveform points). Fix: BIAS_EN is now awake or (not PD and RST_N), so reset holds
+the bias in its power-down state and a power-on with PD low starts the bias exactly as a
+wake-up does. Rerun with `signoff sim signoff/least.toml startup --corner tt_1v80_27`: 0 bit
+errors and 0 wrong reads with PD low and with PD high, and RDY low throughout with the pin open.
+PD may now be at either level at power-on, provided RST_N is low while the supplies come up.
 
 ## VB moves with the reads
 In the psr bench VB of column 0 moves 92 mV peak-to-peak at tt while column 0 reads 1 and 0
