@@ -9,7 +9,7 @@ SEQ_PORTS := CLK RST_N PD BOK BIAS_EN CKEN EN RDY
 
 .PHONY: all seq netlists layout drc lvs pex column-png tt corners mc crossings measure-test test clean
 
-STIMULI := macro power pd wake psr park ic_zero ic_checker ic_wake
+STIMULI := macro power pd wake psr park startup pdphase ic_zero ic_checker ic_wake ic_narrow
 
 all: seq netlists
 
@@ -17,6 +17,7 @@ all: seq netlists
 netlists:
 	tclsh tools/gen_rowdec.tcl > cells/lst_rowdec.sp
 	tclsh tools/gen_macro.tcl cells/lst_macro.sp
+	tclsh tools/gen_macro.tcl tb/lst_macro_narrow.sp 2 lst_macro_narrow
 	for stimulus in $(STIMULI); do tclsh tools/gen_stim.tcl $$stimulus tb/stim/$$stimulus.sp || exit 1; done
 	tclsh tools/gen_hold.tcl tb/stim/hold.sp
 

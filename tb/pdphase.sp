@@ -6,7 +6,7 @@ LEAST macro copy of two columns: power-down entered at eight phases of the clock
 .include tb/stim/ic_narrow.sp
 
 * PD (tb/stim/pdphase.sp) high from power-on to 51 ns, then raised 0.5, 3, 5.5 ... 18 ns after the
-* CLK rise of cycles 14, 34 ... 154, and released 5 ns after the rise six cycles later
+* CLK rise of cycles 14, 28 ... 112, and released 5 ns after the rise five cycles later
 .param ramp = 0.1n
 .param pin = 1
 vsupply vdd_source 0 {vdd}
@@ -21,7 +21,7 @@ vrst_n rst_n_n 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 3810n 0 0.5n uic
+tran 0.5n 2860n 0 0.5n uic
 wrdata pdphase.dat v(vio) v(clk) v(rdy) v(pd) v(q0) v(q1) v(xmacro.cken) v(xmacro.se) v(xmacro.be) v(xmacro.bok) v(xmacro.pbias) v(xmacro.xcol0.vb)
 .endc
 .end

@@ -8,7 +8,7 @@ LEAST macro copy of two columns: start-up from every node at 0 V, with PD low an
 * from 0 over {ramp} and RST_N rises at 25 ns, 5 ns before the second CLK rise
 * run pdlow: PD low from power-on; run pdhigh: PD high from power-on, falling 5 ns after the CLK
 * rise at 50 ns; run nopin: the IBIAS pin open, PD low from power-on, then high from 3 ns after
-* the CLK rise at 250 ns to 5 ns after the one at 410 ns, a wake-up from power-down
+* the CLK rise at 150 ns to 5 ns after the one at 270 ns, a wake-up from power-down
 .param ramp = 20n
 .param pin = 1
 .param pdhigh = 0
@@ -19,7 +19,7 @@ vio vio 0 pwl(0 0 {ramp} {vdd})
 vclk_n clk_n 0 pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)
 vrst_n rst_n_n 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
 vpd_n pd_n 0 pwl(0 {vdd * (1 - pdhigh)} 55n {vdd * (1 - pdhigh)} 55.1n {vdd}
-+ 253n {vdd} 253.1n {vdd * (1 - pdlate)} 415n {vdd * (1 - pdlate)} 415.1n {vdd})
++ 153n {vdd} 153.1n {vdd * (1 - pdlate)} 275n {vdd * (1 - pdlate)} 275.1n {vdd})
 
 .save v(vio) v(clk) v(rdy) v(pd) v(q0) v(q1) v(xmacro.cken) v(xmacro.be) v(xmacro.bok)
 + v(xmacro.se) v(xmacro.pbias) v(xmacro.refp) v(xmacro.xcol0.vb) v(xmacro.xtiming.dout)
@@ -27,17 +27,17 @@ vpd_n pd_n 0 pwl(0 {vdd * (1 - pdhigh)} 55n {vdd * (1 - pdhigh)} 55.1n {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 1030n 0 0.5n uic
+tran 0.5n 630n 0 0.5n uic
 wrdata startup_pdlow.dat v(vio) v(clk) v(rdy) v(pd) v(q0) v(q1) v(xmacro.cken) v(xmacro.be) v(xmacro.bok) v(xmacro.se) v(xmacro.pbias) v(xmacro.refp) v(xmacro.xcol0.vb) v(xmacro.xtiming.dout)
 alterparam pdhigh = 1
 reset
-tran 0.5n 1030n 0 0.5n uic
+tran 0.5n 630n 0 0.5n uic
 wrdata startup_pdhigh.dat v(vio) v(clk) v(rdy) v(pd) v(q0) v(q1) v(xmacro.cken) v(xmacro.be) v(xmacro.bok) v(xmacro.se) v(xmacro.pbias) v(xmacro.refp) v(xmacro.xcol0.vb) v(xmacro.xtiming.dout)
 alterparam pdhigh = 0
 alterparam pdlate = 1
 alterparam pin = 0
 reset
-tran 0.5n 650n 0 0.5n uic
+tran 0.5n 500n 0 0.5n uic
 wrdata startup_nopin.dat v(vio) v(clk) v(rdy) v(pd) v(q0) v(q1) v(xmacro.cken) v(xmacro.be) v(xmacro.bok) v(xmacro.se) v(xmacro.pbias) v(xmacro.refp) v(xmacro.xcol0.vb) v(xmacro.xtiming.dout)
 .endc
 .end

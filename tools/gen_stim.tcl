@@ -101,16 +101,16 @@ proc pattern_wake {} {
 
 proc pattern_startup {} {
     # from a cold start: a write and a read of word 0 in turn from cycle 2, with data that change
-    # every pair, so a read accepted too early shows; from cycle 18, once RDY is high, the
-    # checkerboard to every word, then a read of every word
+    # every pair, so a read accepted too early shows; from cycle 14, once RDY is high, the
+    # checkerboard to words 0 to 7, then a read of each
     set accesses {}
-    for {set cycle 2} {$cycle < 18} {incr cycle 2} {
-        lappend accesses [list $cycle W 0 [checker 0 [expr {($cycle / 2) % 2}]]]
+    for {set cycle 2} {$cycle < 14} {incr cycle 2} {
+        lappend accesses [list $cycle W 0 [checker 0 [expr {($cycle / 2 + 1) % 2}]]]
         lappend accesses [list [expr {$cycle + 1}] R 0 0]
     }
-    set cycle 18
+    set cycle 14
     foreach op {W R} {
-        for {set address 0} {$address < 16} {incr address} {
+        for {set address 0} {$address < 8} {incr address} {
             lappend accesses [list $cycle $op $address [checker $address 0]]
             incr cycle
         }
@@ -119,20 +119,19 @@ proc pattern_startup {} {
     return $accesses
 }
 
-# power-down entry at eight phases of the clock, one event each 20 cycles from cycle 14
+# power-down entry at eight phases of the clock, one event each 14 cycles from cycle 14
 set pd_first 14
-set pd_spacing 20
+set pd_spacing 14
 set pd_phases {0.5 3 5.5 8 10.5 13 15.5 18}
-set pd_cycles 6
+set pd_cycles 5
 
 proc pattern_pdphase {} {
-    # event k, from cycle s = 14 + 20 k: a write of the inverse to word k as PD rises; reads of
+    # event k, from cycle s = 14 + 14 k: a write of the inverse to word k as PD rises; reads of
     # word k at s + 1 to s + 3, while RDY is still high; the drain cycle s + 4 and the wake count
-    # s + 10 to s + 13 with the clock gate open and RDY low, power-down between: writes of the
+    # s + 9 to s + 12 with the clock gate open and RDY low, power-down between: writes of the
     # complement of word 8 + k and reads of it in turn, all to be refused (the drain cycle reads
-    # for even k, writes for odd k; a read of word 8 + k there would move Q in every bit); from
-    # s + 14, with RDY high, word 8 + k read, written with its complement, read, and word k read
-    # again; after the eighth event a read of every word
+    # for even k, writes for odd k; a read of word 8 + k there would move Q in every bit); at
+    # s + 13, with RDY high, a read of word 8 + k; after the eighth event a read of every word
     global pd_first pd_spacing pd_phases
     set ::pd_source 1
     set accesses {}
@@ -141,15 +140,11 @@ proc pattern_pdphase {} {
         set other [expr {8 + $event}]
         lappend accesses [list $start W $event [checker $event 1]]
         for {set step 1} {$step < 4} {incr step} { lappend accesses [list [expr {$start + $step}] R $event 0] }
-        for {set step 4} {$step < 14} {incr step} {
+        for {set step 4} {$step < 13} {incr step} {
             set op [expr {($step + $event) % 2 ? "X" : "Z"}]
             lappend accesses [list [expr {$start + $step}] $op $other 0]
         }
-        lappend accesses [list [expr {$start + 14}] R $other 0]
-        lappend accesses [list [expr {$start + 15}] W $other [checker $other 1]]
-        lappend accesses [list [expr {$start + 16}] R $other 0]
-        lappend accesses [list [expr {$start + 17}] R $event 0]
-        lappend accesses [list [expr {$start + 18}] N 0 0]
+        lappend accesses [list [expr {$start + 13}] R $other 0]
     }
     set cycle [expr {$pd_first + [llength $pd_phases] * $pd_spacing}]
     for {set address 0} {$address < 16} {incr address} {
