@@ -490,6 +490,57 @@ proc measure::pd_entry {records expectation pd_rises {bits 16}} {
     return [dict create sequence $sequence partial $partial bit_errors $errors in_flight [llength $in_flight]]
 }
 
+# every crossing of level in one direction between from and to
+proc measure::crossings {times values level direction from to} {
+    set result {}
+    while {[set t [wave::cross $times $values $level $direction $from $to]] ne ""} {
+        lappend result $t
+        set from [expr {$t + 1e-12}]
+    }
+    return $result
+}
+
+# PD rises after time from, each with its phase after the CLK rise before it (within one period);
+# exactly count rises at count distinct phases, else no figure
+proc measure::pd_phases {wave from count period} {
+    set half [measure::half $wave]
+    set times [wave::column $wave time]
+    set rises [measure::crossings $times [wave::column $wave v(pd)] $half rise $from [lindex $times end]]
+    if {[llength $rises] != $count} { error "[llength $rises] PD rises, not $count" }
+    set clock [wave::column $wave v(clk)]
+    set phases {}
+    foreach t $rises {
+        set edges [measure::crossings $times $clock $half rise [expr {max($t - $period, [lindex $times 0])}] $t]
+        if {[llength $edges] == 0} { error "no CLK rise within a period before the PD rise at [expr {$t * 1e9}] ns" }
+        lappend phases [expr {$t - [lindex $edges end]}]
+    }
+    set rounded {}
+    foreach phase $phases { lappend rounded [format %.1f [expr {$phase * 1e9}]] }
+    if {[llength [lsort -unique -real $rounded]] != $count} { error "PD phases not distinct: $rounded ns" }
+    return [list $rises $phases]
+}
+
+# mean current drawn from a supply through its source (ngspice's source current is negative
+# while the supply delivers); a supply that delivers nothing or takes current back gives no figure
+proc measure::drawn {wave name from to} {
+    set current [wave::average [wave::column $wave time] [wave::column $wave $name] $from $to]
+    if {$current >= 0} { error "no current drawn through $name from [expr {$from * 1e9}] to [expr {$to * 1e9}] ns" }
+    return [expr {-$current}]
+}
+
+# wake-up after the PD release at release: reads accepted with RDY high, the wrong ones, and,
+# when none is wrong, the time from release to Q valid in the first (its latest Q edge)
+proc measure::wake {wave expectation release access_limit {bits 16}} {
+    set reads [measure::wake_reads $wave $expectation $access_limit $bits]
+    if {[dict get $reads accepted] == 0} { error "no read accepted with RDY high" }
+    set time ""
+    if {[dict get $reads wrong] == 0} {
+        set rise [expr {[dict get $reads first] - $access_limit}]
+        set time [expr {[measure::valid_after $wave $rise $access_limit $bits] - $release}]
+    }
+    return [dict create wrong [dict get $reads wrong] accepted [dict get $reads accepted] time $time]
+}
+
 # read-1 and read-0 margins from triangle ramps of added bitline current: the decision flips
 # on the way up and back on the way down; the mean of the two cancels the comparator's lag
 proc measure::margin {wave start peak end low slope} {
@@ -721,6 +772,8 @@ proc bench::hold {folder} {
 # start-up of the two-column copy from every node at 0 V: PD low, PD high, and the pin open
 proc bench::startup {folder} {
     set expectation [measure::expected tb/stim/startup.exp]
+    # the checkerboard pass, from cycle 14 (tools/gen_stim.tcl), must be accepted whole
+    set pass 14
     set errors 0
     set wrong 0
     set refused 0
@@ -732,15 +785,8 @@ proc bench::startup {folder} {
         if {[dict get $reads judged] == 0} { error "$run: no read judged" }
         incr errors [dict get $reads bit_errors]
         incr wrong [dict get $reads wrong]
-        # the checkerboard pass, from cycle 18 (tools/gen_stim.tcl), must be accepted whole
-        foreach cycle [dict get $reads refused] { if {$cycle >= 18} { incr refused } }
+        foreach cycle [dict get $reads refused] { if {$cycle >= $pass} { incr refused } }
         foreach record $records { incr q_edges [dict get $record edges] }
-        # the bias start-up, from power-on or from PD's fall, taken from the waveform
-        set times [wave::column $wave time]
-        set release [expr {$run eq "pdlow" ? 0.0 : [wave::cross $times [wave::column $wave v(pd)] [measure::half $wave] fall 40e-9 70e-9]}]
-        if {$release eq ""} { error "$run: no PD release" }
-        lassign [measure::settle $times [wave::column $wave v(xmacro.xcol0.vb)] $release 100e-9 5e-3] settle awake
-        if {$settle ne ""} { puts "vb_settle_${run}_ns = [expr {$settle * 1e9}]" }
         puts "reads_judged_$run = [dict get $reads judged]"
     }
     puts "bit_errors = $errors"
@@ -764,35 +810,14 @@ proc bench::startup {folder} {
 proc bench::pdphase {folder} {
     set wave [wave::load [file join $folder pdphase.dat]]
     set expectation [measure::expected tb/stim/pdphase.exp]
-    set half [measure::half $wave]
-    set times [wave::column $wave time]
-    set pd [wave::column $wave v(pd)]
-    set rises {}
-    set from 60e-9
-    while {[set t [wave::cross $times $pd $half rise $from [lindex $times end]]] ne ""} {
-        lappend rises $t
-        set from [expr {$t + 1e-9}]
-    }
-    if {[llength $rises] != 8} { error "[llength $rises] PD rises, not 8" }
-    # the phase of each rise after the CLK rise before it
-    set clock [wave::column $wave v(clk)]
-    set phases {}
-    foreach t $rises {
-        set edge ""
-        set from [expr {$t - 20e-9}]
-        while {[set next [wave::cross $times $clock $half rise $from $t]] ne ""} {
-            set edge $next
-            set from [expr {$next + 1e-9}]
-        }
-        if {$edge eq ""} { error "no CLK rise before the PD rise at [expr {$t * 1e9}] ns" }
-        lappend phases [format %.1f [expr {($t - $edge) * 1e9}]]
-    }
-    if {[llength [lsort -unique -real $phases]] != 8} { error "PD phases not distinct: $phases" }
+    lassign [measure::pd_phases $wave 60e-9 8 20e-9] rises phases
+    set shown {}
+    foreach phase $phases { lappend shown [format %.1f [expr {$phase * 1e9}]] }
     set records [measure::accesses $wave $expectation 10e-9 2]
     set entry [measure::pd_entry $records $expectation $rises 2]
     set refused [measure::refused $records 2]
     if {[dict get $refused open_cycles] == 0} { error "no refused access with the clock gate open" }
-    puts "pd_phases_ns = [join $phases {, }]"
+    puts "PD rises after the CLK rise (ns): [join $shown {, }]"
     puts "phases_run = [llength $phases]"
     puts "phase_errors = [expr {[dict get $entry sequence] + [dict get $entry partial] + [dict get $entry bit_errors]}]"
     puts "partial_words = [dict get $entry partial]"
@@ -810,14 +835,9 @@ proc bench::wake {folder} {
     set times [wave::column $wave time]
     set release [wave::cross $times [wave::column $wave v(pd)] $half fall 40e-9 60e-9]
     if {$release eq ""} { error "no PD release near 51 ns" }
-    set reads [measure::wake_reads $wave $expectation 10e-9]
-    if {[dict get $reads accepted] == 0} { error "no read accepted with RDY high" }
-    puts "wrong_reads = [dict get $reads wrong]"
-    # wake-up: PD release to the time Q is valid in the first accepted read, its latest Q edge
-    if {[dict get $reads wrong] == 0} {
-        set valid [measure::valid_after $wave [expr {[dict get $reads first] - 10e-9}] 10e-9]
-        puts "t_wake_ns = [expr {($valid - $release) * 1e9}]"
-    }
+    set wake [measure::wake $wave $expectation $release 10e-9]
+    puts "wrong_reads = [dict get $wake wrong]"
+    if {[dict get $wake time] ne ""} { puts "t_wake_ns = [expr {[dict get $wake time] * 1e9}]" }
     # VB of column 0, which holds 0 in every word, from the waveform
     lassign [measure::settle $times [wave::column $wave v(xmacro.xcol0.vb)] $release 60e-9 5e-3] settle awake
     puts "vb_awake_v = $awake"
@@ -842,14 +862,13 @@ proc bench::pd {folder} {
         incr clocked [wave::points_high $times [wave::column $wave $name] $half 400e-9 1250e-9]
     }
     # currents over the last 750 ns of power-down: VDD alone, and the IBIAS pin
-    set i_pd [wave::average $times [wave::column $wave i(vsupply)] 500e-9 1250e-9]
-    set i_pin [wave::average $times [wave::column $wave i(vpin_meter)] 500e-9 1250e-9]
-    if {$i_pd >= 0} { error "no power-down current drawn from the supply" }
+    set i_pd [measure::drawn $wave i(vsupply) 500e-9 1250e-9]
+    set i_pin [expr {-[wave::average $times [wave::column $wave i(vpin_meter)] 500e-9 1250e-9]}]
     set refused [measure::refused [measure::accesses $wave $expectation 10e-9] 16]
     if {[dict get $refused open_cycles] == 0} { error "no refused access with the clock gate open" }
     puts "bit_errors = [dict get $reads bit_errors]"
-    puts "i_pd_ua = [expr {-$i_pd * 1e6}]"
-    puts "i_pin_pd_ua = [expr {-$i_pin * 1e6}]"
+    puts "i_pd_ua = [expr {$i_pd * 1e6}]"
+    puts "i_pin_pd_ua = [expr {$i_pin * 1e6}]"
     puts "wordline_samples = $clocked"
     puts "refused_data_errors = [expr {[dict get $refused taken] + [dict get $refused changed_bits]}]"
     puts "refused_q_edges = [dict get $refused q_edges]"

@@ -92,3 +92,25 @@ case valid_without_edges_is_the_rise {
 case valid_missing_q_fails {
     fails { measure::valid_after [valid_wave {53e-9} {}] 50e-9 10e-9 3 } "no vector v(q2)*"
 }
+
+# the wake figure: release to Q valid in the first read accepted, with no wrong read
+case wake_time_from_release {
+    # release at 20 ns, RDY rises at 45 ns, the read at 50 ns drives Q at 53 ns: 33 ns, not the
+    # sample time (40 ns) nor the rise (30 ns)
+    lassign [wake_wave 45e-9 {53e-9 73e-9 93e-9 113e-9}] wave expectation
+    set result [measure::wake $wave $expectation 20e-9 10e-9 1]
+    near [dict get $result time] 33.025e-9 0.01e-9
+    same [dict get $result wrong] 0
+}
+
+case wake_time_none_with_a_wrong_read {
+    lassign [wake_wave 45e-9 {53e-9}] wave expectation
+    set result [measure::wake $wave $expectation 20e-9 10e-9 1]
+    same [dict get $result time] ""
+    same [dict get $result wrong] 2
+}
+
+case wake_without_accepted_read_fails {
+    lassign [wake_wave 135e-9 {}] wave expectation
+    fails { measure::wake $wave $expectation 20e-9 10e-9 1 } "no read accepted*"
+}
