@@ -60,3 +60,14 @@ case entry_no_write_in_flight_fails {
     set records [measure::accesses [synthetic 80e-9 10e-12 $signals] $expectation 10e-9 1]
     fails { measure::pd_entry $records $expectation {38e-9} 1 } "no write in flight*"
 }
+
+case entry_in_a_read_cycle_fails {
+    # PD rises at 58 ns, in the read of cycle 2: the write of cycle 1 is no longer in flight
+    set file $::scratch/entry.exp
+    write_expectation $file 20.0 10.0 {{P -1 0 1} {W 1 0 2} {R 2 0 2} {R 3 0 2}}
+    set signals [dict create v(vio) {{0 1.8}} v(rdy) {{0 1.8}} v(xmacro.cken) {{0 1.8}} \
+        v(q0) {{0 0}} v(q1) [logic 0 {53e-9}]]
+    set expectation [measure::expected $file]
+    set records [measure::accesses [synthetic 100e-9 10e-12 $signals] $expectation 10e-9 2]
+    fails { measure::pd_entry $records $expectation {58e-9} 2 } "no write in flight*"
+}

@@ -105,3 +105,27 @@ case cold_reads_refused_write_not_taken {
     same [dict get $result bit_errors] 2
     same [dict get $result wrong] 1
 }
+
+case accepted_access_edges_not_counted {
+    # the read of cycle 2 (RDY high, gate open) moves Q0 at 53 ns; its record carries no edge,
+    # since only cycles with RDY low and the gate open are watched
+    lassign [refused_wave {53e-9 153e-9} {153e-9}] wave expectation
+    set records [measure::accesses $wave $expectation 10e-9 2]
+    same [dict get [lindex $records 1] edges] 0
+    set total 0
+    foreach record $records { incr total [dict get $record edges] }
+    same $total 0
+}
+
+case cold_read_after_refused_write_not_judged {
+    # word 1 is written only at cycle 5, refused (RDY high from 65 ns to 100 ns only): its read at
+    # cycle 6 (RDY high again from 120 ns) knows nothing of it and is not judged
+    set file $::scratch/cold_refused.exp
+    write_expectation $file 20.0 10.0 {{W 3 0 2} {R 4 0 2} {W 5 1 3} {R 6 1 3}}
+    set signals [dict create v(vio) {{0 1.8}} v(rdy) [logic 0 {65e-9 100e-9 120e-9}] \
+        v(xmacro.cken) {{0 1.8}} v(q0) {{0 0}} v(q1) [logic 0 {93e-9}]]
+    set wave [synthetic 180e-9 10e-12 $signals]
+    set result [measure::cold_reads [measure::accesses $wave [measure::expected $file] 10e-9 2] 2]
+    same [dict get $result judged] 1
+    same [dict get $result bit_errors] 0
+}
