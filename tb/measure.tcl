@@ -318,25 +318,28 @@ proc measure::valid_after {wave rise limit {bits 16}} {
     return $valid
 }
 
-# settling of a bias node after release: its awake value is the mean over the last span of
-# the run; the figure is the last time it is more than tolerance away, once it has crossed half
-# of the awake value after release; empty when it never leaves the tolerance band's far side
-# or is still outside it in the last span
-proc measure::settle {times values release span tolerance} {
-    set end [lindex $times end]
-    if {$end - $span <= $release} { error "run too short to take an awake value" }
-    set awake [wave::average $times $values [expr {$end - $span}] $end]
-    set start [wave::at $times $values $release]
-    if {$start >= $awake / 2} { return [list "" $awake] }
-    set crossed [wave::cross $times $values [expr {$awake / 2}] rise $release $end]
-    if {$crossed eq ""} { return [list "" $awake] }
-    set outside ""
-    foreach t $times v $values {
-        if {$t > $crossed && abs($v - $awake) > $tolerance} { set outside $t }
+# settling of a bias node after release, sampled at the given instants (the start of each access,
+# where reads have not yet moved it): its awake value is the mean of the last count samples; the
+# figure is the first instant after release from which every sample is within tolerance of it;
+# empty when the node was not below half its awake value at release, or never settles
+proc measure::settle {times values release instants tolerance count} {
+    set samples {}
+    foreach t $instants {
+        if {$t > $release} { lappend samples [list $t [wave::at $times $values $t]] }
     }
-    if {$outside eq ""} { set outside $crossed }
-    if {$outside > $end - $span} { return [list "" $awake] }
-    return [list [expr {$outside - $release}] $awake]
+    if {[llength $samples] <= $count} { error "[llength $samples] samples after release, too few for an awake value" }
+    set sum 0.0
+    foreach sample [lrange $samples end-[expr {$count - 1}] end] { set sum [expr {$sum + [lindex $sample 1]}] }
+    set awake [expr {$sum / $count}]
+    if {[wave::at $times $values $release] >= $awake / 2} { return [list "" $awake] }
+    set settled ""
+    foreach sample [lreverse $samples] {
+        lassign $sample t v
+        if {abs($v - $awake) > $tolerance} break
+        set settled $t
+    }
+    if {$settled eq ""} { return [list "" $awake] }
+    return [list [expr {$settled - $release}] $awake]
 }
 
 # every access of the expectation as the macro met it: RDY and the clock gate CKEN at its CLK
@@ -838,8 +841,14 @@ proc bench::wake {folder} {
     set wake [measure::wake $wave $expectation $release 10e-9]
     puts "wrong_reads = [dict get $wake wrong]"
     if {[dict get $wake time] ne ""} { puts "t_wake_ns = [expr {[dict get $wake time] * 1e9}]" }
-    # VB of column 0, which holds 0 in every word, from the waveform
-    lassign [measure::settle $times [wave::column $wave v(xmacro.xcol0.vb)] $release 60e-9 5e-3] settle awake
+    # VB of column 0, which holds 0 in every word, just ahead of each CLK rise; read by read VB
+    # still moves by about 5 mV, so a continuous figure would only show the reads
+    lassign $expectation timing
+    set instants {}
+    for {set cycle 2} {$cycle < 24} {incr cycle} {
+        lappend instants [expr {[dict get $timing first_rise] + $cycle * [dict get $timing period] - 0.05e-9}]
+    }
+    lassign [measure::settle $times [wave::column $wave v(xmacro.xcol0.vb)] $release $instants 5e-3 3] settle awake
     puts "vb_awake_v = $awake"
     if {$settle ne ""} { puts "t_vb_settle_ns = [expr {$settle * 1e9}]" }
     set refused [measure::refused [measure::accesses $wave $expectation 10e-9] 16]

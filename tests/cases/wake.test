@@ -30,39 +30,69 @@ case refused_reads_not_judged {
     same [dict get $result wrong] 1
 }
 
-case settle_of_an_exponential {
-    # 0 V at release (50 ns), then 1.2 V (1 - exp(-t / 20 ns)): within 5 mV after 20 ln(240) ns
+# access starts every 20 ns from 30 ns
+proc starts {} {
+    set instants {}
+    for {set cycle 1} {$cycle < 25} {incr cycle} { lappend instants [expr {10e-9 + $cycle * 20e-9 - 0.05e-9}] }
+    return $instants
+}
+
+proc settling {values_of} {
     set times {}
     set values {}
     for {set i 0} {$i <= 5000} {incr i} {
         set t [expr {$i * 0.1e-9}]
         lappend times $t
-        lappend values [expr {$t < 50e-9 ? 0.0 : 1.2 * (1 - exp(-($t - 50e-9) / 20e-9))}]
+        lappend values [apply $values_of $t]
     }
-    lassign [measure::settle $times $values 50e-9 60e-9 5e-3] settle awake
-    near $settle [expr {20e-9 * log(1.2 / 5e-3)}] 0.2e-9
+    return [list $times $values]
+}
+
+case settle_of_an_exponential {
+    # 0 V to release at 50 ns, then 1.2 V (1 - exp(-t / 20 ns)): within 5 mV after 109.6 ns,
+    # so from the access start at 169.95 ns, 119.95 ns after release
+    lassign [settling {t { expr {$t < 50e-9 ? 0.0 : 1.2 * (1 - exp(-($t - 50e-9) / 20e-9))} }}] times values
+    lassign [measure::settle $times $values 50e-9 [starts] 5e-3 3] settle awake
+    near $settle 119.95e-9 1e-12
     near $awake 1.2 1e-3
+}
+
+case settle_not_halved_by_a_slow_node {
+    # time constant 35 ns: 191.8 ns to 5 mV, so from the start at 249.95 ns, 199.95 ns after release
+    lassign [settling {t { expr {$t < 50e-9 ? 0.0 : 1.2 * (1 - exp(-($t - 50e-9) / 35e-9))} }}] times values
+    lassign [measure::settle $times $values 50e-9 [starts] 5e-3 3] settle awake
+    near $settle 199.95e-9 1e-12
+}
+
+case settle_ignores_kicks_between_starts {
+    # a 50 mV kick 5 ns after every access start from 200 ns on does not delay the figure
+    lassign [settling {t {
+        set v [expr {$t < 50e-9 ? 0.0 : 1.2 * (1 - exp(-($t - 50e-9) / 20e-9))}]
+        set phase [expr {fmod($t - 10e-9, 20e-9)}]
+        if {$t > 200e-9 && $phase > 5e-9 && $phase < 8e-9} { set v [expr {$v + 0.05}] }
+        return $v
+    }}] times values
+    lassign [measure::settle $times $values 50e-9 [starts] 5e-3 3] settle awake
+    near $settle 119.95e-9 1e-12
 }
 
 case settle_of_a_node_that_stays_up {
     # VB never left its awake level: no start-up to show, so no figure
-    set times {}
-    set values {}
-    for {set i 0} {$i <= 500} {incr i} { lappend times [expr {$i * 1e-9}] ; lappend values 1.2 }
-    lassign [measure::settle $times $values 50e-9 60e-9 5e-3] settle awake
+    lassign [settling {t { expr {1.2} }}] times values
+    lassign [measure::settle $times $values 50e-9 [starts] 5e-3 3] settle awake
     same $settle ""
 }
 
 case settle_of_a_node_still_moving {
     # a ramp that never settles: no figure
-    set times {}
-    set values {}
-    for {set i 0} {$i <= 500} {incr i} {
-        lappend times [expr {$i * 1e-9}]
-        lappend values [expr {$i < 50 ? 0.0 : 0.8 + 0.001 * $i}]
-    }
-    lassign [measure::settle $times $values 50e-9 60e-9 5e-3] settle awake
+    lassign [settling {t { expr {$t < 50e-9 ? 0.0 : 0.8 + 1e6 * $t} }}] times values
+    lassign [measure::settle $times $values 50e-9 [starts] 5e-3 3] settle awake
     same $settle ""
+}
+
+case settle_without_samples_fails {
+    lassign [settling {t { expr {1.2} }}] times values
+    fails { measure::settle $times $values 450e-9 [starts] 5e-3 3 } "*too few for an awake value"
 }
 
 proc valid_wave {flips0 flips1} {
