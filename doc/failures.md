@@ -181,3 +181,13 @@ A 3 uA source gave 1.30 ns at ff_1v98_85 without mismatch, and over 40 samples a
 column 1, SE 0.40 ns after it) and 0.697 to 1.738 ns at ss_1v62_m40 (sigma 0.21 ns), all
 samples positive (`signoff sim signoff/least.toml strobe --corner C --samples 40 -j 2`,
 extracted column, commit 4ba4ef7); waveforms of the worst sample read from strobe.dat.
+
+## VB settling taken continuously gave no figure
+With the wake bench's measurement moved into tb/measure.tcl, VB of column 0 was first judged
+over the whole waveform after release (last time more than 5 mV from its awake value). Run with
+`signoff sim signoff/least.toml wake --corner tt_1v80_27` on the extracted column, VB moved
+between 1.148 and 1.157 V read by read to the end of the run, about the awake value of 1.152 V,
+so the figure was never printed and the row bias_startup_ns could not be judged. VB is sampled
+again just ahead of each CLK rise, where no read has moved it yet, as the deck did before:
+198.9 ns at tt, against 179 ns on the schematic column. The continuous figure waits for VB to
+stop moving with the reads.
