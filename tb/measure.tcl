@@ -723,13 +723,11 @@ proc bench::park {folder} {
     foreach name $names {
         incr high [wave::points_high $times [wave::column $wave $name] $half 400e-9 $end]
     }
-    set current [wave::column $wave i(vsupply)]
-    set settled [wave::average $times $current 0.9e-3 1e-3]
-    set entry [wave::average $times $current 1e-6 2e-6]
-    if {$settled >= 0 || $entry >= 0} { error "no power-down current drawn from the supply" }
+    set settled [measure::drawn $wave i(vsupply) 0.9e-3 1e-3]
+    set entry [measure::drawn $wave i(vsupply) 1e-6 2e-6]
     puts "high_samples = $high"
-    puts "i_entry_ua = [expr {-$entry * 1e6}]"
-    puts "i_settled_ua = [expr {-$settled * 1e6}]"
+    puts "i_entry_ua = [expr {$entry * 1e6}]"
+    puts "i_settled_ua = [expr {$settled * 1e6}]"
 }
 
 proc bench::margin {folder} {
