@@ -190,8 +190,9 @@ proc measure::half {wave} {
 
 # reads against their expected words: bit errors at the end of each cycle, access time of every
 # bit that changes from the read before, edges that arrive late or never, and Q edges beyond one
-# per changed bit from the first read's sample on
-proc measure::reads {wave expectation {bits 16}} {
+# per changed bit from the first read's sample on; Q is low after each time in cleared (the clock
+# gate closing in power-down), so the read after one changes the bits that are high in its word
+proc measure::reads {wave expectation {bits 16} {cleared {}}} {
     lassign $expectation timing accesses
     set period [dict get $timing period]
     set first_rise [dict get $timing first_rise]
@@ -211,6 +212,15 @@ proc measure::reads {wave expectation {bits 16}} {
         if {$op ne "R"} continue
         set rise [expr {$first_rise + $cycle * $period}]
         set sample [expr {$rise + $period - 0.5e-9}]
+        foreach t $cleared {
+            if {$t < $rise && ($last_sample eq "" || $t > $last_sample)} {
+                # the clear itself takes each high bit down once
+                for {set bit 0} {$bit < $bits} {incr bit} {
+                    if {$previous ne "" && (($previous >> $bit) & 1)} { incr changes($bit) }
+                }
+                set previous 0
+            }
+        }
         if {$first_sample eq ""} { set first_sample $sample }
         set last_sample $sample
         for {set bit 0} {$bit < $bits} {incr bit} {
@@ -862,7 +872,10 @@ proc bench::pd {folder} {
     set expectation [measure::expected tb/stim/pd.exp]
     set half [measure::half $wave]
     set times [wave::column $wave time]
-    set reads [measure::reads $wave $expectation]
+    # Q is cleared as the clock gate closes in power-down
+    set cleared [measure::crossings $times [wave::column $wave v(xmacro.cken)] $half fall 60e-9 [lindex $times end]]
+    if {[llength $cleared] == 0} { error "the clock gate never closed" }
+    set reads [measure::reads $wave $expectation 16 $cleared]
     # wordline clocks while in power-down, after the access in flight
     set clocked 0
     foreach name {v(xmacro.rclk) v(xmacro.wclk)} {

@@ -71,3 +71,34 @@ case missing_supply_reference_fails {
     set wave [synthetic 100e-9 10e-12 [dict create v(q0) {{0 0}}]]
     fails { measure::reads $wave [measure::expected $file] 1 } "no vector v(vio)*"
 }
+
+# reads of words 1, 0 and 1 at cycles 1, 3 and 4 (rises at 30, 70 and 90 ns); Q0 rises at 33 ns,
+# is cleared at 55 ns (power-down) and rises again at 93 ns
+proc cleared_reads {q0_flips cleared} {
+    set file $::scratch/cleared.exp
+    write_expectation $file 20.0 10.0 {{R 1 0 1} {R 3 1 0} {R 4 0 1}}
+    set wave [synthetic 120e-9 10e-12 [dict create v(vio) {{0 1.8}} v(q0) [logic 0 $q0_flips]]]
+    return [measure::reads $wave [measure::expected $file] 1 $cleared]
+}
+
+case cleared_q_is_not_a_missing_edge {
+    # after the clear the read of 0 at cycle 3 needs no edge, the read of 1 at cycle 4 one
+    set result [cleared_reads {33e-9 55e-9 93e-9} {55e-9}]
+    same [dict get $result bit_errors] 0
+    same [dict get $result edges_missing] 0
+    same [dict get $result q_extra_edges] 0
+    near [dict get $result access] 3.025e-9 0.01e-9
+}
+
+case clear_not_given_shows_a_missing_edge {
+    # the same waveform judged as if Q held 1 to cycle 3: its fall is missing
+    same [dict get [cleared_reads {33e-9 55e-9 93e-9} {}] edges_missing] 1
+}
+
+case q_not_cleared_is_an_error {
+    # Q stays high through the clear: the read of 0 at cycle 3 is wrong, and the read of 1 at
+    # cycle 4 has no edge of its own
+    set result [cleared_reads {33e-9} {55e-9}]
+    same [dict get $result bit_errors] 2
+    same [dict get $result edges_missing] 1
+}

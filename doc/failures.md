@@ -191,3 +191,12 @@ so the figure was never printed and the row bias_startup_ns could not be judged.
 again just ahead of each CLK rise, where no read has moved it yet, as the deck did before:
 198.9 ns at tt, against 179 ns on the schematic column. The continuous figure waits for VB to
 stop moving with the reads.
+
+## Power-down bench counted the cleared Q as missing edges
+With its reads judged by the Tcl measurement, the pd bench at tt_1v80_27 (`signoff sim
+signoff/least.toml pd --corner tt_1v80_27`) gave 8 bit errors, though every word read back
+right at its sample. The measurement expected each bit that differs from the read before to
+have an edge in its own cycle; Q is cleared in power-down, so after release the 8 bits that were
+high before power-down and are low in the first word read had no edge to make. The reads now
+take Q as 0 after each time the clock gate closes, and the clear as one edge of each high bit:
+0 bit errors on the same run.
