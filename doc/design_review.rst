@@ -163,7 +163,9 @@ netlist of the sense column it ran on).
        20 ns) with PD low and with PD high, rows startup_bit_errors, startup_wrong_reads,
        startup_reads_refused and startup_refused_q_edges at every corner; before the fix at tt,
        2 wrong reads with PD low and RDY high from 160 ns with the pin open; after it, 0 bit
-       errors and 0 wrong reads at tt, ss and ff (schematic sequencer and bias, extracted column)
+       errors, 0 wrong reads, no read of the checkerboard pass refused and no Q edge in a
+       refused cycle, at tt, ss and ff (`signoff sim signoff/least.toml startup --corner C`,
+       extracted column)
    * - C3 read-1 margin sigma/mean 0.186 at ss, 85 C, against 0.2 (plan 0.15)
      - medium
      - RESULT_C3_FIX
@@ -208,7 +210,9 @@ netlist of the sense column it ran on).
      - pdphase bench, rows pd_phase_errors, pdphase_refused_data_errors and
        pdphase_refused_q_edges at ss and ff: each PD entry at its phase during a write, the word
        in flight wholly old or new, every other word unchanged; start-up bench run nopin, row
-       ibias_absent_rdy_samples at every corner; met: 0 at tt, ss and ff
+       ibias_absent_rdy_samples at every corner; met: 0 errors and 0 RDY samples at tt, ss and
+       ff (`signoff sim signoff/least.toml pdphase --corner C` and the start-up bench, extracted
+       column)
    * - C10 wake and bias start-up figures sampled once a clock cycle
      - medium
      - wake taken continuously, from release to Q valid (the latest Q edge) in the first read
@@ -232,7 +236,8 @@ netlist of the sense column it ran on).
      - pd and wake benches, rows pd_refused_data_errors, pd_refused_q_edges,
        wake_refused_data_errors and wake_refused_q_edges; pdphase bench (drain cycle and wake
        count of eight entries, 40 cycles with the gate open and RDY low), rows
-       pdphase_refused_*; met at tt: 0 accesses taken, 0 bits changed, 0 Q edges
+       pdphase_refused_*; met: 0 accesses taken, 0 bits changed and 0 Q edges in the pd bench at
+       tt (5 open cycles), the wake bench at tt (4) and the pdphase bench at tt, ss and ff (40)
    * - C14 input hold 0.5 ns met by about 50 ps at ss_1v62_m40; no bench tests hold
      - medium
      - the hold bench (tb/hold.sp, stimulus from tools/gen_hold.tcl) changes address, data and
