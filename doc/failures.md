@@ -204,9 +204,9 @@ take Q as 0 after each time the clock gate closes, and the clear as one edge of 
 ## VB start-up past 200 ns at the slow corner on the extracted column
 The wake bench on the extracted column (`signoff sim signoff/least.toml wake --corner
 ss_1v62_m40`) gave t_vb_settle_ns = 218.9 ns against the specification's 200 ns (198.9 ns at
-tt_1v80_27 and ff_1v98_85), where the schematic column had given 179 ns at every corner. Sampled at each access
-start, VB of column 0 overshoots to 1.277 V six cycles after release and comes down to its
-awake value of 1.255 V over about 120 ns, reaching 5 mV at the access start of 270 ns. RDY and
-the first correct read come earlier (t_wake 164.9 ns) and every read is right, so the miss is
-in the bias settling figure alone. Not fixed here: the cause lies in the VB node's overshoot
-and decay (lst_vbias), which is being redesigned for the VB ripple (C1).
+tt_1v80_27 and ff_1v98_85), where the schematic column had given 179 ns at every corner. Sampled
+at each access start, VB of column 0 overshoots to 1.277 V six cycles after release and comes
+down to its awake value of 1.255 V over about 120 ns, reaching 5 mV at the access start of 270
+ns. RDY and the first correct read come earlier (t_wake 164.9 ns) and every read is right, so
+the miss is in the bias settling figure alone. Not fixed here: the cause lies in the VB node's
+overshoot and decay (lst_vbias), which is being redesigned for the VB ripple (C1).
