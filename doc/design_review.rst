@@ -243,4 +243,8 @@ netlist of the sense column it ran on).
      - the hold bench (tb/hold.sp, stimulus from tools/gen_hold.tcl) changes address, data and
        control inputs at the stated hold after CLK rise; the datasheet states a hold of 1.0 ns
        with margin at every corner
-     - hold bench, rows input_hold_violations and input_hold_margin_ns; RESULT_C14
+     - hold bench, rows input_hold_violations and input_hold_margin_ns; met:
+       no input change taken 1.0 ns after CLK rise at the five corners; margin 0.627 ns at
+       ss_1v62_m40 (the latest change still taken came 0.311 ns after the rise), schematic
+       control block, commit 9c378d4, `signoff sim signoff/least.toml hold --corner C`; at the
+       three range crossings (signoff/crossings.toml) 0.627 to 0.801 ns
