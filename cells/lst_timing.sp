@@ -73,10 +73,16 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2
 .ends
 
 .subckt lst_timing_starved A Y PBIAS VDD VSS
+* the source's gate is PBIAS filtered to VDD: the columns' decisions kick the shared PBIAS line
+* in the very window this stage acts, and an unfiltered kick would shorten the strobe margin
+* nfet gate at VDD, about 60 kohm, into about 0.13 pF of pfet gate to VDD: 8 ns, against a
+* decision of about 1 ns; PBF follows PBIAS up to VDD - V_TH in power-down, when Y rests low
+xfilter PBIAS VDD PBF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcap_f VDD PBF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * source: PBIAS sets about 1 uA/um at l=1 (as M5 and M6); w=3 gives SE 1.30 ns after a nominal
-* column's decision at ff_1v98_85 (12 uA gave 0.49 ns, 4 uA 0.98 ns; tb/strobe.sp, --samples 0);
-* off in power-down, when Y rests low
-xsrc S PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* column's decision at ff_1v98_85 (12 uA gave 0.49 ns, 4 uA 0.98 ns; tb/strobe.sp, --samples 0,
+* before the filter)
+xsrc S PBF VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp Y A S VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
