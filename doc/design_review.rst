@@ -248,3 +248,114 @@ netlist of the sense column it ran on).
        ss_1v62_m40 (the latest change still taken came 0.311 ns after the rise), schematic
        control block, commit 9c378d4, `signoff sim signoff/least.toml hold --corner C`; at the
        three range crossings (signoff/crossings.toml) 0.627 to 0.801 ns
+
+Review of the second cut's architecture changes
+-----------------------------------------------
+
+Three changes of this issue altered the plan's structure: the VB bias gives MB2 its own twin of
+MB's diode branch; the timing block's dummy column became an instance of the drawn data column,
+with a starved stage in the strobe delay; the sequencer holds the bias off while RST_N is low.
+One reviewer with no part in them read the changes against the specification and the plan, by
+reading only (no simulation; the netlists, benches, configurations and run outputs named in its
+report, not the model, the stimuli generators or the thesis), and found A1 to A17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - A1 the bias branch, made before the column was drawn, merges without a text conflict in
+       the cells but breaks layout/column.tcl (old device list), so DRC, LVS and every bench
+       would fail; tb/measure.tcl's measure::half conflicts
+     - high
+     - sense strip redrawn for the new bias devices; main's measure::half kept
+     - make layout, signoff/column.toml (DRC, LVS, sense_read1_ns); RESULT_A1
+   * - A2 the VB figures of the bias work are schematic; the VB lane runs beside Y and A
+     - medium
+     - psr on the extracted column
+     - psr bench at tt_1v80_27 and ss_1v62_m40 on the extracted column, row psr_vb_ripple_mv;
+       RESULT_A2
+   * - A3 the PBIAS line's gate load about doubles and VB's decoupling triples, while BOK's delay
+       is fixed: I_B may settle after RDY; bias_startup_ns already missed at ss_1v62_m40 (218.9 ns)
+     - high
+     - settling budget of the line against BOK's delay; capacitance only where PSR needs it
+     - wake bench at every corner on the extracted column (bias_startup_ns, wake_ns,
+       wake_wrong_reads), start-up bench; RESULT_A3
+   * - A4 MB2 is driven by a twin of MB's diode branch, so MB itself drives MB1 only: the
+       specification's words are "a diode-connected MB driving MB1 and MB2"
+     - low
+     - written down in the datasheet and here: VB still comes from MB and MB1, the twin is MB's
+       copy at the same size and current, and C1's fix direction named separate gate nodes
+     - reading; RESULT_A4
+   * - A5 node Y's swing limits on the twin branch: a limiter's n-well on Y, limits from two
+       model bins, the low limit and M7's trip moving apart under p/n skew, VM2 and VG2 not
+       decoupled
+     - medium
+     - operating points of the limits against M7's trip and MB2's saturation per corner
+     - macro bench at the five corners on the extracted column (pattern_errors,
+       read_access_ns, strobe_slack_ns); RESULT_A5
+   * - A6 the loop bench has 7.2 fF on RBL and no wiring on A, against 54 fF and 19 fF drawn
+     - medium
+     - open the loop with the extracted capacitances
+     - loop bench, row fvf_phase_margin_deg; RESULT_A6
+   * - A7 a weaker M8 slows Z's return after a read-1; the dummy column reads 1 in every cycle
+       and must return within the low phase
+     - medium
+     - keep M8 ratioed to M5; check the dummy's return at every corner
+     - strobe bench at ff_1v98_85 (two reads 20 ns apart), macro bench strobe_slack_ns;
+       RESULT_A7
+   * - A8 more off pfet width in each lst_vbias
+     - low
+     - none needed if the power-down rows hold
+     - pd and park benches at ff_1v98_85; RESULT_A8
+   * - A9 area and documents: the strip grows; no failure note for the C1 fix; the sense_psr
+       block bench has no row; a commented-out device
+     - low
+     - failure note for each C1 attempt; no dead devices in cells
+     - reading; RESULT_A9
+   * - A10 the starved strobe stage took its current from PBIAS, which the columns' decisions
+       kick in the window where the stage acts; the strobe bench models 12 columns as a plain
+       capacitor, and no bench reads 0xFFFF at ff
+     - high
+     - the starved source's gate is PBIAS filtered to VDD (60 kohm into 0.13 pF, 8 ns)
+     - strobe bench at ff_1v98_85, 40 samples; RESULT_A10
+   * - A11 the strobe mismatch row ran at ss_1v62_m40 and ff_1v98_85 only; sf_1v62_85 has the
+       lowest read current
+     - medium
+     - sf_1v62_85 added to the row, reason rewritten
+     - row strobe_mismatch_slack_ns at three corners; RESULT_A11
+   * - A12 "every sample of 40 at least 0" shows about 2.2 sigma for four columns; the macro has 16
+     - medium
+     - a row on the slack's mean less k sigma, k chosen for 16 columns
+     - open: not built in this issue; the slack's mean and sigma per corner are recorded with
+       the strobe runs (Design failures, "Strobe delay of long-channel inverters slow at the
+       cold corner")
+   * - A13 the dummy column's tie-offs (WBL at VDD, WBLB at VSS, precharge off) leak from VDD to
+       VSS through the precharge and equaliser devices, in power-down too (estimate up to 60 nA
+       at ff_1v98_85)
+     - low
+     - within the power-down limits if the rows hold
+     - pd and park benches at ff_1v98_85; RESULT_A13
+   * - A14 documents: the plan's timing row and the strobe bench's absent-column PBIAS load
+     - low
+     - the datasheet describes the dummy column as the drawn column; the bench's load follows
+       the new bias
+     - reading; RESULT_A14
+   * - A15 BOK still holds itself and its delay capacitor is tied to VDD: a VDD ramp after RST_N
+       has risen, or a VDD dip while awake, sets BOK without the start-up pull-down, and reads
+       with RDY high could be wrong
+     - medium
+     - open: the pin table requires VDD up before RST_N rises and states that a VDD dip needs a
+       new reset; a circuit fix (BOK's hold cleared until the pin and line are valid) is listed
+     - open: no bench ramps VDD after RST_N or dips VDD while awake
+   * - A16 the sequencer change is exercised only in transistor benches
+     - low
+     - the logic bench and reset test of the model issue
+     - pending logic rows; by reading, the gate netlist gives BIAS_EN = CKEN | (RST_N & ~PD)
+   * - A17 an RST_N pulse in operation now also drops the bias
+     - low
+     - the pin table keeps RST_N a power-on reset
+     - reading; RESULT_A17
