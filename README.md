@@ -44,7 +44,7 @@ sky130_fd_sc_hd and simulated as kit cells inside the transistor benches.
 | VDD, VSS | supply | array and periphery |
 | VDDL | supply | the sequencer alone, so the power-down current of VDD excludes it |
 | CLK | in | 50 MHz nominal, about 50% duty; must run at least five cycles after PD rises, after which it may stop low, and must run while waking |
-| RST_N | in | asynchronous reset of the sequencer; low while the supplies come up; holds the bias off while low |
+| RST_N | in | asynchronous power-on reset of the sequencer: low until VDD and VDDL are up, and low again after any VDD dip (the bias-good flag can set itself during a VDD ramp with the bias on); holds the bias off while low |
 | CE, WE, A[3:0], D[15:0] | in | taken while CLK is low and latched at CLK rise; hold 1.0 ns after the rise (see the datasheet) |
 | Q[15:0] | out | changes once per read, t_acc after CLK rise, held until the next read's strobe; low in power-down |
 | PD | in | 1: power-down with data kept; entry and release pass the sequencer's synchroniser; either level at power-on |

@@ -17,7 +17,7 @@ sense strobe SE a margin after its own decision, and the data-out latches captur
 | read access, CLK rise to Q | see the results table in the README | |
 | power-down entry | CLK must run at least five cycles after PD rises, then may stop low | bias and clock enable drop at the falling edge after the fourth rising edge |
 | wake-up | RDY rises after the PD release is synchronised, three counted cycles and BOK | |
-| power-on | RST_N low while the supplies come up and at least 5 ns after; PD at either level | reset holds the bias off, so the bias starts as in a wake-up once RST_N and PD allow; the start-up bench ramps the supplies over 20 ns and raises RST_N 5 ns later |
+| power-on | RST_N low while VDD and VDDL come up and at least 5 ns after; PD at either level; a VDD dip needs a new reset, since the bias-good flag can set itself during a VDD ramp with the bias on (review finding A15, open) | reset holds the bias off, so the bias starts as in a wake-up once RST_N and PD allow; the start-up bench ramps the supplies over 20 ns and raises RST_N 5 ns later |
 
 ## Operating point
 
