@@ -321,12 +321,17 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
        capacitor, and no bench reads 0xFFFF at ff
      - high
      - the starved source's gate is PBIAS filtered to VDD (60 kohm into 0.13 pF, 8 ns)
-     - strobe bench at ff_1v98_85, 40 samples; RESULT_A10
+     - strobe bench at ff_1v98_85, 40 samples: least slack 0.352 ns (mean 1.058,
+       sigma 0.28 ns) with the filter, 0.368 ns without (commits f574df4 and 4ba4ef7, extracted
+       column); the bench's four columns kick PBIAS less than sixteen reading 0xFFFF would, so
+       the full kick is not shown (open, with A12)
    * - A11 the strobe mismatch row ran at ss_1v62_m40 and ff_1v98_85 only; sf_1v62_85 has the
        lowest read current
      - medium
      - sf_1v62_85 added to the row, reason rewritten
-     - row strobe_mismatch_slack_ns at three corners; RESULT_A11
+     - row strobe_mismatch_slack_ns at three corners; sf_1v62_85 over 40
+       samples: least slack 0.469 ns (mean 1.130, sigma 0.25 ns), commit f574df4, extracted
+       column, `signoff sim signoff/least.toml strobe --corner sf_1v62_85 --samples 40 -j 2`
    * - A12 "every sample of 40 at least 0" shows about 2.2 sigma for four columns; the macro has 16
      - medium
      - a row on the slack's mean less k sigma, k chosen for 16 columns

@@ -210,3 +210,7 @@ down to its awake value of 1.255 V over about 120 ns, reaching 5 mV at the acces
 ns. RDY and the first correct read come earlier (t_wake 164.9 ns) and every read is right, so
 the miss is in the bias settling figure alone. Not fixed here: the cause lies in the VB node's
 overshoot and decay (lst_vbias), which is being redesigned for the VB ripple (C1).
+After the review of the change, the starved source's gate was moved to PBIAS filtered to VDD
+(the columns' decisions kick the PBIAS line while the stage acts). Same runs on commit f574df4:
+least slack 0.352 ns at ff_1v98_85 (mean 1.058, sigma 0.28 ns) and 0.469 ns at sf_1v62_85
+(mean 1.130, sigma 0.25 ns), every sample positive.
