@@ -121,6 +121,8 @@ SIGNOFF OPEN means that everything that failed stands on the pending list.
 | `make drc`, `make lvs` | signoff's DRC (KLayout deck and Magic's full rules) and LVS of the drawn column |
 | `make pex` | the column's extracted netlist (capacitance only), build/extracted/lst_column.spice |
 | `make column-png` | doc/column.png from the drawn GDS (KLayout) |
+| `make crossings` | each block's shortest bench at the range crossings that the locked corners leave out (signoff/crossings.toml), once, outside CI |
+| `python3 tools/results_table.py REPORT COMMIT 'COMMAND'` | the results table below, from a whole run's build/signoff/least/report.json |
 
 A macro-scale transient holds about 4 GB, so `make test` runs five simulations at a time
 (`JOBS`).
