@@ -14,11 +14,7 @@ xcap_a VSS A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.2 ad=0.58 as=0.58 pd=4.58 p
 xm3 D3 FEEDBACK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4 Y VB D3 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* swing limits on node y
-* low: follower from vb holds y about 0.2 V under the trip point after a read
-xlimit_low S8 VB Y VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* high: pfet follower to vss holds y near one v_sg, under vb, so mb2 stays saturated
-xlimit_high VSS VSS Y VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* node y's swing limits sit in lst_vbias, referred to the twin of mb's branch, not to vb
 
 * inverting amplifier
 * m7 trips about 0.1 V under the balanced level of node y, still in y's high-gain range

@@ -61,17 +61,19 @@ cout out 0 5f
 .ic v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}
 
 .save v(vdd) v(pbias) v(refp) v(out) v(rwl0) v(rwl1) v(xcolumn.vb) v(xcolumn.y) v(bok)
++ v(xcolumn.a) v(xcolumn.rbl) v(xcolumn.xbias.vg) v(xcolumn.xbias.vm) v(xcolumn.xbias.vc)
 
 .control
 tran 20p 270n
+wrdata wave.txt v(vdd) v(xcolumn.vb) v(xcolumn.xbias.vg) v(xcolumn.xbias.vm) v(xcolumn.xbias.vc) v(xcolumn.a) v(xcolumn.y) v(xcolumn.rbl) v(out) v(pbias)
 let half = v(vdd)[0] / 2
-meas tran vb_max max v(xcolumn.vb) from=170n to=230n
-meas tran vb_min min v(xcolumn.vb) from=170n to=230n
+meas tran vb_max max v(xcolumn.vb) from=170n to=270n
+meas tran vb_min min v(xcolumn.vb) from=170n to=270n
 let line = v(vdd) - v(pbias)
-meas tran vsg_max max line from=170n to=230n
-meas tran vsg_min min line from=170n to=230n
-meas tran vdd_max max v(vdd) from=170n to=230n
-meas tran vdd_min min v(vdd) from=170n to=230n
+meas tran vsg_max max line from=170n to=270n
+meas tran vsg_min min line from=170n to=270n
+meas tran vdd_max max v(vdd) from=170n to=270n
+meas tran vdd_min min v(vdd) from=170n to=270n
 meas tran bok_low min v(bok) from=170n to=270n
 meas tran t_read1 trig v(rwl0) val=$&half rise=1 targ v(out) val=$&half rise=1 td=225n
 meas tran out_read0_max max v(out) from=254n to=260n
