@@ -1,4 +1,4 @@
-FVF loop gain, opened at node A, idle with the reference injected
+FVF loop gain, opened at node A, in a read of 1 and in a read of 0
 
 * supply through 1 ohm
 vsupply supply 0 {vdd}
@@ -14,24 +14,35 @@ vbe be 0 {vdd}
 xibias ibias be be_n pbias bok vdd 0 lst_ibias
 xreplica pbias be be_n refp vdd 0 lst_replica
 
-* one column's sense path, its parts as in lst_column, wordlines low
-xcell0 0 0 wbl wblb rbl vdd 0 lst_bitcell
-xcell1 0 0 wbl wblb rbl vdd 0 lst_bitcell
-xcell2 0 0 wbl wblb rbl vdd 0 lst_bitcell
-xcell3 0 0 wbl wblb rbl vdd 0 lst_bitcell
-xcell4 0 0 wbl wblb rbl vdd 0 lst_bitcell
-xcell5 0 0 wbl wblb rbl vdd 0 lst_bitcell
-xcell6 0 0 wbl wblb rbl vdd 0 lst_bitcell
-xcell7 0 0 wbl wblb rbl vdd 0 lst_bitcell
-xcell8 0 0 wbl wblb rbl vdd 0 lst_bitcell
-xcell9 0 0 wbl wblb rbl vdd 0 lst_bitcell
-xcell10 0 0 wbl wblb rbl vdd 0 lst_bitcell
-xcell11 0 0 wbl wblb rbl vdd 0 lst_bitcell
-xcell12 0 0 wbl wblb rbl vdd 0 lst_bitcell
-xcell13 0 0 wbl wblb rbl vdd 0 lst_bitcell
-xcell14 0 0 wbl wblb rbl vdd 0 lst_bitcell
-xcell15 0 0 wbl wblb rbl vdd 0 lst_bitcell
-xprecharge 0 be_n wbl wblb rbl vdd 0 lst_precharge
+* one column's sense path, its parts as in lst_column
+* the cells hold their words through their write ports (write wordlines high, bitlines from
+* sources), so the operating point has one answer; cell 0 is selected
+* read 1: cell 0 holds 1, the other 15 hold 0; M1 carries i_b - i_read/2
+* read 0: cell 0 holds 0, the other 15 hold 1 and leak; M1 carries i_b + i_read/2
+vselect select 0 {vdd}
+vwwl wwl 0 {vdd}
+vwbl0 wbl0 0 {vdd}
+vwblb0 wblb0 0 0
+vwbl_rest wbl_rest 0 0
+vwblb_rest wblb_rest 0 {vdd}
+xcell0 select wwl wbl0 wblb0 rbl vdd 0 lst_bitcell
+xcell1 0 wwl wbl_rest wblb_rest rbl vdd 0 lst_bitcell
+xcell2 0 wwl wbl_rest wblb_rest rbl vdd 0 lst_bitcell
+xcell3 0 wwl wbl_rest wblb_rest rbl vdd 0 lst_bitcell
+xcell4 0 wwl wbl_rest wblb_rest rbl vdd 0 lst_bitcell
+xcell5 0 wwl wbl_rest wblb_rest rbl vdd 0 lst_bitcell
+xcell6 0 wwl wbl_rest wblb_rest rbl vdd 0 lst_bitcell
+xcell7 0 wwl wbl_rest wblb_rest rbl vdd 0 lst_bitcell
+xcell8 0 wwl wbl_rest wblb_rest rbl vdd 0 lst_bitcell
+xcell9 0 wwl wbl_rest wblb_rest rbl vdd 0 lst_bitcell
+xcell10 0 wwl wbl_rest wblb_rest rbl vdd 0 lst_bitcell
+xcell11 0 wwl wbl_rest wblb_rest rbl vdd 0 lst_bitcell
+xcell12 0 wwl wbl_rest wblb_rest rbl vdd 0 lst_bitcell
+xcell13 0 wwl wbl_rest wblb_rest rbl vdd 0 lst_bitcell
+xcell14 0 wwl wbl_rest wblb_rest rbl vdd 0 lst_bitcell
+xcell15 0 wwl wbl_rest wblb_rest rbl vdd 0 lst_bitcell
+* precharge off its write bitlines (they are held by the sources above); its park device loads rbl
+xprecharge 0 be_n wbl_pre wblb_pre rbl vdd 0 lst_precharge
 xbias pbias be be_n vb a y vdd 0 lst_vbias
 xcomparator rbl vb a feedback y pbias be be_n out vdd 0 lst_fvfcc
 xsw_ref sr be_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -46,36 +57,46 @@ vinject feedback a dc 0 ac 0
 iinject 0 a dc 0 ac 0
 
 .control
-* voltage injection
+set wr_singlescale
+set wr_vecnames
+let v_dd = @vsupply[dc]
+* each state's loop gain from a voltage and a current injection (Middlebrook), written as gain
+* and phase against frequency for tb/measure.tcl; read 1 first (plots ac1, ac2), then read 0
+* (ac3, ac4)
 alter @vinject[acmag] = 1
 alter @iinject[acmag] = 0
 ac dec 40 1k 100g
 let tv = -v(a) / v(feedback)
-* current injection
 alter @vinject[acmag] = 0
 alter @iinject[acmag] = 1
 ac dec 40 1k 100g
-let iy = -i(vinject)
-let ix = 1 - iy
-let ti = ix / iy
-let tv2 = ac1.tv
-let loop = (tv2 * ti - 1) / (tv2 + ti + 2)
+let ti = (1 + i(vinject)) / (-i(vinject))
+let tv = ac1.tv
+let loop = (tv * ti - 1) / (tv + ti + 2)
 let gain_db = db(loop)
 let phase_deg = 180 / pi * ph(loop)
-meas ac dc_gain_db find gain_db at=1k
-meas ac f_unity when gain_db = 0 fall=1
-meas ac phase_unity find phase_deg when gain_db = 0 fall=1
-if ( dc_gain_db > 0 ) and ( f_unity > 0 )
-  let fvf_pm = 180 + phase_unity
-  if phase_unity > 0
-    let fvf_pm = phase_unity - 180
-  end
-  let f_mhz = f_unity / 1e6
-  echo "fvf_pm_deg = $&fvf_pm"
-  echo "fvf_unity_mhz = $&f_mhz"
-  echo "fvf_dc_gain_db = $&dc_gain_db"
-else
-  echo "loop measure failed"
-end
+wrdata loop_read1.dat gain_db phase_deg
+op
+echo "read 1 operating point: rbl $&v(rbl) a $&v(a) y $&v(y) out $&v(out)"
+
+alter @vwbl0[dc] = 0
+alter @vwblb0[dc] = $&v_dd
+alter @vwbl_rest[dc] = $&v_dd
+alter @vwblb_rest[dc] = 0
+alter @vinject[acmag] = 1
+alter @iinject[acmag] = 0
+ac dec 40 1k 100g
+let tv = -v(a) / v(feedback)
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 40 1k 100g
+let ti = (1 + i(vinject)) / (-i(vinject))
+let tv = ac3.tv
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let gain_db = db(loop)
+let phase_deg = 180 / pi * ph(loop)
+wrdata loop_read0.dat gain_db phase_deg
+op
+echo "read 0 operating point: rbl $&v(rbl) a $&v(a) y $&v(y) out $&v(out)"
 .endc
 .end

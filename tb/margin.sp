@@ -64,25 +64,12 @@ cout0 out0 0 5f
 .ic v(xzero.xcell15.q)={vdd} v(xzero.xcell15.qb)=0
 
 .control
-* triangle ramps of added current from -6 to 14 uA at 0.3 uA/ns, so a wrong decision shows as a negative margin;
-* each flip is the mean of the crossing on the way up and on the way down, which cancels the comparator's lag
+* triangle ramps of added current from -6 to 14 uA at 0.3 uA/ns, so a wrong decision shows as a
+* negative margin; tb/measure.tcl takes each flip as the mean of the crossing on the way up and on
+* the way down, which cancels the comparator's lag
+set wr_singlescale
+set wr_vecnames
 tran 0.2n 143.333n
-let half = v(vdd)[0] / 2
-meas tran down1 when v(out1) = $&half fall=1
-meas tran up1 when v(out1) = $&half rise=1
-meas tran up0 when v(out0) = $&half rise=1
-meas tran down0 when v(out0) = $&half fall=1
-let ok = 1
-if ( down1 < 10n ) or ( down1 > 76.667n ) or ( up1 < 76.667n ) or ( up0 < 10n ) or ( up0 > 76.667n ) or ( down0 < 76.667n )
-  let ok = 0
-end
-if ok = 1
-  let read1 = 1e6 * ( 0.3e3 * ( down1 - 10n ) + 0.3e3 * ( 143.333n - up1 ) ) / 2 - 6
-  let read0 = 1e6 * ( 0.3e3 * ( up0 - 10n ) + 0.3e3 * ( 143.333n - down0 ) ) / 2 - 6
-  echo "read1_margin_ua = $&read1"
-  echo "read0_margin_ua = $&read0"
-else
-  echo "margin measure failed"
-end
+wrdata margin.dat v(vdd) v(out1) v(out0)
 .endc
 .end

@@ -180,10 +180,10 @@ proc measure::expected {file} {
     return [list $timing $accesses]
 }
 
-proc measure::half {wave} {
-    set supply [lindex [wave::column $wave v(vio)] 0]
-    if {$supply < 1.0} { error "supply reference v(vio) reads $supply V" }
-    return [expr {$supply / 2}]
+proc measure::half {wave {supply v(vio)}} {
+    set level [lindex [wave::column $wave $supply] 0]
+    if {$level < 1.0} { error "supply reference $supply reads $level V" }
+    return [expr {$level / 2}]
 }
 
 # reads against their expected words: bit errors at the end of each cycle, access time of every
@@ -322,8 +322,8 @@ proc measure::settle {times values release span tolerance} {
 
 # read-1 and read-0 margins from triangle ramps of added bitline current: the decision flips
 # on the way up and back on the way down; the mean of the two cancels the comparator's lag
-proc measure::margin {wave start peak end low slope} {
-    set half [measure::half $wave]
+proc measure::margin {wave start peak end low slope {supply v(vio)}} {
+    set half [measure::half $wave $supply]
     set times [wave::column $wave time]
     set result {}
     foreach {name vector up down} {read1 v(out1) fall rise read0 v(out0) rise fall} {
@@ -337,12 +337,16 @@ proc measure::margin {wave start peak end low slope} {
     return $result
 }
 
-# phase margin at the first fall of the loop gain through 0 dB
+# phase margin at the first fall of the loop gain through 0 dB; the loop gain is the return
+# ratio, whose phase starts near 0 degrees in a negative-feedback loop
 proc measure::phase_margin {wave} {
     set frequency [wave::column $wave frequency]
     set gain [wave::column $wave gain_db]
     set phase [wave::column $wave phase_deg]
     if {[lindex $gain 0] <= 0} { error "loop gain at low frequency is [lindex $gain 0] dB" }
+    if {abs([lindex $phase 0]) > 45} {
+        error "loop gain's phase at low frequency is [lindex $phase 0] deg: not a negative-feedback loop"
+    }
     set unity [wave::cross $frequency $gain 0 fall [lindex $frequency 0] [lindex $frequency end]]
     if {$unity eq ""} { error "loop gain never falls through 0 dB" }
     set at_unity [wave::at $frequency $phase $unity]
@@ -484,16 +488,35 @@ proc bench::park {folder} {
 proc bench::margin {folder} {
     set wave [wave::load [file join $folder margin.dat]]
     # ramps from -6 to 14 uA at 0.3 uA/ns, from 10 ns to the peak at 76.667 ns and back
-    set margins [measure::margin $wave 10e-9 76.667e-9 143.333e-9 -6e-6 0.3e3]
+    set margins [measure::margin $wave 10e-9 76.667e-9 143.333e-9 -6e-6 0.3e3 v(vdd)]
     puts "read1_margin_ua = [expr {[dict get $margins read1] * 1e6}]"
     puts "read0_margin_ua = [expr {[dict get $margins read0] * 1e6}]"
 }
 
+# the lower phase margin of the states, with the state that gives it; every state must measure
+proc measure::worst_margin {results} {
+    set worst ""
+    foreach {state result} $results {
+        if {$worst eq "" || [dict get $result pm] < [dict get $results $worst pm]} { set worst $state }
+    }
+    if {$worst eq ""} { error "no loop state measured" }
+    return $worst
+}
+
+# the FVF loop in a read of 1 (M1 at I_B - I_read/2) and of 0 (M1 at I_B + I_read/2)
 proc bench::loop {folder} {
-    set result [measure::phase_margin [wave::load [file join $folder loop.dat]]]
-    puts "fvf_pm_deg = [dict get $result pm]"
-    puts "fvf_unity_mhz = [expr {[dict get $result unity] / 1e6}]"
-    puts "fvf_dc_gain_db = [dict get $result dc_gain]"
+    set results {}
+    foreach state {read1 read0} {
+        dict set results $state [measure::phase_margin [wave::load [file join $folder loop_$state.dat]]]
+    }
+    set worst [measure::worst_margin $results]
+    foreach state {read1 read0} {
+        set result [dict get $results $state]
+        puts "fvf_pm_${state}_deg = [dict get $result pm]"
+        puts "fvf_unity_${state}_mhz = [expr {[dict get $result unity] / 1e6}]"
+        puts "fvf_dc_gain_${state}_db = [dict get $result dc_gain]"
+    }
+    puts "fvf_pm_deg = [dict get $results $worst pm]"
 }
 
 # four columns read word 0, which holds 1 in each, at the clock rises of cycles 0 and 1

@@ -37,3 +37,25 @@ case no_flip_fails {
     set wave [synthetic 150e-9 20e-12 [dict create v(vio) {{0 1.8}} v(out1) {{0 1.8}} v(out0) {{0 0}}]]
     fails { measure::margin $wave 10e-9 76.667e-9 143.333e-9 -6e-6 0.3e3 } "no decision flip*"
 }
+
+case supply_from_a_named_vector {
+    # the margin deck writes its supply as v(vdd): the threshold comes from it, not from v(vio)
+    set wave [margin_wave 3e-6 5e-6]
+    dict set wave v(vdd) [dict get $wave v(vio)]
+    dict unset wave v(vio)
+    set result [measure::margin $wave 10e-9 76.667e-9 143.333e-9 -6e-6 0.3e3 v(vdd)]
+    near [dict get $result read1] 3e-6 0.02e-6
+    near [dict get $result read0] 5e-6 0.02e-6
+}
+
+case supply_missing_fails {
+    set wave [margin_wave 3e-6 5e-6]
+    fails { measure::margin $wave 10e-9 76.667e-9 143.333e-9 -6e-6 0.3e3 v(vdd) } "no vector v(vdd)*"
+}
+
+case margins_not_doubled_in_either_order {
+    # read-1 and read-0 swapped in size: each keeps its own value
+    set result [measure::margin [margin_wave 5e-6 2e-6] 10e-9 76.667e-9 143.333e-9 -6e-6 0.3e3]
+    near [dict get $result read1] 5e-6 0.02e-6
+    near [dict get $result read0] 2e-6 0.02e-6
+}
