@@ -20,7 +20,9 @@ xm4 Y VB D3 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.5
 * m7 trips about 0.1 V under the balanced level of node y, still in y's high-gain range
 * switch and inverter pfet at l 0.25 for power-down leakage
 xsw_8 S8 BE_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm8 Z PBIAS S8 VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* m8 small: z swings rail to rail, and at 5 um2 the gates of 16 columns kicked the pbias line
+* by 38 mV pk-pk in a read
+xm8 Z PBIAS S8 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm7 Z Y VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output inverter
