@@ -20,13 +20,14 @@ xbe_drv be_in 0 0 vdd vdd be sky130_fd_sc_hd__inv_2
 xibias ibias be be_n pbias bok vdd 0 lst_ibias
 xreplica pbias be be_n refp vdd 0 lst_replica
 
-* estimated load: the other 15 columns and the dummy column on pbias, refp and be_n
-xload_pbias0 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_pbias1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_pbias2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_pbias3 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_pbias4 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_pbias5 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* estimated load: the other 15 columns and the dummy column on pbias (72 um2 of gate each), refp
+* and be_n
+xload_pbias0 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=19 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_pbias1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=19 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_pbias2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=19 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_pbias3 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=19 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_pbias4 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=19 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_pbias5 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=19 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xload_refp vdd refp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cload_be_n be_n 0 0.2p
 
@@ -61,17 +62,19 @@ cout out 0 5f
 .ic v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}
 
 .save v(vdd) v(pbias) v(refp) v(out) v(rwl0) v(rwl1) v(xcolumn.vb) v(xcolumn.y) v(bok)
++ v(xcolumn.a) v(xcolumn.rbl) v(xcolumn.xbias.vg) v(xcolumn.xbias.vm) v(xcolumn.xbias.vc)
 
 .control
 tran 20p 270n
+wrdata wave.txt v(vdd) v(xcolumn.vb) v(xcolumn.xbias.vg) v(xcolumn.xbias.vm) v(xcolumn.xbias.vc) v(xcolumn.a) v(xcolumn.y) v(xcolumn.rbl) v(out) v(pbias)
 let half = v(vdd)[0] / 2
-meas tran vb_max max v(xcolumn.vb) from=170n to=230n
-meas tran vb_min min v(xcolumn.vb) from=170n to=230n
+meas tran vb_max max v(xcolumn.vb) from=170n to=270n
+meas tran vb_min min v(xcolumn.vb) from=170n to=270n
 let line = v(vdd) - v(pbias)
-meas tran vsg_max max line from=170n to=230n
-meas tran vsg_min min line from=170n to=230n
-meas tran vdd_max max v(vdd) from=170n to=230n
-meas tran vdd_min min v(vdd) from=170n to=230n
+meas tran vsg_max max line from=170n to=270n
+meas tran vsg_min min line from=170n to=270n
+meas tran vdd_max max v(vdd) from=170n to=270n
+meas tran vdd_min min v(vdd) from=170n to=270n
 meas tran bok_low min v(bok) from=170n to=270n
 meas tran t_read1 trig v(rwl0) val=$&half rise=1 targ v(out) val=$&half rise=1 td=225n
 meas tran out_read0_max max v(out) from=254n to=260n
