@@ -157,14 +157,16 @@ set track_y {}
 set y 0.0
 
 # sense strip, bottom up: bias and its decoupling, then the comparator; node y, which sets the
-# read delay, spans only the cascode rows and the amplifier
+# read delay, spans only the twin cascode row, the cascode row and the amplifier
+# vb's decoupling in one finger: at l 6 two fingers side by side are wider than the pitch
 set y [row caps $y {
     {tap p VSS}
-    {n xcap_b0 cap_b 2 VB VSS VSS} {n xcap_b1 cap_b 2 VB VSS VSS}
+    {n xcap_b cap_b 1 VB VSS VSS} {n xmr mr 1 VM VG VSS} {n xmr_2 mr_2 1 VM2 VG2 VSS}
 }]
-set y [row capg $y {
-    {tap p VSS}
-    {n xcap_g cap_g 1 VB VG VG} {n xmr mr 1 VM VG VSS} {n xcap_m cap_m 1 VM VSS VSS}
+# the pbias line's capacitor beside the diode branches' sources, both on the line
+set y [row line $y {
+    {tap n VDD}
+    {p xcap_line cap_line 1 PBIAS VDD VDD} {p xms ms 1 PBIAS VM SM} {p xms_2 ms_2 1 PBIAS SM VM2}
 }]
 # m5, m6 common centroid over two rows, dummies at the ends
 set y [row sources0 $y {
@@ -180,7 +182,8 @@ set y [row sources1 $y {
 set y [row switches $y {
     {tap n VDD}
     {p xsw_b0 sw_b 2 BE_N SB VDD} {p xsw_c0 sw_c 2 BE_N VDD SC} {p xsw_b1 sw_b 2 BE_N VDD SB} {p xsw_c1 sw_c 2 BE_N SC VDD}
-    {p xsw_m sw_m 1 BE_N SM VDD} {p xms ms 1 PBIAS VM SM}
+    {p xsw_m sw_m 1 BE_N SM VDD}
+    {tap p VSS} {n xcap_m cap_m 1 VM VSS VSS}
 }]
 # m1, m3 and m2, m4 interdigitated, dummies at the ends
 set y [row inputs $y {
@@ -188,11 +191,16 @@ set y [row inputs $y {
     {n xm1_0 m1 2 A RBL VSS} {n xm3_0 m3 2 A VSS D3} {n xm1_1 m1 2 A VSS RBL} {n xm3_1 m3 2 A D3 VSS}
     {n xdummy_n3 m1 2 VSS VSS VSS}
 }]
-# mb between mb1 and mb2
-set y [row cascode $y {
-    {tap n VC} {p xmb2_0 mb2 2 VG Y VC VC} {p xmb2_1 mb2 2 VG VC Y VC}
-    {tap n VM} {p xmb mb 1 VG VG VM VM}
+# mb beside mb1 and, in the row above, under its twin mb_2, which sits beside mb2
+set y [row cascode1 $y {
     {tap n VB} {p xmb1_0 mb1 2 VG A VB VB} {p xmb1_1 mb1 2 VG VB A VB}
+    {tap n VM} {space 3.27} {p xmb mb 1 VG VG VM VM}
+}]
+# node y's high limiter, in its own well on y, between mb2 and the twin whose gate it shares
+set y [row cascode2 $y {
+    {tap n VC} {p xmb2_0 mb2 2 VG2 Y VC VC} {p xmb2_1 mb2 2 VG2 VC Y VC}
+    {tap n Y} {p xlimit_high limit_high 1 VG2 Y VSS Y}
+    {tap n VM2} {p xmb_2 mb_2 1 VG2 VG2 VM2 VM2}
 }]
 set y [row cascodes $y {
     {tap p VSS} {n xm7 m7 1 Y VSS Z} {n xdummy_n0 m2 2 VSS VSS VSS}
@@ -202,9 +210,9 @@ set y [row cascodes $y {
 }]
 set y [row amplifier $y {
     {tap p VSS}
-    {n xm9 m9 1 Z OUT VSS} {n xclamp_y clamp_y 1 BE_N Y VSS} {n xlimit_low limit_low 1 VB S8 Y}
+    {n xm9 m9 1 Z OUT VSS} {n xclamp_y clamp_y 1 BE_N Y VSS} {n xlimit_low limit_low 1 VM2 SL Y}
     {tap n VDD}
-    {p xlimit_high limit_high 1 VSS VSS Y} {p xm10 m10 1 Z OUT VDD} {p xclamp_z clamp_z 1 BE Z VDD}
+    {p xsw_l sw_l 1 BE_N SL VDD} {p xm10 m10 1 Z OUT VDD} {p xclamp_z clamp_z 1 BE Z VDD}
     {p xm8 m8 1 PBIAS Z S8} {p xsw_8 sw_8 1 BE_N S8 VDD}
 }]
 # reference output beside the read bitline
