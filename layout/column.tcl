@@ -105,7 +105,7 @@ proc row {name ybase items} {
         if {$body ne $well} {
             if {$well ne ""} { lset wells end 1 [expr {$x - $gap + 0.2}] }
             if {$x > 0.5} { set x [expr {$x + ($well ne "" && $body ne "" ? 1.4 : 0.45)}] }
-            if {$body ne ""} { lappend wells [list [expr {$x - 0.2}] 0 $half] }
+            if {$body ne ""} { lappend wells [list [expr {$x - 0.2}] 0 0.5] }
             set well $body
         }
         if {$kind eq "tap"} {
@@ -117,6 +117,8 @@ proc row {name ybase items} {
         }
         lassign $item type dev key n g a b
         lassign [part $key $n] w l
+        # each n-well only as tall as its own devices: a well on a sensed net loads it
+        if {$type eq "p"} { lset wells end 2 [expr {max([lindex $wells end 2], $w / 2.0 + 0.52)}] }
         set x [expr {$x + $l / 2.0 + 0.29}]
         transistor $type $dev $w $l $x $y
         set s [expr {$l / 2.0 + 0.145}]
@@ -130,10 +132,11 @@ proc row {name ybase items} {
     }
     if {$well ne ""} { lset wells end 1 [expr {$x - $gap + 0.2}] }
     foreach wl $wells {
-        lassign $wl x0 x1
-        rect nwell $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+        lassign $wl x0 x1 wh
+        rect nwell $x0 [expr {$y - $wh}] $x1 [expr {$y + $wh}]
     }
     if {$x > $::pitch} { error "row $name is [format %.2f $x] um wide, over the pitch" }
+    puts "row: $name [format %.2f $x] um wide, [format %.2f [expr {$ytop - $ybase}]] um tall"
     return $ytop
 }
 
@@ -310,6 +313,7 @@ dict for {channel nets} $track_y {
 }
 dict for {net lane} $lanes {
     lassign $lane x y0 y1
+    if {$net in $nearest || $net eq "VB"} { puts "lane: $net at x [format %.2f $x] from [format %.2f $y0] to [format %.2f $y1] um" }
     rect metal4 [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1
 }
 
