@@ -206,16 +206,23 @@ set y [row cascode2 $y {
     {tap n VM2} {p xmb_2 mb_2 1 VG2 VG2 VM2 VM2}
 }]
 set y [row cascodes $y {
-    {tap p VSS} {n xm7 m7 1 Y VSS Z} {n xdummy_n0 m2 2 VSS VSS VSS}
+    {tap p VSS} {n xdummy_n0 m2 2 VSS VSS VSS}
     {n xm2_0 m2 2 VB A RBL} {n xm4_0 m4 2 VB D3 Y} {n xm2_1 m2 2 VB RBL A} {n xm4_1 m4 2 VB Y D3}
     {n xdummy_n1 m2 2 VSS VSS VSS}
     {n xcap_a cap_a 1 A VSS VSS}
 }]
+# node y's last devices in a short row of their own, so y's lane ends one short row up
+set y [row sense $y {
+    {tap p VSS}
+    {n xm7 m7 1 Y VSS Z} {n xclamp_y clamp_y 1 BE_N Y VSS} {n xlimit_low limit_low 1 VM2 SL Y}
+    {tap n VDD}
+    {p xsw_l sw_l 1 BE_N SL VDD}
+}]
 set y [row amplifier $y {
     {tap p VSS}
-    {n xm9 m9 1 Z OUT VSS} {n xclamp_y clamp_y 1 BE_N Y VSS} {n xlimit_low limit_low 1 VM2 SL Y}
+    {n xm9 m9 1 Z OUT VSS}
     {tap n VDD}
-    {p xsw_l sw_l 1 BE_N SL VDD} {p xm10 m10 1 Z OUT VDD} {p xclamp_z clamp_z 1 BE Z VDD}
+    {p xm10 m10 1 Z OUT VDD} {p xclamp_z clamp_z 1 BE Z VDD}
     {p xm8 m8 1 PBIAS Z S8} {p xsw_8 sw_8 1 BE_N S8 VDD}
 }]
 # reference output beside the read bitline
@@ -284,7 +291,9 @@ foreach net [concat [dict keys $fixed] [dict keys $spans]] {
         set free 1
         dict for {other lane} $lanes {
             lassign $lane ox oy0 oy1
-            if {abs($ox - $x) < 0.6 && $oy0 < $y1 && $y0 < $oy1} { set free 0; break }
+            # two sensed nets, which move apart in a read, keep a free place between their lanes
+            set apart [expr {$net in $::nearest && $other in $::nearest ? 1.45 : 0.6}]
+            if {abs($ox - $x) < $apart && $oy0 < $y1 && $y0 < $oy1} { set free 0; break }
         }
         if {$free} break
     }
