@@ -167,3 +167,34 @@ A 3 uA source gave 1.30 ns at ff_1v98_85 without mismatch, and over 40 samples a
 column 1, SE 0.40 ns after it) and 0.697 to 1.738 ns at ss_1v62_m40 (sigma 0.21 ns), all
 samples positive (`signoff sim signoff/least.toml strobe --corner C --samples 40 -j 2`,
 extracted column, commit 4ba4ef7); waveforms of the worst sample read from strobe.dat.
+
+## Sense strip too wide for the twin-output bias
+With the twin-output VB bias (96 um2 on VB at l 6, the PBIAS line capacitor, MB_2, MR_2, MS_2,
+SW_L), `make layout` stopped: "row caps is 15.12 um wide, over the pitch", because two VB
+capacitor fingers at l 6 do not fit in 14.0 um. Fix: VB's capacitor is one finger in a row of
+its own, the line capacitor has a row beside MS and MS_2, and MB1 and MB2 each take a row with
+MB under its twin MB_2.
+
+## Read-1 delay of the first drawing for the twin-output bias
+The first redrawn strip (`signoff run signoff/column.toml -j 2`, extracted, commit 9cbdd43)
+read a 1 in 4.34 ns at tt_1v80_27, 4.33 ns at ff_1v98_85 and 7.58 ns at ss_1v62_m40, with
+18.2 fF of wiring on node Y and 22.9 fF on node A, 2.25 fF of it between their adjacent lanes.
+Y's high limiter now has its own n-well on Y, which was drawn as tall as the MB2 row (0.7 fF).
+Fix: each n-well only as tall as its devices, M7, Y's clamp and low limiter in a short row of
+their own so Y's lane ends one short row up, and the lanes of two sensed nets a free place
+apart. Result: 4.09, 4.06 and 7.26 ns, 17.2 fF on Y, 21.8 fF on A (commit 31f15b9).
+
+## First read after power-up slow at the slow corner
+On the extracted column at ss_1v62_m40 the read after idle takes 7.26 ns against the 4.5 ns
+row (`signoff run signoff/column.toml -j 2`, commit 31f15b9); the schematic gives 3.58 ns
+(`signoff sim signoff/column.toml column --schematic --corner ss_1v62_m40 -j 2`), where the
+earlier bias gave 2.29 ns. The bench enables the bias at 50 ns and reads at 150 ns. PBIAS starts
+to fall about 25 ns after the enable and settles near 110 ns; VB climbs from 0.60 V to 1.26 V
+from 100 to 145 ns; RBL is still at 1.5 V at 140 ns and is pulled down only just before the
+read, so at 149 ns node Y is at 0.357 V and node A at 0.865 V, against 0.384 V and 0.847 V
+settled (node values read from the run's waveforms). Y then climbs at 80 mV/ns instead of
+about 180 mV/ns. In copies of the extracted deck: with the enable at 10 ns the read takes
+3.96 ns at ss_1v62_m40 and 4.05 ns at tt_1v80_27; with the enable at 50 ns and every wiring
+capacitance removed it still takes 4.52 ns at ss_1v62_m40. No drawing brings this read under
+4.5 ns; it is the start-up of the bias, open: a faster start-up of PBIAS and VB, or a first read
+no earlier than the sequencer allows after BOK. Not fixed.
