@@ -71,54 +71,59 @@ script reads each device's W and L from the schematics, so a resized device is r
 
 | part | height (um) | contents |
 |---|---|---|
-| sense strip | 102.24 | VB decoupling, M5/M6, source switches, M1/M3, MB1/MB/MB2, M2/M4, amplifier, reference output |
+| sense strip | 137.62 | VB decoupling, PBIAS line capacitor and MS/MS_2, M5/M6, source switches, M1/M3, MB1/MB, MB2/MB_2 and Y's high limiter, M2/M4, M7 with Y's clamp and low limiter, amplifier, reference output |
 | precharge | 7.48 | write bitline precharge and equaliser, RBL park |
 | bitcells | 16 x 10.69 | one row of the cell's eight transistors each |
-| column | 281.06 | at a pitch of 14.0 um |
+| column | 316.44 | at a pitch of 14.0 um |
 
-The drawn bounding box is 13.8 um by 281.06 um, which gives the area row's figure of
-3878.6 um2 (lst_column.area_um2). Two columns placed at the 14.0 um pitch give no error in
-Magic's full rules (a check run outside CI on a two-column GDS; the same columns 0.7 um closer
-give 92 errors).
+The area row's figure is 4366.9 um2 (lst_column.area_um2, `signoff run signoff/column.toml -j 2`,
+commit 31f15b9). The two-column check below was run on the earlier drawing.
 
 Matching follows the device pairs of the comparator and bias. M1 and M3 (two fingers each)
 and M2 and M4 (two fingers each) are interdigitated in one row each with a dummy at each end.
 M5 and M6 are four fingers each in a common-centroid group over two rows, with a dummy at
-each end of each row. MB sits between MB1 and MB2, each in its own n-well tied to its source. The
+each end of each row. MB sits beside MB1 in one row and directly under its twin MB_2 in the row above, which sits
+beside MB2 and node Y's high limiter; each cascode pfet is in its own n-well tied to its source,
+and the limiter's well, on node Y, is only as tall as the limiter. The
 reference mirror output (xref) sits directly under the RBL lane, next to the precharge row.
 
 ### Sense delay, extracted and schematic
 
 Read-1 delay from the read wordline to the comparator output (tb/column.sp), the worse of a
 read after idle and a read after a read of 0. Extracted: `signoff run signoff/column.toml`
-(capacitance only, from the layout of commit 54281d8). Schematic: `signoff sim
-signoff/column.toml column --schematic` on the same commit, where the schematic carries no
+(capacitance only, from the layout of commit 31f15b9). Schematic: `signoff sim
+signoff/column.toml column --schematic` with the same cells, where the schematic carries no
 wire loads.
 
 | corner | schematic (ns) | extracted (ns) |
 |---|---|---|
-| tt_1v80_27 | 2.30 | 3.68 |
-| ss_1v62_m40 | 2.29 | 3.57 |
-| ff_1v98_85 | 2.44 | 3.93 |
+| tt_1v80_27 | 2.44 | 4.09 |
+| ss_1v62_m40 | 3.58 | 7.26, over the row |
+| ff_1v98_85 | 2.40 | 4.06 |
 
-The column's own row, sense_read1_ns, holds the extracted delay to at most 4.5 ns. Most of the
-increase comes from node Y. In a copy of the extracted netlist at ff_1v98_85 with the wiring
+The column's own row, sense_read1_ns, holds the extracted delay to at most 4.5 ns, and the read
+after idle at ss_1v62_m40 misses it: the bench reads 100 ns after the bias enable, before the
+twin-output bias has settled (failure notes, "First read after power-up slow at the slow
+corner"); with the enable 40 ns earlier in a copy of the extracted deck the read takes 3.96 ns
+at ss_1v62_m40 and 4.05 ns at tt_1v80_27. Most of the increase over the schematic comes from
+node Y. In a copy of the extracted netlist at ff_1v98_85 with the wiring
 capacitance of one net removed, an earlier drawing's 4.38 ns fell to 3.11 ns without Y's,
 3.84 ns without node A's, 3.86 ns without node Z's and 4.32 ns without RBL's.
 
 | net | wiring capacitance (fF) |
 |---|---|
-| RBL | 53.8 (23.2 of it to WBLB) |
-| node A | 19.4 |
-| node Y | 16.4 |
-| node Z | 10.9 |
-| whole column | 674.5 |
+| RBL | 55.6 (24.8 of it to WBLB) |
+| node A | 21.8 |
+| node Y | 17.2 (5.3 of it to VSS, with the high limiter's n-well) |
+| node Z | 6.9 |
+| VB | 45.8 |
+| whole column | 750.1 |
 
 ### FVF loop with the drawn wiring
 
 The loop bench (tb/loop.sp) builds its column from the block subcircuits and still carries
 the estimated 7.2 fF on RBL, so its phase margin does not see the drawn column. With the
-wiring capacitance above lumped to ground on RBL, node A and node Y in a copy of that bench's
+wiring capacitance of the drawing of commit 54281d8 (RBL 53.8 fF, node A 19.4 fF, node Y 16.4 fF) lumped to ground on RBL, node A and node Y in a copy of that bench's
 deck, the phase margin falls by 12 to 13 degrees at every corner (schematic devices, lumped
 extracted wiring, an estimate).
 
