@@ -110,6 +110,9 @@ node Y. In a copy of the extracted netlist at ff_1v98_85 with the wiring
 capacitance of one net removed, an earlier drawing's 4.38 ns fell to 3.11 ns without Y's,
 3.84 ns without node A's, 3.86 ns without node Z's and 4.32 ns without RBL's.
 
+Wiring capacitance of the sensed nets and VB, summed from the extracted netlist of commit
+31f15b9 (`signoff run signoff/column.toml -j 2`):
+
 | net | wiring capacitance (fF) |
 |---|---|
 | RBL | 55.6 (24.8 of it to WBLB) |
