@@ -164,7 +164,7 @@ set y 0.0
 # vb's decoupling in one finger: at l 6 two fingers side by side are wider than the pitch
 set y [row caps $y {
     {tap p VSS}
-    {n xcap_b cap_b 1 VB VSS VSS} {n xmr mr 1 VM VG VSS} {n xmr_2 mr_2 1 VM2 VG2 VSS}
+    {n xcap_b cap_b 1 VB VSS VSS} {n xcap_m cap_m 1 VM VSS VSS}
 }]
 # the pbias line's capacitor beside the diode branches' sources, both on the line
 set y [row line $y {
@@ -182,11 +182,12 @@ set y [row sources1 $y {
     {p xm6_2 m6 4 PBIAS VC SC} {p xm5_2 m5 4 PBIAS SB VB} {p xm5_3 m5 4 PBIAS VB SB} {p xm6_3 m6 4 PBIAS SC VC}
     {p xdummy_p3 m5 4 VDD VDD VDD}
 }]
+# the diode branches' triode nfets two rows under mb and its twin, so vg and vg2 stay short
 set y [row switches $y {
     {tap n VDD}
     {p xsw_b0 sw_b 2 BE_N SB VDD} {p xsw_c0 sw_c 2 BE_N VDD SC} {p xsw_b1 sw_b 2 BE_N VDD SB} {p xsw_c1 sw_c 2 BE_N SC VDD}
     {p xsw_m sw_m 1 BE_N SM VDD}
-    {tap p VSS} {n xcap_m cap_m 1 VM VSS VSS}
+    {tap p VSS} {n xmr mr 1 VM VG VSS} {n xmr_2 mr_2 1 VM2 VG2 VSS}
 }]
 # m1, m3 and m2, m4 interdigitated, dummies at the ends
 set y [row inputs $y {
@@ -292,7 +293,8 @@ foreach net [concat [dict keys $fixed] [dict keys $spans]] {
         dict for {other lane} $lanes {
             lassign $lane ox oy0 oy1
             # two sensed nets, which move apart in a read, keep a free place between their lanes
-            set apart [expr {$net in $::nearest && $other in $::nearest ? 1.45 : 0.6}]
+            # and vb keeps one from vg2 and vm2, which node y kicks through mb2 and the low limiter
+            set apart [expr {($net in $::nearest && $other in $::nearest) || [lsort [list $net $other]] in {{VB VG2} {VB VM2}} ? 1.45 : 0.6}]
             if {abs($ox - $x) < $apart && $oy0 < $y1 && $y0 < $oy1} { set free 0; break }
         }
         if {$free} break
@@ -322,7 +324,7 @@ dict for {channel nets} $track_y {
 }
 dict for {net lane} $lanes {
     lassign $lane x y0 y1
-    if {$net in $nearest || $net eq "VB"} { puts "lane: $net at x [format %.2f $x] from [format %.2f $y0] to [format %.2f $y1] um" }
+    if {$net in $nearest || $net in {VB VG VG2 VM VM2}} { puts "lane: $net at x [format %.2f $x] from [format %.2f $y0] to [format %.2f $y1] um" }
     rect metal4 [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1
 }
 
