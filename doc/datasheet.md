@@ -77,7 +77,7 @@ script reads each device's W and L from the schematics, so a resized device is r
 | column | 316.44 | at a pitch of 14.0 um |
 
 The area row's figure is 4366.9 um2 (lst_column.area_um2, `signoff run signoff/column.toml -j 2`,
-commit 31f15b9). The two-column check below was run on the earlier drawing.
+commit 0129b7a). The two-column check below was run on the earlier drawing.
 
 Matching follows the device pairs of the comparator and bias. M1 and M3 (two fingers each)
 and M2 and M4 (two fingers each) are interdigitated in one row each with a dummy at each end.
@@ -91,36 +91,36 @@ reference mirror output (xref) sits directly under the RBL lane, next to the pre
 
 Read-1 delay from the read wordline to the comparator output (tb/column.sp), the worse of a
 read after idle and a read after a read of 0. Extracted: `signoff run signoff/column.toml`
-(capacitance only, from the layout of commit 31f15b9). Schematic: `signoff sim
+(capacitance only, from the layout of commit 0129b7a). Schematic: `signoff sim
 signoff/column.toml column --schematic` with the same cells, where the schematic carries no
 wire loads.
 
 | corner | schematic (ns) | extracted (ns) |
 |---|---|---|
-| tt_1v80_27 | 2.44 | 4.09 |
-| ss_1v62_m40 | 3.58 | 7.26, over the row |
-| ff_1v98_85 | 2.40 | 4.06 |
+| tt_1v80_27 | 2.44 | 4.16 |
+| ss_1v62_m40 | 3.58 | 7.15, over the row |
+| ff_1v98_85 | 2.40 | 4.15 |
 
 The column's own row, sense_read1_ns, holds the extracted delay to at most 4.5 ns, and the read
 after idle at ss_1v62_m40 misses it: the bench reads 100 ns after the bias enable, before the
 twin-output bias has settled (failure notes, "First read after power-up slow at the slow
-corner"); with the enable 40 ns earlier in a copy of the extracted deck the read takes 3.96 ns
-at ss_1v62_m40 and 4.05 ns at tt_1v80_27. Most of the increase over the schematic comes from
+corner"); with the enable 40 ns earlier in a copy of the extracted deck the read takes 4.02 ns
+at ss_1v62_m40 and 4.13 ns at tt_1v80_27. Most of the increase over the schematic comes from
 node Y. In a copy of the extracted netlist at ff_1v98_85 with the wiring
 capacitance of one net removed, an earlier drawing's 4.38 ns fell to 3.11 ns without Y's,
 3.84 ns without node A's, 3.86 ns without node Z's and 4.32 ns without RBL's.
 
 Wiring capacitance of the sensed nets and VB, summed from the extracted netlist of commit
-31f15b9 (`signoff run signoff/column.toml -j 2`):
+0129b7a (`signoff run signoff/column.toml -j 2`):
 
 | net | wiring capacitance (fF) |
 |---|---|
-| RBL | 55.6 (24.8 of it to WBLB) |
-| node A | 21.8 |
-| node Y | 17.2 (5.3 of it to VSS, with the high limiter's n-well) |
-| node Z | 6.9 |
-| VB | 45.8 |
-| whole column | 750.1 |
+| RBL | 56.1 (24.8 of it to WBLB) |
+| node A | 23.5 (7.0 of it to VB) |
+| node Y | 17.2 (5.2 of it to VSS, with the high limiter's n-well) |
+| node Z | 7.5 |
+| VB | 43.1 (none to VG2 or VM2) |
+| whole column | 731.1 |
 
 ### FVF loop with the drawn wiring
 

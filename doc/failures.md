@@ -182,19 +182,24 @@ read a 1 in 4.34 ns at tt_1v80_27, 4.33 ns at ff_1v98_85 and 7.58 ns at ss_1v62_
 Y's high limiter now has its own n-well on Y, which was drawn as tall as the MB2 row (0.7 fF).
 Fix: each n-well only as tall as its devices, M7, Y's clamp and low limiter in a short row of
 their own so Y's lane ends one short row up, and the lanes of two sensed nets a free place
-apart. Result: 4.09, 4.06 and 7.26 ns, 17.2 fF on Y, 21.8 fF on A (commit 31f15b9).
+apart. Result: 4.09, 4.06 and 7.26 ns, 17.2 fF on Y, 21.8 fF on A (commit 31f15b9). That
+drawing ran VB's lane beside VG2's and VG's, 8.0 and 7.4 fF, so node Y's kick of VG2 reached
+VB through the wiring that the twin output was meant to spare it. VB's lane now keeps a free
+place from VG2 and VM2, and MR and MR_2 sit two rows under MB, which shortens VG, VG2 and VM2:
+VB has no coupling to VG2 or VM2, node A takes 7.0 fF to VB (23.5 fF in all), and the read
+takes 4.16 ns at tt_1v80_27 and 4.15 ns at ff_1v98_85 (commit 0129b7a).
 
 ## First read after power-up slow at the slow corner
-On the extracted column at ss_1v62_m40 the read after idle takes 7.26 ns against the 4.5 ns
-row (`signoff run signoff/column.toml -j 2`, commit 31f15b9); the schematic gives 3.58 ns
+On the extracted column at ss_1v62_m40 the read after idle takes 7.15 ns against the 4.5 ns
+row (`signoff run signoff/column.toml -j 2`, commit 0129b7a); the schematic gives 3.58 ns
 (`signoff sim signoff/column.toml column --schematic --corner ss_1v62_m40 -j 2`), where the
 earlier bias gave 2.29 ns. The bench enables the bias at 50 ns and reads at 150 ns. PBIAS starts
 to fall about 25 ns after the enable and settles near 110 ns; VB climbs from 0.60 V to 1.26 V
 from 100 to 145 ns; RBL is still at 1.5 V at 140 ns and is pulled down only just before the
 read, so at 149 ns node Y is at 0.357 V and node A at 0.865 V, against 0.384 V and 0.847 V
-settled (node values read from the run's waveforms). Y then climbs at 80 mV/ns instead of
+settled (node values read from the waveforms of the same run at commit 9cbdd43). Y then climbs at 80 mV/ns instead of
 about 180 mV/ns. In copies of the extracted deck: with the enable at 10 ns the read takes
-3.96 ns at ss_1v62_m40 and 4.05 ns at tt_1v80_27; with the enable at 50 ns and every wiring
-capacitance removed it still takes 4.52 ns at ss_1v62_m40. No drawing brings this read under
+4.02 ns at ss_1v62_m40 and 4.13 ns at tt_1v80_27 (commit 0129b7a); with the enable at 50 ns
+and every wiring capacitance removed it still takes 4.52 ns at ss_1v62_m40 (commit 9cbdd43). No drawing brings this read under
 4.5 ns; it is the start-up of the bias, open: a faster start-up of PBIAS and VB, or a first read
 no earlier than the sequencer allows after BOK. Not fixed.
