@@ -94,8 +94,22 @@ bench at tt misread 40 bits and the pd bench at fs_1v62_m40 8 bits. With the sup
 from the start, the bias did not settle and VB moved by 0.5 to 1 V. The benches now hold PD
 high for the first 51 ns, as the pin table requires at power-on, and the supply ripple starts
 after wake-up. Rerun so, the macro bench at ff_1v98_85 reads with 0 errors and a strobe slack
-of +0.04 ns, the power bench at tt and the pd bench at fs_1v62_m40 with 0 errors. Why a cold
-start with PD low leaves the bias in a wrong state has not been traced.
+of +0.04 ns, the power bench at tt and the pd bench at fs_1v62_m40 with 0 errors.
+
+The cause was traced later with the start-up bench (tb/startup.sp, two-column macro copy, every
+node at 0 V, supplies ramped over 20 ns, RST_N low to 25 ns). With PD low the sequencer drove
+BIAS_EN high from power-on, so the bias input never passed through its power-down state. Its
+bias-good flag holds itself (ok = pin flag and line flag, or BOK), and the delay node before BOK
+is capacitively tied to VDD, so BOK rose with the supply ramp and held. With BOK set, the
+start-up pull-down on PBIAS never ran: PBIAS, carried to 1.55 V by its gate capacitance to VDD,
+came down only through the 10 uA of the pin, about 450 ns, and VB stayed near 0.13 V for the
+first 130 ns. RDY rose at 160 ns on the wake count and the early BOK, and at tt the reads of
+cycles 9 and 11 returned 11 for both words (2 wrong reads); with the pin open RDY was high from
+160 ns (792 waveform points). Fix: BIAS_EN is now awake or (not PD and RST_N), so reset holds
+the bias in its power-down state and a power-on with PD low starts the bias exactly as a
+wake-up does. Rerun with `signoff sim signoff/least.toml startup --corner tt_1v80_27`: 0 bit
+errors and 0 wrong reads with PD low and with PD high, and RDY low throughout with the pin open.
+PD may now be at either level at power-on, provided RST_N is low while the supplies come up.
 
 ## VB moves with the reads
 In the psr bench VB of column 0 moves 92 mV peak-to-peak at tt while column 0 reads 1 and 0
@@ -203,3 +217,36 @@ about 180 mV/ns. In copies of the extracted deck: with the enable at 10 ns the r
 and every wiring capacitance removed it still takes 4.52 ns at ss_1v62_m40 (commit 9cbdd43). No drawing brings this read under
 4.5 ns; it is the start-up of the bias, open: a faster start-up of PBIAS and VB, or a first read
 no earlier than the sequencer allows after BOK. Not fixed.
+
+## VB settling taken continuously gave no figure
+With the wake bench's measurement moved into tb/measure.tcl, VB of column 0 was first judged
+over the whole waveform after release (last time more than 5 mV from its awake value). Run with
+`signoff sim signoff/least.toml wake --corner tt_1v80_27` on the extracted column, VB moved
+between 1.148 and 1.157 V read by read to the end of the run, about the awake value of 1.152 V,
+so the figure was never printed and the row bias_startup_ns could not be judged. VB is sampled
+again just ahead of each CLK rise, where no read has moved it yet, as the deck did before:
+198.9 ns at tt, against 179 ns on the schematic column. The continuous figure waits for VB to
+stop moving with the reads.
+
+## Power-down bench counted the cleared Q as missing edges
+With its reads judged by the Tcl measurement, the pd bench at tt_1v80_27 (`signoff sim
+signoff/least.toml pd --corner tt_1v80_27`) gave 8 bit errors, though every word read back
+right at its sample. The measurement expected each bit that differs from the read before to
+have an edge in its own cycle; Q is cleared in power-down, so after release the 8 bits that were
+high before power-down and are low in the first word read had no edge to make. The reads now
+take Q as 0 after each time the clock gate closes, and the clear as one edge of each high bit:
+0 bit errors on the same run.
+
+## VB start-up past 200 ns at the slow corner on the extracted column
+The wake bench on the extracted column (`signoff sim signoff/least.toml wake --corner
+ss_1v62_m40`) gave t_vb_settle_ns = 218.9 ns against the specification's 200 ns (198.9 ns at
+tt_1v80_27 and ff_1v98_85), where the schematic column had given 179 ns at every corner. Sampled
+at each access start, VB of column 0 overshoots to 1.277 V six cycles after release and comes
+down to its awake value of 1.255 V over about 120 ns, reaching 5 mV at the access start of 270
+ns. RDY and the first correct read come earlier (t_wake 164.9 ns) and every read is right, so
+the miss is in the bias settling figure alone. Not fixed here: the cause lies in the VB node's
+overshoot and decay (lst_vbias), which is being redesigned for the VB ripple (C1).
+After the review of the change, the starved source's gate was moved to PBIAS filtered to VDD
+(the columns' decisions kick the PBIAS line while the stage acts). Same runs on commit f574df4:
+least slack 0.352 ns at ff_1v98_85 (mean 1.058, sigma 0.28 ns) and 0.469 ns at sf_1v62_85
+(mean 1.130, sigma 0.25 ns), every sample positive.
