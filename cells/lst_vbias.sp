@@ -8,18 +8,17 @@ xsw_c SC BE_N VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.5
 xsw_m SM BE_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw_l SL BE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pbias line to vdd, 36 um2 a column
-* the line's own gate load holds it to the supply against the pin, which lags a supply step
-* through the pin isolation; at 16 x 35 um2 of gates the line lagged by 7 mV under ripple
-xcap_line VDD PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
 * current sources, i_b = 15 uA, 1.5 times the pin
-* offset: 15 um2 gates; 1 uA/um, gm/id 11, vsd,sat 0.18 V at ss
-xm5 VB PBIAS SB VDD sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm6 VC PBIAS SC VDD sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* offset: 38 um2 gates at w/l 17, vsd,sat about 0.18 V at ss; at 15 um2 m5 against m6 gave
+* half of the read-1 margin's spread at ss, 85 C
+* the gates hold the pbias line to vdd against the pin, which lags a supply step through the pin
+* isolation: at 35 um2 of gate a column the line lagged by 7 mV under ripple
+* w 25.5 at l 1.5: the pin diode is at l 1, and w 22.5 gave 12 % less current
+xm5 VB PBIAS SB VDD sky130_fd_pr__pfet_01v8 w=25.5 l=1.5 ad=7.4 as=7.4 pd=51.58 ps=51.58
+xm6 VC PBIAS SC VDD sky130_fd_pr__pfet_01v8 w=25.5 l=1.5 ad=7.4 as=7.4 pd=51.58 ps=51.58
 * a sixth of m5 for each diode branch
-xms VM PBIAS SM VDD sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xms_2 VM2 PBIAS SM VDD sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xms VM PBIAS SM VDD sky130_fd_pr__pfet_01v8 w=4.25 l=1.5 ad=1.23 as=1.23 pd=9.08 ps=9.08
+xms_2 VM2 PBIAS SM VDD sky130_fd_pr__pfet_01v8 w=4.25 l=1.5 ad=1.23 as=1.23 pd=9.08 ps=9.08
 
 * cascode structure: mb with two twin outputs
 * mb drives mb1 and mb_2 drives mb2, so node y's swing, which kicks mb2's gate, stays off vb
@@ -43,7 +42,7 @@ xlimit_high VSS VG2 Y Y sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.
 xlimit_low SL VM2 Y VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * decoupling, to vss only
-* vb: 96 um2, about 0.8 pF; m5's drain junction and overlap (about 10 fF) carry each supply
+* vb: 96 um2, about 0.8 pF; m5's drain junction and overlap (about 14 fF) carry each supply
 * step into vb
 xcap_b VSS VB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * vm: ms's drain junction kicked vm by 3.5 mV a supply step at 4 um2
