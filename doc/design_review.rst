@@ -127,3 +127,29 @@ Each case that held is kept below with its fix and the run that covers it.
        output high, comparator output low, VB, PBIAS and REFP defined). The park bench takes the
        current again after 1 ms of power-down, from the settled state.
      - row park_settled_current_ua (park bench)
+
+Architecture change: VB bias
+----------------------------
+
+The cascode bias now draws MB1's and MB2's gates from two twin diodes. MB, from its source MS,
+drives MB1 (node VG) as before. A second diode MB_2, with its own source MS_2 and triode nfet MR_2,
+sized as MB, MS and MR, drives MB2 (node VG2). VM2, the twin of VM, is a second new node. Both sit
+inside lst_vbias, and no port changes. A read moves node Y by about 0.6 V and kicks MB2's gate.
+With one shared VG the kick reached MB1's gate and VB (finding C1); on VG2 it reaches only VC.
+
+The swing limits of node Y move from lst_fvfcc to lst_vbias and take their gates from the twin
+branch, so their gate charge stays off VB. The high limit is a pfet follower from VG2 (w 4, l 0.18)
+that holds Y 0.18 to 0.22 V under VC, so MB2 stays saturated in a read-1. The low limit is an nfet
+follower from VM2 with its own source switch. M7 (w 4) trips midway between the two limits, so
+neither conducts at the decision.
+
+The VG-VB capacitor is removed. VB is decoupled to VSS only, by 96 um2 of gate. M5 and M6 grow to
+38 um2, which halves their share of the read-1 margin's spread and holds the PBIAS line to VDD. M8
+shrinks to w 1.5 l 0.5 at the same current, so the comparators' Z swing no longer kicks the PBIAS
+line. Each lst_vbias draws 2.5 uA more (about 50 uA for the macro's 20 instances).
+
+Points for review: MB_2 matches MB only as devices do, which sets VC and not the comparator's
+balance; the limits of Y now depend on the bias branch and not on a rail; the decision point and
+both limits at every corner. Covered by the psr bench (row psr_vb_ripple_mv, 4.69 mV at tt and
+5.64 mV at ss_1v62_m40 on the schematic, commit b0df38b; see the README for the current run), the
+margin bench (rows margin1_* and margin0_*) and the one-column deck tb/blocks/sense_psr.sp.

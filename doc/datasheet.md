@@ -48,9 +48,16 @@ about 0.1 V and so widened M5's margin.
 
 ## Cascode VB bias
 
-MB, MB1 and MB2 are pfets, each in its own n-well tied to its source. With the wells at VDD
-the body effect carried about 0.2 of every supply step into VB: 27.3 mV peak-to-peak at tt
-under 100 mV of ripple in the block deck tb/blocks/sense_psr.sp. With the wells at the sources
-the same deck gives 5.9 mV at tt and 7.1 mV at ss_1v62_m40 (schematic, `signoff sim`, commit
-9889f5d). The macro-level figure, which includes the movement of VB during reads, is the psr
-bench's row in the README.
+VB is the source of MB1, whose gate VG comes from the diode MB. MB2, the matching cascode on the
+node-Y side, takes its gate VG2 from a twin diode MB_2 with its own source and triode nfet, so the
+swing of node Y in a read never reaches MB1's gate. The swing limits of Y are followers from the
+twin branch: Y stays between about 0.3 V and 0.18 to 0.22 V under VC, and M7 trips midway. VB is
+decoupled to VSS only (96 um2 of gate). MB, MB_2, MB1 and MB2 are pfets, each in its own n-well
+tied to its source; with the wells at VDD the body effect carried about 0.2 of every supply step
+into VB.
+
+Under 100 mV of ripple at 100 MHz while column 0 reads 1 and 0 in turn, VB moves 4.69 mV
+peak-to-peak at tt_1v80_27 and 5.64 mV at ss_1v62_m40 in the psr bench (`signoff sim
+signoff/least.toml psr --corner tt_1v80_27 -j 2` and the same at ss_1v62_m40, schematic, commit
+b0df38b), against 94.6 mV in the first cut. The read access under ripple is 2.8 % (tt) and 4.5 %
+(ss) slower than on a quiet supply at the ripple's mean.
