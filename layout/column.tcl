@@ -37,16 +37,41 @@ proc part {key n} {
     return [list [expr {$w / double($n)}] $l]
 }
 
-# one generated transistor, its origin at the middle of its gate
-proc transistor {type name w l x y} {
+# one generated transistor of nf fingers, each w tall, its origin at the middle of its gates
+proc transistor {type name w l nf x y} {
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf 1 guard 0 topc 1 botc 1
+    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf $nf guard 0 topc 1 botc 1
     select cell $name
     set cell [lindex [what -list] 2 0 1]
     delete
     getcell $cell child 0 0 parent [um $x] [um $y]
     identify $name
     select clear
+}
+
+# a part taller than the pitch is drawn as nf fingers side by side, sharing their diffusions,
+# as far as its row still fits the pitch, so a resized device needs no hand edit
+proc fingers {w} { return [expr {max(1, int(ceil($w / $::pitch - 1e-9)))}] }
+# width a device of nf fingers takes in its row, with the gap to the next
+proc footprint {l nf} { return [expr {$nf * ($l + 0.29) + 0.29 + $::gap}] }
+# width of a row's items, each device at its count of fingers in nfs (the placement in row)
+proc span {items nfs} {
+    set x 0.5; set well ""
+    foreach item $items {
+        set kind [lindex $item 0]
+        if {$kind eq "space"} { set x [expr {$x + [lindex $item 1]}]; continue }
+        set body ""
+        if {$kind eq "p"} { set body [expr {[llength $item] > 7 ? [lindex $item 7] : "VDD"}] }
+        if {$kind eq "tap" && [lindex $item 1] eq "n"} { set body [lindex $item 2] }
+        if {$body ne $well} {
+            if {$x > 0.5} { set x [expr {$x + ($well ne "" && $body ne "" ? 1.4 : 0.45)}] }
+            set well $body
+        }
+        if {$kind eq "tap"} { set x [expr {$x + 0.41 + $::gap}]; continue }
+        lassign $item type dev key n
+        set x [expr {$x + [footprint [lindex [part $key $n] 1] [dict get $nfs $dev]]}]
+    }
+    return $x
 }
 
 # substrate or well tap with its first metal
@@ -68,12 +93,24 @@ proc terminal {net x y channel} {
 # items: {n|p name sizekey parts gate a b ?body?}, {tap n|p net}, {space um}
 proc row {name ybase items} {
     global gap track
+    # fingers where a part is taller than the pitch, fewer where the row would grow over it
+    set nfs {}
+    foreach item $items {
+        if {[lindex $item 0] in {n p}} { dict set nfs [lindex $item 1] [fingers [lindex [part [lindex $item 2] [lindex $item 3]] 0]] }
+    }
+    while {[span $items $nfs] > $::pitch} {
+        set most ""; set top 1
+        dict for {dev nf} $nfs { if {$nf > $top} { set most $dev; set top $nf } }
+        if {$most eq ""} break
+        dict incr nfs $most -1
+    }
     set gates {}; set sds {}; set half 0.5
     foreach item $items {
         switch [lindex $item 0] {
             n - p {
                 lassign $item type dev key n g a b
                 lassign [part $key $n] w l
+                set w [expr {$w / [dict get $nfs $dev]}]
                 set half [expr {max($half, $w / 2.0 + ($type eq "p" ? 0.32 : 0.275) + 0.2)}]
                 if {$g ni $gates} { lappend gates $g }
                 foreach net [list $a $b] { if {$net ni $sds} { lappend sds $net } }
@@ -117,18 +154,27 @@ proc row {name ybase items} {
         }
         lassign $item type dev key n g a b
         lassign [part $key $n] w l
+        set nf [dict get $nfs $dev]
+        set w [expr {$w / $nf}]
+        if {$nf > 1 && $l < 0.17} { error "$dev: fingers at l $l leave no room between their gate stubs" }
         # each n-well only as tall as its own devices: a well on a sensed net loads it
         if {$type eq "p"} { lset wells end 2 [expr {max([lindex $wells end 2], $w / 2.0 + 0.52)}] }
-        set x [expr {$x + $l / 2.0 + 0.29}]
-        transistor $type $dev $w $l $x $y
-        set s [expr {$l / 2.0 + 0.145}]
+        set fp [expr {$l + 0.29}]
+        set x [expr {$x + $nf * $fp / 2.0 + 0.145}]
+        transistor $type $dev $w $l $nf $x $y
         set pad [expr {$w / 2.0 + ($type eq "p" ? 0.32 : 0.275)}]
-        terminal $g $x [expr {$y - $pad}] $name.g
-        # the unused top gate contact, grown to the first metal's least area
-        rect metal1 [expr {$x - 0.145}] [expr {$y + $pad - 0.115}] [expr {$x + 0.145}] [expr {$y + $pad + 0.2}]
-        terminal $a [expr {$x - $s}] $y $name.s
-        terminal $b [expr {$x + $s}] $y $name.s
-        set x [expr {$x + $l / 2.0 + 0.29 + $gap}]
+        # the generator leaves the fingers' gates apart: each finger's bottom contact to the track
+        for {set i 0} {$i < $nf} {incr i} {
+            set gx [expr {$x + ($i - ($nf - 1) / 2.0) * $fp}]
+            terminal $g $gx [expr {$y - $pad}] $name.g
+            # the unused top gate contact, grown to the first metal's least area
+            rect metal1 [expr {$gx - 0.145}] [expr {$y + $pad - 0.115}] [expr {$gx + 0.145}] [expr {$y + $pad + 0.2}]
+        }
+        # diffusions from the left, alternately a and b
+        for {set i 0} {$i <= $nf} {incr i} {
+            terminal [expr {$i % 2 ? $b : $a}] [expr {$x + ($i - $nf / 2.0) * $fp}] $y $name.s
+        }
+        set x [expr {$x + $nf * $fp / 2.0 + 0.145 + $gap}]
     }
     if {$well ne ""} { lset wells end 1 [expr {$x - $gap + 0.2}] }
     foreach wl $wells {
@@ -156,6 +202,44 @@ proc bitcell {k ybase} {
         [list tap p VSS]]
 }
 
+# two matched pfets a and b on one gate (drains da, db; sources sa, sb), common-centroid with a
+# dummy at each end of every row; of the arrangements that fit the pitch, the least tall:
+# ABBA over BAAB, four parts each; AB over BA, two parts each; AB, BA, BA, AB, four parts each
+proc centroid {name ybase a b gate da sa db sb} {
+    if {$::size($a) ne $::size($b)} { error "$a and $b differ in size: $::size($a), $::size($b)" }
+    lassign $::size($a) w l
+    set best {}
+    foreach {parts rows} {4 {ABBA BAAB} 2 {AB BA} 4 {AB BA BA AB}} {
+        set fw [expr {$w / $parts}]
+        set nf [fingers $fw]
+        set fw [expr {$fw / $nf}]
+        set wide [expr {0.5 + 0.41 + $::gap + 2 * [footprint $l 1] + [string length [lindex $rows 0]] * [footprint $l $nf]}]
+        if {$wide > $::pitch} continue
+        set tall [expr {[llength $rows] * $fw}]
+        if {$best eq "" || $tall < [lindex $best 0]} { set best [list $tall $parts $rows] }
+    }
+    if {$best eq ""} { error "$a and $b: no common-centroid arrangement fits the pitch" }
+    lassign $best -> parts rows
+    puts "centroid: $a and $b in [llength $rows] rows, [join $rows /], $parts parts each"
+    # each part of a device turns the other way from its last, so both run each way equally
+    set seen {A 0 B 0}; set k 0; set r 0
+    foreach pattern $rows {
+        set items [list {tap n VDD} [list p xdummy_p$k $a $parts VDD VDD VDD VDD]]
+        incr k
+        foreach letter [split $pattern ""] {
+            set i [dict get $seen $letter]
+            dict incr seen $letter
+            lassign [expr {$letter eq "A" ? [list $a $da $sa] : [list $b $db $sb]}] key d s
+            lappend items [list p x${key}_$i $key $parts $gate {*}[expr {$i % 2 ? [list $s $d] : [list $d $s]}]]
+        }
+        lappend items [list p xdummy_p$k $a $parts VDD VDD VDD VDD]
+        incr k
+        set ybase [row $name$r $ybase $items]
+        incr r
+    }
+    return $ybase
+}
+
 set track_y {}
 set y 0.0
 
@@ -166,22 +250,12 @@ set y [row caps $y {
     {tap p VSS}
     {n xcap_b cap_b 1 VB VSS VSS} {n xcap_m cap_m 1 VM VSS VSS}
 }]
-# the pbias line's capacitor beside the diode branches' sources, both on the line
+# the diode branches' sources on the pbias line
 set y [row line $y {
-    {tap n VDD}
-    {p xcap_line cap_line 1 PBIAS VDD VDD} {p xms ms 1 PBIAS VM SM} {p xms_2 ms_2 1 PBIAS SM VM2}
+    {tap n VDD} {p xms ms 1 PBIAS VM SM} {p xms_2 ms_2 1 PBIAS SM VM2}
 }]
-# m5, m6 common centroid over two rows, dummies at the ends
-set y [row sources0 $y {
-    {tap n VDD} {p xdummy_p0 m5 4 VDD VDD VDD}
-    {p xm5_0 m5 4 PBIAS VB SB} {p xm6_0 m6 4 PBIAS SC VC} {p xm6_1 m6 4 PBIAS VC SC} {p xm5_1 m5 4 PBIAS SB VB}
-    {p xdummy_p1 m5 4 VDD VDD VDD}
-}]
-set y [row sources1 $y {
-    {tap n VDD} {p xdummy_p2 m5 4 VDD VDD VDD}
-    {p xm6_2 m6 4 PBIAS VC SC} {p xm5_2 m5 4 PBIAS SB VB} {p xm5_3 m5 4 PBIAS VB SB} {p xm6_3 m6 4 PBIAS SC VC}
-    {p xdummy_p3 m5 4 VDD VDD VDD}
-}]
+# m5, m6 common centroid
+set y [centroid sources $y m5 m6 PBIAS VB SB VC SC]
 # the diode branches' triode nfets two rows under mb and its twin, so vg and vg2 stay short
 set y [row switches $y {
     {tap n VDD}
