@@ -67,29 +67,33 @@ b0df38b), against 94.6 mV in the first cut. The read access under ripple is 2.8 
 ![Drawn column](column.png)
 
 The column (lst_column) is drawn by layout/column.tcl in Magic from the kit's nfet_01v8 and
-pfet_01v8 generators, one finger per device, under the kit's ordinary logic rules. The figure
+pfet_01v8 generators under the kit's ordinary logic rules. The figure
 shows the whole column on its side, bitcells on the left, and below it the sense strip at twice
 the scale. Each row of devices has its gate tracks below it and its source and drain tracks
 above it on the third metal, and the nets that join rows run on fourth-metal lanes. VSS, WBL,
 WBLB and VDD run through the whole column on the fourth metal, and RBL runs beside the read
 stacks from the top cell down to M1. Every port is labelled on metal in the top cell. The
 script reads each device's W and L from the schematics, so a resized device is redrawn by
-`make layout` alone.
+`make layout` alone: a part taller than the 14.0 um pitch is drawn as fingers sharing their
+diffusions as far as its row still fits the pitch, and M5 and M6 take whichever
+common-centroid arrangement fits the pitch with the least height.
 
 | part | height (um) | contents |
 |---|---|---|
-| sense strip | 137.62 | VB decoupling, PBIAS line capacitor and MS/MS_2, M5/M6, source switches, M1/M3, MB1/MB, MB2/MB_2 and Y's high limiter, M2/M4, M7 with Y's clamp and low limiter, amplifier, reference output |
+| sense strip | 155.87 | VB decoupling, MS/MS_2, M5/M6 (two rows), source switches, M1/M3, MB1/MB, MB2/MB_2 and Y's high limiter, M2/M4, M7 with Y's clamp and low limiter, amplifier, reference output |
 | precharge | 7.48 | write bitline precharge and equaliser, RBL park |
 | bitcells | 16 x 10.69 | one row of the cell's eight transistors each |
-| column | 316.44 | at a pitch of 14.0 um |
+| column | 334.69 | at a pitch of 14.0 um |
 
-The area row's figure is 4366.9 um2 (lst_column.area_um2, `signoff run signoff/column.toml -j 2`,
-commit 0129b7a). The two-column check below was run on the earlier drawing.
+The area row's figure is 4618.7 um2 (lst_column.area_um2, `signoff run signoff/column.toml -j 2
+--out build/runs/b0-r2`, drawing of commit 9e66ec0 with the cells of commit b0df38b). The two-column check below was run on the earlier drawing.
 
 Matching follows the device pairs of the comparator and bias. M1 and M3 (two fingers each)
 and M2 and M4 (two fingers each) are interdigitated in one row each with a dummy at each end.
-M5 and M6 are four fingers each in a common-centroid group over two rows, with a dummy at
-each end of each row. MB sits beside MB1 in one row and directly under its twin MB_2 in the row above, which sits
+M5 and M6 (W 25.5 um, L 1.5 um) are two parts each, AB over BA, a common-centroid quad over
+two rows with a dummy at each end of each row; each part runs the other way from the device's
+other part. At L 1.5 um four parts and two dummies in one row (15.84 um) are wider than the
+pitch. MB sits beside MB1 in one row and directly under its twin MB_2 in the row above, which sits
 beside MB2 and node Y's high limiter; each cascode pfet is in its own n-well tied to its source,
 and the limiter's well, on node Y, is only as tall as the limiter. The
 reference mirror output (xref) sits directly under the RBL lane, next to the precharge row.
@@ -97,37 +101,42 @@ reference mirror output (xref) sits directly under the RBL lane, next to the pre
 ### Sense delay, extracted and schematic
 
 Read-1 delay from the read wordline to the comparator output (tb/column.sp), the worse of a
-read after idle and a read after a read of 0. Extracted: `signoff run signoff/column.toml`
-(capacitance only, from the layout of commit 0129b7a). Schematic: `signoff sim
-signoff/column.toml column --schematic` with the same cells, where the schematic carries no
+read after idle and a read after a read of 0. Extracted: `signoff run signoff/column.toml -j 2
+--out build/runs/b0-r2` (capacitance only, from the layout of commit 9e66ec0, cells of commit
+b0df38b). Schematic: `signoff sim signoff/column.toml column --schematic --corner C -j 2` with
+the same cells, where the schematic carries no
 wire loads.
 
 | corner | schematic (ns) | extracted (ns) |
 |---|---|---|
-| tt_1v80_27 | 2.44 | 4.16 |
-| ss_1v62_m40 | 3.58 | 7.15, over the row |
-| ff_1v98_85 | 2.40 | 4.15 |
+| tt_1v80_27 | 2.60 | 4.29 |
+| ss_1v62_m40 | 2.90 | 7.49, over the row |
+| ff_1v98_85 | 2.43 | 4.00 |
 
 The column's own row, sense_read1_ns, holds the extracted delay to at most 4.5 ns, and the read
 after idle at ss_1v62_m40 misses it: the bench reads 100 ns after the bias enable, before the
 twin-output bias has settled (failure notes, "First read after power-up slow at the slow
-corner"); with the enable 40 ns earlier in a copy of the extracted deck the read takes 4.02 ns
-at ss_1v62_m40 and 4.13 ns at tt_1v80_27. Most of the increase over the schematic comes from
+corner"). With the cells of commit b0df38b the output's start-up pulse (OUT high with no read,
+from 117.5 ns) still lasts when the wordline rises at 150.6 ns on the extracted column, dips at
+155.5 ns and is high again at 158.1 ns, so the 7.49 ns is the end of that pulse, not a settled
+read; on the schematic the pulse ends at 150.2 ns (waveforms of the runs above). With the enable
+40 ns earlier in a copy of the extracted deck of commit 0129b7a the read took 4.02 ns at
+ss_1v62_m40 and 4.13 ns at tt_1v80_27. Most of the increase over the schematic comes from
 node Y. In a copy of the extracted netlist at ff_1v98_85 with the wiring
 capacitance of one net removed, an earlier drawing's 4.38 ns fell to 3.11 ns without Y's,
 3.84 ns without node A's, 3.86 ns without node Z's and 4.32 ns without RBL's.
 
 Wiring capacitance of the sensed nets and VB, summed from the extracted netlist of commit
-0129b7a (`signoff run signoff/column.toml -j 2`):
+9e66ec0 (`signoff run signoff/column.toml -j 2 --out build/runs/b0-r2`):
 
 | net | wiring capacitance (fF) |
 |---|---|
-| RBL | 56.1 (24.8 of it to WBLB) |
-| node A | 23.5 (7.0 of it to VB) |
-| node Y | 17.2 (5.2 of it to VSS, with the high limiter's n-well) |
-| node Z | 7.5 |
-| VB | 43.1 (none to VG2 or VM2) |
-| whole column | 731.1 |
+| RBL | 56.0 (25.0 of it to WBLB) |
+| node A | 22.1 (7.0 of it to VB) |
+| node Y | 17.9 (5.5 of it to VSS, with the high limiter's n-well; 2.4 to PBIAS) |
+| node Z | 7.3 |
+| VB | 50.9 (11.8 of it to PBIAS, under the taller M5/M6 rows; 0.16 to VG2, 0.33 to VM2) |
+| whole column | 768.2 |
 
 ### FVF loop with the drawn wiring
 

@@ -311,3 +311,22 @@ After the review of the change, the starved source's gate was moved to PBIAS fil
 (the columns' decisions kick the PBIAS line while the stage acts). Same runs on commit f574df4:
 least slack 0.352 ns at ff_1v98_85 (mean 1.058, sigma 0.28 ns) and 0.469 ns at sf_1v62_85
 (mean 1.130, sigma 0.25 ns), every sample positive.
+
+## Strip stopped on the bias of commit b0df38b
+With the cells of commit b0df38b `make layout` stopped with `can't read "::size(cap_line)"`:
+the PBIAS line capacitor was gone from lst_vbias (M5 and M6 gates hold the line now). M5 and
+M6 at W 25.5 um, L 1.5 um no longer fit the earlier group: four parts and two dummies in one
+row take 15.84 um against the 14.0 um pitch. Fix: the script picks the least tall
+common-centroid arrangement that fits the pitch (ABBA over BAAB, AB over BA, or AB, BA, BA, AB),
+here AB over BA with two parts each, and draws any part taller than the pitch as fingers as far
+as its row fits. Result: DRC clean, LVS match, area 4618.7 um2 against 4366.9 um2 (`signoff
+run signoff/column.toml -j 2 --out build/runs/b0-r2`, commit 9e66ec0).
+
+## Start-up pulse of the output reaches the first read at the slow corner
+On the same run the read after idle at ss_1v62_m40 takes 7.49 ns (extracted; 2.90 ns on the
+schematic). OUT rises with no read at 117.5 ns, while the bias settles, and is still high when
+the wordline rises at 150.6 ns; it dips at 155.5 ns and is high again at 158.1 ns, so the figure
+is the end of the pulse. On the schematic the pulse ends at 150.2 ns; at tt_1v80_27 on the
+extracted column it ends at 131.6 ns, against 120.0 ns with the cells of commit df78a5d (OUT read
+from column.dat of each run). Not fixed: the start-up lies in lst_vbias and the bench's enable
+time, which this drawing does not change; listed in signoff/pending as column:spec:sense_read1_ns.
