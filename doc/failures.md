@@ -112,11 +112,72 @@ errors and 0 wrong reads with PD low and with PD high, and RDY low throughout wi
 PD may now be at either level at power-on, provided RST_N is low while the supplies come up.
 
 ## VB moves with the reads
-In the psr bench VB of column 0 moves 92 mV peak-to-peak at tt while column 0 reads 1 and 0
-in turn, against 5.9 mV in the sense block deck under ripple alone. The read moves node A and
-node Y by about half a volt, and VB follows through the capacitance of MB1 and of the VG-VB
-capacitor, then settles slowly, so the shift of one read is still there at the next. Not fixed
-yet.
+In the psr bench VB of column 0 moved 94.6 mV peak-to-peak at tt while column 0 read 1 and 0 in
+turn. In the one-column deck tb/blocks/sense_psr.sp (VB from 170 to 270 ns, ripple and one read
+of each value, `signoff sim signoff/least.toml sense_psr --corner tt_1v80_27 -j 2`, schematic)
+it moved 80.6 mV. In a read-1 node Y rose to 1.3 V, above VC, because the high limit of Y was a
+pfet with its gate at VSS. MB2 went into triode, VC followed Y up by 0.2 V, and MB2's gate
+capacitance lifted VG, which MB1 shares. VB follows VG, and the VG-VB capacitor carried the kick
+into VB, which then undershot and took about 20 ns to recover.
+
+Attempts, in the one-column deck unless a run is named, all on the schematic:
+
+| change | VB pk-pk tt | VB pk-pk ss_1v62_m40 | result |
+|---|---|---|---|
+| first cut | 80.6 mV | | |
+| MB2's gate on its own diode, a twin of MB with its own MS and MR | 13.0 mV | | kept |
+| local RC filter of PBIAS in each column (nfet, about 30 kohm, into the column's gates) | 9.5 mV | 9.3 mV | dropped, see below |
+| Y's limits moved into lst_vbias and gated from the twin branch; high limit 0.18 to 0.22 V under VC | 6.2 mV | 7.8 mV | kept; MB2 keeps 0.22 V across it in a read-1 at tt |
+| filter at l 6 in place of l 2 | | 9.2 mV | dropped; VB settled 26 ns later after bias enable |
+| VG-VB capacitor removed, its area added to VB's capacitor to VSS (48 um2) | | 6.6 mV | kept |
+| VM capacitor 8 um2, MS switch w 4 (commit d309866) | 5.1 mV | 6.4 mV | psr bench 12.3 mV at tt |
+
+In the psr bench the reads of all 16 columns kicked the PBIAS line by 38 mV peak-to-peak: Z swings
+rail to rail under M8's gate in every comparator. Behind the local filters the columns' gates no
+longer held the line to the supply, so the line lagged the ripple by up to 64 mV. These figures
+come from a copy of the psr run's deck with the line saved, run with ngspice at tt. M8 went from
+w 5 l 1 to w 2 l 0.4 (read-1 delay unchanged at 2.33 ns), which brought the quiet run from 7.7 to
+4.1 mV and the rippled run from 12.4 to 10.9 mV. A 36 um2 capacitor from the line to VDD in each
+column then gave 5.7 mV at tt and 6.4 mV at ss, but VB drifted 4 mV across the window: the
+filtered gates' charge flowed back through the pin isolation after BOK, and VB took 134 ns
+instead of 82 ns after the release to come within 5 mV. Without the filters the same copy gave 7.4 mV at tt and
+8.7 mV at ss; a doubled line capacitor gave 7.5 and 9.1 mV and a drift. VB's capacitor to VSS at
+96 um2 gave 4.8 and 5.5 mV (commit df78a5d; psr bench, `signoff sim signoff/least.toml psr
+--corner tt_1v80_27 -j 2` and the same at ss_1v62_m40: 4.79 and 5.48 mV).
+
+The final bias (commit b0df38b) keeps the twin diode, the limits on the twin branch and 96 um2 on
+VB, and has no filter. M5 and M6 at 38 um2 of gate hold the line in place of the line capacitor.
+
+## Y's high limit biased the read-1 margin
+With the high limit of Y at VG2 + 0.85 V, the read-1 margin at ss_1v62_m40, 85 C fell from 3.46
+to 2.90 uA and the read-0 margin rose to 4.33 uA (`signoff sim signoff/least.toml margin --corner
+ss_1v62_m40 --at temp=85 --samples 0 -j 2`). M8 at w 2 l 0.4 carried twice the first cut's
+current, which raised M7's trip. With M8 at w 1.5 l 0.5 (the first cut's current) M7 still
+tripped at Y = 0.68 V, only 0.25 V under the limit, where the limit's pfet took 0.34 uA away from
+Y, so a read-1 had to bring that much more current (a copy of the margin deck with a ten times
+slower ramp and the limits' currents saved). M7 at w 4 puts the trip at 0.63 V, midway between the
+limits, and the two margins at 3.55 and 3.69 uA with the slow ramp (3.44 and 3.79 uA in the
+bench).
+
+## Read-1 margin spread
+The read-1 margin's sigma/mean was 0.186 at ss_1v62_m40, 85 C (40 seeds), against the plan's
+0.15, and 0.203 after the bias change above (commit d309866). M1/M3 or M5/M6 at four times their
+area each took about 40 % of the variance away (sigma 0.635 uA to 0.501 and 0.484 uA, `signoff
+sim signoff/least.toml margin --corner ss_1v62_m40 --at temp=85 --samples 40 -j 2`), so the
+comparator's offset, which scales with I_B, dominates, not the cell or the reference. Larger
+M1/M3 load node A: at 9 um2 each, with M5/M6 also larger, the read-1 took 0.7 ns longer, so M1/M3
+stay at 4 um2. M5/M6 at l 2 left M5 out of saturation at ss. M5/M6 went to w
+25.5 l 1.5 (38 um2; w 22.5 gave 12 % less I_B against the pin diode at l 1). With the trip point
+above, sigma/mean is 0.145 (mean 3.50 uA) at ss_1v62_m40, 85 C, and the read-0 margin's is 0.080
+at ff_1v98_85. The read-1 delay in the one-column deck rose from 2.32 to 2.44 ns at tt.
+
+## Loop margin at idle only
+The loop bench opened the FVF loop at idle, where M1 carries I_B + I_read/2. It now runs a read of
+1 (M1 at I_B - I_read/2) and a read of 0, each cell held in its state through its write port so
+the operating point has one answer, and prints the lower margin. The read of 0 gives the lower
+one at every corner: 65.8 degrees at ss_1v62_m40 against 77.5 degrees for the read of 1, and 65.8
+to 72.5 degrees over the five corners (`signoff sim signoff/least.toml loop --corner C -j 2`,
+commit b0df38b).
 
 ## VB start-up figure spoiled by reads
 The wake bench first took VB on a column that read 1 and 0 in turn, and VB at the start of each
@@ -182,6 +243,42 @@ column 1, SE 0.40 ns after it) and 0.697 to 1.738 ns at ss_1v62_m40 (sigma 0.21 
 samples positive (`signoff sim signoff/least.toml strobe --corner C --samples 40 -j 2`,
 extracted column, commit 4ba4ef7); waveforms of the worst sample read from strobe.dat.
 
+## Sense strip too wide for the twin-output bias
+With the twin-output VB bias (96 um2 on VB at l 6, the PBIAS line capacitor, MB_2, MR_2, MS_2,
+SW_L), `make layout` stopped: "row caps is 15.12 um wide, over the pitch", because two VB
+capacitor fingers at l 6 do not fit in 14.0 um. Fix: VB's capacitor is one finger in a row of
+its own, the line capacitor has a row beside MS and MS_2, and MB1 and MB2 each take a row with
+MB under its twin MB_2.
+
+## Read-1 delay of the first drawing for the twin-output bias
+The first redrawn strip (`signoff run signoff/column.toml -j 2`, extracted, commit 9cbdd43)
+read a 1 in 4.34 ns at tt_1v80_27, 4.33 ns at ff_1v98_85 and 7.58 ns at ss_1v62_m40, with
+18.2 fF of wiring on node Y and 22.9 fF on node A, 2.25 fF of it between their adjacent lanes.
+Y's high limiter now has its own n-well on Y, which was drawn as tall as the MB2 row (0.7 fF).
+Fix: each n-well only as tall as its devices, M7, Y's clamp and low limiter in a short row of
+their own so Y's lane ends one short row up, and the lanes of two sensed nets a free place
+apart. Result: 4.09, 4.06 and 7.26 ns, 17.2 fF on Y, 21.8 fF on A (commit 31f15b9). That
+drawing ran VB's lane beside VG2's and VG's, 8.0 and 7.4 fF, so node Y's kick of VG2 reached
+VB through the wiring that the twin output was meant to spare it. VB's lane now keeps a free
+place from VG2 and VM2, and MR and MR_2 sit two rows under MB, which shortens VG, VG2 and VM2:
+VB has no coupling to VG2 or VM2, node A takes 7.0 fF to VB (23.5 fF in all), and the read
+takes 4.16 ns at tt_1v80_27 and 4.15 ns at ff_1v98_85 (commit 0129b7a).
+
+## First read after power-up slow at the slow corner
+On the extracted column at ss_1v62_m40 the read after idle takes 7.15 ns against the 4.5 ns
+row (`signoff run signoff/column.toml -j 2`, commit 0129b7a); the schematic gives 3.58 ns
+(`signoff sim signoff/column.toml column --schematic --corner ss_1v62_m40 -j 2`), where the
+earlier bias gave 2.29 ns. The bench enables the bias at 50 ns and reads at 150 ns. PBIAS starts
+to fall about 25 ns after the enable and settles near 110 ns; VB climbs from 0.60 V to 1.26 V
+from 100 to 145 ns; RBL is still at 1.5 V at 140 ns and is pulled down only just before the
+read, so at 149 ns node Y is at 0.357 V and node A at 0.865 V, against 0.384 V and 0.847 V
+settled (node values read from the waveforms of the same run at commit 9cbdd43). Y then climbs at 80 mV/ns instead of
+about 180 mV/ns. In copies of the extracted deck: with the enable at 10 ns the read takes
+4.02 ns at ss_1v62_m40 and 4.13 ns at tt_1v80_27 (commit 0129b7a); with the enable at 50 ns
+and every wiring capacitance removed it still takes 4.52 ns at ss_1v62_m40 (commit 9cbdd43). No drawing brings this read under
+4.5 ns; it is the start-up of the bias, open: a faster start-up of PBIAS and VB, or a first read
+no earlier than the sequencer allows after BOK. Not fixed.
+
 ## VB settling taken continuously gave no figure
 With the wake bench's measurement moved into tb/measure.tcl, VB of column 0 was first judged
 over the whole waveform after release (last time more than 5 mV from its awake value). Run with
@@ -214,3 +311,22 @@ After the review of the change, the starved source's gate was moved to PBIAS fil
 (the columns' decisions kick the PBIAS line while the stage acts). Same runs on commit f574df4:
 least slack 0.352 ns at ff_1v98_85 (mean 1.058, sigma 0.28 ns) and 0.469 ns at sf_1v62_85
 (mean 1.130, sigma 0.25 ns), every sample positive.
+
+## Strip stopped on the bias of commit b0df38b
+With the cells of commit b0df38b `make layout` stopped with `can't read "::size(cap_line)"`:
+the PBIAS line capacitor was gone from lst_vbias (M5 and M6 gates hold the line now). M5 and
+M6 at W 25.5 um, L 1.5 um no longer fit the earlier group: four parts and two dummies in one
+row take 15.84 um against the 14.0 um pitch. Fix: the script picks the least tall
+common-centroid arrangement that fits the pitch (ABBA over BAAB, AB over BA, or AB, BA, BA, AB),
+here AB over BA with two parts each, and draws any part taller than the pitch as fingers as far
+as its row fits. Result: DRC clean, LVS match, area 4618.7 um2 against 4366.9 um2 (`signoff
+run signoff/column.toml -j 2 --out build/runs/b0-r2`, commit 9e66ec0).
+
+## Start-up pulse of the output reaches the first read at the slow corner
+On the same run the read after idle at ss_1v62_m40 takes 7.49 ns (extracted; 2.90 ns on the
+schematic). OUT rises with no read at 117.5 ns, while the bias settles, and is still high when
+the wordline rises at 150.6 ns; it dips at 155.5 ns and is high again at 158.1 ns, so the figure
+is the end of the pulse. On the schematic the pulse ends at 150.2 ns; at tt_1v80_27 on the
+extracted column it ends at 131.6 ns, against 120.0 ns with the cells of commit df78a5d (OUT read
+from column.dat of each run). Not fixed: the start-up lies in lst_vbias and the bench's enable
+time, which this drawing does not change; listed in signoff/pending as column:spec:sense_read1_ns.
