@@ -173,9 +173,15 @@ netlist of the sense column it ran on).
    * - C1 VB follows the reads: node Y rises above VC in a read-1, MB2 drops into triode, VC and
        MB2's gate charge kick VG (shared with MB1), VB follows; 94.6 mV pk-pk in the psr bench
      - high
-     - RESULT_C1_FIX
+     - MB2's gate on VG2 from a twin of MB's diode branch (MB drives MB1, its twin MB2); Y's
+       limits moved into lst_vbias and gated from the twin branch, the high limit 0.18 to 0.22 V
+       under VC so MB2 stays saturated; the VG-VB capacitor removed, 96 um2 on VB to VSS only;
+       M8 at the first cut's current in a smaller device; M5 and M6 at 38 um2 hold the PBIAS line
+       (section "Architecture change: VB bias"; Design failures, "VB moves with the reads")
      - block deck tb/blocks/sense_psr.sp (VB window over a read-1 and a read-0); psr bench, row
-       psr_vb_ripple_mv at tt and ss; RESULT_C1
+       psr_vb_ripple_mv at tt and ss; block deck 80.6 mV (first cut) to
+       3.6 mV at tt and 4.2 mV at ss; psr bench 4.69 mV at tt and 5.64 mV at ss_1v62_m40 on the
+       schematic column (commit b0df38b); RESULT_C1
    * - C2 a cold start with PD low leaves the bias wrong; the pin table forbade it
      - high
      - traced: with PD low the sequencer held BIAS_EN high from power-on, so the bias input
@@ -194,13 +200,19 @@ netlist of the sense column it ran on).
        extracted column)
    * - C3 read-1 margin sigma/mean 0.186 at ss, 85 C, against 0.2 (plan 0.15)
      - medium
-     - RESULT_C3_FIX
-     - margin bench, 40 seeds, row margin1_sigma_over_mean; RESULT_C3
+     - M5 and M6 to 38 um2 (w 25.5, l 1.5), whose offset, scaling with I_B, dominated the
+       spread; M7 at w 4 so it trips midway between Y's limits (Design failures, "Read-1 margin
+       spread")
+     - margin bench, 40 seeds, row margin1_sigma_over_mean; 0.145 (mean 3.50 uA) at ss_1v62_m40,
+       85 C, 40 samples, schematic, commit b0df38b (`signoff sim signoff/least.toml margin
+       --corner ss_1v62_m40 --at temp=85 --samples 40 -j 2`); RESULT_C3
    * - C4 the loop bench opens the FVF loop at idle only
      - medium
      - loop opened at both input states (M1 at I_B + I_read/2 and I_B - I_read/2), the lower
        margin printed
-     - loop bench, row fvf_phase_margin_deg; RESULT_C4
+     - loop bench, row fvf_phase_margin_deg; the read of 0 gives the lower margin at
+       every corner: 65.8 to 72.5 degrees over the five corners (65.8 at ss_1v62_m40), commit
+       b0df38b; the bench's column carries estimated, not extracted, wiring (finding A6)
    * - C5 no mismatch run of the strobe: a column 2 sigma low decides later than the dummy plus
        its margin
      - high
@@ -219,7 +231,7 @@ netlist of the sense column it ran on).
      - measurement moved from the decks into tb/measure.tcl; tests/cases/ feeds it signals with a
        known answer (factor of 2, swapped edge or sign, unequal values in both orders where a
        worst is picked, missing and garbled inputs that must fail); make test runs them first
-     - make measure-test (tclsh tests/run.tcl); RESULT_C6
+     - make measure-test (tclsh tests/run.tcl); 106 passed, 0 failed on commit ffadd5f
    * - C7 two document folders and two review tables
      - low
      - one doc/ folder; this one table
@@ -298,7 +310,13 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
        would fail; tb/measure.tcl's measure::half conflicts
      - high
      - sense strip redrawn for the new bias devices; main's measure::half kept
-     - make layout, signoff/column.toml (DRC, LVS, sense_read1_ns); RESULT_A1
+     - make layout, signoff/column.toml (DRC, LVS, sense_read1_ns); strip redrawn twice for the bias
+       commits df78a5d and b0df38b: DRC zero in the KLayout deck and Magic's full rules, LVS 164
+       devices and 42 ports match, the planted finger fault still caught (commit 9e66ec0,
+       `signoff run signoff/column.toml -j 2`); main's measure::half kept, with the bias
+       branch's supply argument; sense_read1_ns misses at ss_1v62_m40 (7.49 ns) because the
+       column bench reads 100 ns after the bias enable, before the new bias has settled
+       (pending)
    * - A2 the VB figures of the bias work are schematic; the VB lane runs beside Y and A
      - medium
      - psr on the extracted column
@@ -315,7 +333,8 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
      - low
      - written down in the datasheet and here: VB still comes from MB and MB1, the twin is MB's
        copy at the same size and current, and C1's fix direction named separate gate nodes
-     - reading; RESULT_A4
+     - reading: the datasheet's "Cascode VB bias" section and this document's "Architecture
+       change: VB bias" section state it
    * - A5 node Y's swing limits on the twin branch: a limiter's n-well on Y, limits from two
        model bins, the low limit and M7's trip moving apart under p/n skew, VM2 and VG2 not
        decoupled
@@ -341,7 +360,8 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
        block bench has no row; a commented-out device
      - low
      - failure note for each C1 attempt; no dead devices in cells
-     - reading; RESULT_A9
+     - reading: a failure note records every C1 attempt with its figures; the line capacitor is
+       removed, not commented out; the sense_psr block bench stays a design deck without a row
    * - A10 the starved strobe stage took its current from PBIAS, which the columns' decisions
        kick in the window where the stage acts; the strobe bench models 12 columns as a plain
        capacitor, and no bench reads 0xFFFF at ff
@@ -374,7 +394,7 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
      - low
      - the datasheet describes the dummy column as the drawn column; the bench's load follows
        the new bias
-     - reading; RESULT_A14
+     - reading: the datasheet's overview describes the dummy column and the starved stage
    * - A15 BOK still holds itself and its delay capacitor is tied to VDD: a VDD ramp after RST_N
        has risen, or a VDD dip while awake, sets BOK without the start-up pull-down, and reads
        with RDY high could be wrong
@@ -389,4 +409,5 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
    * - A17 an RST_N pulse in operation now also drops the bias
      - low
      - the pin table keeps RST_N a power-on reset
-     - reading; RESULT_A17
+     - reading: the pin table calls RST_N a power-on reset, to be given again after a VDD
+       dip

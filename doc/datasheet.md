@@ -5,7 +5,15 @@ read wordline; each cell storing 1 sinks its read current I_read from the read b
 which the column's FVF comparator holds at about 0.3 V. The replica reference sources I_read/2
 into every RBL, so the comparator sees +I_read/2 on a 1 and -I_read/2 on a 0, and its output
 goes high on a 1. A dummy column, holding 1 on a dummy wordline loaded like a row, fires the
-sense strobe SE a margin after its own decision, and the data-out latches capture at SE.
+sense strobe SE a margin after its own decision, and the data-out latches capture at SE. The
+dummy column is an instance of the drawn data column itself (every cell holding 1 through its
+held-open write port), so its bitline and comparator carry the data columns' extracted wiring.
+The margin is four delay stages, the second one's rising edge starved by a 3 uA source from a
+filtered copy of PBIAS, so it goes as C V_DD / I_B and is longest at the fast, high-supply
+corner where the columns' decisions spread most. Over 40 mismatch samples the least time from a
+column's read-1 decision to SE is 0.352 ns at ff_1v98_85, 0.469 ns at sf_1v62_85 and 0.697 ns
+at ss_1v62_m40 (strobe bench, extracted column, commits f574df4 and 4ba4ef7, the earlier VB
+bias; the README's table holds the current run's figure).
 
 ## Timing
 
