@@ -24,15 +24,16 @@ xcap VDD PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 xpull_pbias PBIAS BE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * start-up pull-down, proportional to the line's shortfall against 90 % of the pin copy
-* gain 40: up to 0.2 mA while far off, fading to nothing as the line nears the pin, so no overshoot
+* gain 67: up to 0.33 mA while far off, fading to nothing as the line nears the pin, so no overshoot
+* sized to the line's load, 90 um2 of gate a column: at gain 40 bok came 50 ns later at ss
 xshort_p SHORT PBIAS DETECT VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xshort_n SHORT REFN VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=1 ad=0.65 as=0.65 pd=5.08 ps=5.08
 xshort_diode SHORT SHORT DETECT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshort_mirror PULL_DIODE SHORT DETECT VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpull_diode PULL_DIODE PULL_DIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpull PBIAS PULL_DIODE PULL_S VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.22 as=1.22 pd=8.98 ps=8.98
+xpull PBIAS PULL_DIODE PULL_S VSS sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * on from the pin flag to bok only
-xpull_enable PULL_S START VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
+xpull_enable PULL_S START VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xhold_pull PULL_DIODE BE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * current detectors

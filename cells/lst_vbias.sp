@@ -38,7 +38,7 @@ xmb2 Y VG2 VC VC sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=
 * high: pfet follower from vg2, holds y 0.18 to 0.22 V under vc, so mb2 stays saturated
 * l 0.18 for a v_sg 0.2 V under mb2's at the 6 uA it takes in a read-1
 xlimit_high VSS VG2 Y Y sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* low: nfet follower from vm2, holds y about 0.2 V under the trip point after a read
+* low: nfet follower from vm2, holds y 0.2 to 0.3 V under the trip point after a read
 xlimit_low SL VM2 Y VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * decoupling, to vss only

@@ -22,12 +22,14 @@ xreplica pbias be be_n refp vdd 0 lst_replica
 
 * estimated load: the other 15 columns and the dummy column on pbias (90 um2 of gate each), refp
 * and be_n
-xload_pbias0 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_pbias1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_pbias2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_pbias3 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_pbias4 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_pbias5 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_pbias0 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_pbias1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_pbias2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_pbias3 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_pbias4 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_pbias5 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_pbias6 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_pbias7 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xload_refp vdd refp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cload_be_n be_n 0 0.2p
 
