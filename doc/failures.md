@@ -330,3 +330,16 @@ is the end of the pulse. On the schematic the pulse ends at 150.2 ns; at tt_1v80
 extracted column it ends at 131.6 ns, against 120.0 ns with the cells of commit df78a5d (OUT read
 from column.dat of each run). Not fixed: the start-up lies in lst_vbias and the bench's enable
 time, which this drawing does not change; listed in signoff/pending as column:spec:sense_read1_ns.
+
+## VB ripple and the first read after wake on the extracted column
+With the new VB bias (commit b0df38b) and its redrawn strip (commit 9e66ec0) merged, the psr
+bench on the extracted column (`signoff sim signoff/least.toml psr --corner C -j 1`, commit
+ffadd5f) gave VB 10.28 mV pk-pk at tt_1v80_27, against 4.69 mV with the schematic column, and
+12.07 mV at ss_1v62_m40 with 16 bit errors. The errors are all in the first read after the
+wake-up (265 ns, word 0 read as 0000 for aaaa, read from psr_ripple.dat): RDY rose before the
+heavier bias had settled, as the review's finding A3 foresaw; the wake bench at ss_1v62_m40 on
+the same tree gave a wake of 225 ns and VB settled at 259 ns, and its refused writes to words 10
+and 12 were never read back, so the wake rows could not be judged. The extracted VB carries
+50.9 fF of wiring, 11.8 fF of it to PBIAS (taller M5/M6 rows), which the reads kick. Fixes under
+way: a start-up pull-down sized for the heavier PBIAS line (commit fb759e3), VB's lane shielded
+from PBIAS, A and Y in the drawing.
