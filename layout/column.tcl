@@ -344,6 +344,10 @@ dict for {channel nets} $track_y {
     dict for {net ty} $nets { dict lappend spans $net $ty }
 }
 set fixed [list RBL [expr {$pitch - 2.1}]]
+# vb, which every swinging net beside it kicks onto the comparators' cascode gates, runs between
+# two vss lanes tied to the vss tracks they cross
+set shielded {VB}
+set shields {}
 foreach net [concat [dict keys $fixed] [dict keys $spans]] {
     set ys [dict get $spans $net]
     if {[dict exists $lanes $net] || ([llength $ys] < 2 && ![dict exists $fixed $net])} continue
@@ -361,23 +365,39 @@ foreach net [concat [dict keys $fixed] [dict keys $spans]] {
     set middle [expr {[tcl::mathfunc::min {*}$xs] / 2.0 + [tcl::mathfunc::max {*}$xs] / 2.0}]
     set places {}
     for {set x 2.1} {$x < $pitch - 1.3} {set x [expr {$x + $lane_pitch}]} { lappend places [list $x [expr {abs($x - $middle)}]] }
+    # a shielded net takes a place with a free place on each side for its vss shield lanes
+    set sides [expr {$net in $shielded ? {0 -1 1} : {0}}]
     foreach place [lsort -real -index 1 $places] {
         set x [lindex $place 0]
         set free 1
-        dict for {other lane} $lanes {
-            lassign $lane ox oy0 oy1
-            # two sensed nets, which move apart in a read, keep a free place between their lanes
-            # and vb keeps one from vg2 and vm2, which node y kicks through mb2 and the low limiter
-            set apart [expr {($net in $::nearest && $other in $::nearest) || [lsort [list $net $other]] in {{VB VG2} {VB VM2}} ? 1.45 : 0.6}]
-            if {abs($ox - $x) < $apart && $oy0 < $y1 && $y0 < $oy1} { set free 0; break }
+        foreach side $sides {
+            set sx [expr {$x + $side * $lane_pitch}]
+            set who [expr {$side ? "VSS" : $net}]
+            if {$sx < 2.0 || $sx > $pitch - 1.3} { set free 0; break }
+            dict for {other lane} $lanes {
+                lassign $lane ox oy0 oy1
+                # two sensed nets, which move apart in a read, keep a free place between their lanes
+                # and vb keeps one from vg2 and vm2, which node y kicks through mb2 and the low limiter
+                set apart [expr {($who in $::nearest && $other in $::nearest) || [lsort [list $who $other]] in {{VB VG2} {VB VM2}} ? 1.45 : 0.6}]
+                if {abs($ox - $sx) < $apart && $oy0 < $y1 && $y0 < $oy1} { set free 0; break }
+            }
+            if {!$free} break
         }
         if {$free} break
     }
     if {!$free} { error "no lane left for $net" }
     dict set lanes $net [list $x $y0 $y1]
+    if {$net in $shielded} {
+        foreach side {-1 1} {
+            set sx [expr {$x + $side * $lane_pitch}]
+            dict set lanes shield$side.$net [list $sx $y0 $y1]
+            lappend shields [list $sx $y0 $y1]
+        }
+    }
 }
 
 # third-metal tracks, joined to their lanes
+set ties {}
 dict for {channel nets} $track_y {
     dict for {net ty} $nets {
         set xs [dict get $reach $channel]
@@ -386,6 +406,16 @@ dict for {channel nets} $track_y {
             set lx [lindex [dict get $lanes $net] 0]
             lappend xs $lx
             square via3 $lx $ty 0.16
+        }
+        if {$net eq "VSS"} {
+            foreach shield $shields {
+                lassign $shield sx sy0 sy1
+                if {$ty > $sy0 + 0.2 && $ty < $sy1 - 0.2} {
+                    lappend xs $sx
+                    square via3 $sx $ty 0.16
+                    dict incr ties $sx
+                }
+            }
         }
         if {[regexp {^(RWL[0-9]+|WWL[0-9]+|PCH_N|BE|BE_N|PBIAS|REFP|OUT)$} $net] && ![info exists labelled($net)]} {
             lappend xs 0
@@ -396,9 +426,12 @@ dict for {channel nets} $track_y {
         rect metal3 $x0 [expr {$ty - 0.2}] $x1 [expr {$ty + 0.2}]
     }
 }
+foreach shield $shields {
+    if {![dict exists $ties [lindex $shield 0]]} { error "shield lane at x [lindex $shield 0] crosses no vss track" }
+}
 dict for {net lane} $lanes {
     lassign $lane x y0 y1
-    if {$net in $nearest || $net in {VB VG VG2 VM VM2}} { puts "lane: $net at x [format %.2f $x] from [format %.2f $y0] to [format %.2f $y1] um" }
+    if {$net in $nearest || $net in {VB VG VG2 VM VM2 PBIAS} || [string match shield* $net]} { puts "lane: $net at x [format %.2f $x] from [format %.2f $y0] to [format %.2f $y1] um" }
     rect metal4 [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1
 }
 
