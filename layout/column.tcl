@@ -122,6 +122,12 @@ proc row {name ybase items} {
     foreach list {gates sds} {
         set first [lmap net $::nearest { if {$net in [set $list]} { set net } else continue }]
         set $list [concat $first [lmap net [set $list] { if {$net ni $first} { set net } else continue }]]
+        # vb's track one quiet track away from the sensed nets' tracks
+        set at [lsearch [set $list] VB]
+        if {$at >= 0 && [llength $first] && $at == [llength $first] && [llength [set $list]] > $at + 1} {
+            set $list [lreplace [set $list] $at $at]
+            set $list [linsert [set $list] [expr {$at + 1}] VB]
+        }
     }
     set y [expr {$ybase + 0.35 + [llength $gates] * $track + $half}]
     set ytop [expr {$y + $half + 0.35 + [llength $sds] * $track}]
