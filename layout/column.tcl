@@ -177,8 +177,10 @@ proc row {name ybase items} {
             rect metal1 [expr {$gx - 0.145}] [expr {$y + $pad - 0.115}] [expr {$gx + 0.145}] [expr {$y + $pad + 0.2}]
         }
         # diffusions from the left, alternately a and b
+        # each diffusion's via at its end nearest the source-drain tracks, so its second-metal stub
+        # does not run beside the neighbouring diffusion's over the device
         for {set i 0} {$i <= $nf} {incr i} {
-            terminal [expr {$i % 2 ? $b : $a}] [expr {$x + ($i - $nf / 2.0) * $fp}] $y $name.s
+            terminal [expr {$i % 2 ? $b : $a}] [expr {$x + ($i - $nf / 2.0) * $fp}] [expr {$y + max(0.0, $w / 2.0 - 0.3)}] $name.s
         }
         set x [expr {$x + $nf * $fp / 2.0 + 0.145 + $gap}]
     }
