@@ -94,7 +94,11 @@ common-centroid arrangement fits the pitch with the least height.
 | column | 334.69 | at a pitch of 14.0 um |
 
 The area row's figure is 4618.7 um2 (lst_column.area_um2, `signoff run signoff/column.toml -j 2
---out build/runs/b0-r2`, drawing of commit 9e66ec0 with the cells of commit b0df38b). The two-column check below was run on the earlier drawing.
+--out build/runs/l4-final`, drawing of commit f4cdccc; the same as the drawing of commit 9e66ec0).
+VB's fourth-metal lane runs between two VSS lanes over its whole length, each tied to every
+VSS track it crosses, and VB's third-metal track in the MB1 row keeps one quiet track (VM)
+between it and node A's. Each diffusion's via sits at the diffusion's end nearest the
+source-drain tracks, so no second-metal stub runs beside another net's diffusion over a device. The two-column check below was run on the earlier drawing.
 
 Matching follows the device pairs of the comparator and bias. M1 and M3 (two fingers each)
 and M2 and M4 (two fingers each) are interdigitated in one row each with a dummy at each end.
@@ -110,41 +114,60 @@ reference mirror output (xref) sits directly under the RBL lane, next to the pre
 
 Read-1 delay from the read wordline to the comparator output (tb/column.sp), the worse of a
 read after idle and a read after a read of 0. Extracted: `signoff run signoff/column.toml -j 2
---out build/runs/b0-r2` (capacitance only, from the layout of commit 9e66ec0, cells of commit
-b0df38b). Schematic: `signoff sim signoff/column.toml column --schematic --corner C -j 2` with
+--out build/runs/l4-final` (capacitance only, layout of commit f4cdccc, the cells of main at
+commit 745576e). Schematic: `signoff sim signoff/column.toml column --schematic --corner C -j 2` with
 the same cells, where the schematic carries no
 wire loads.
 
 | corner | schematic (ns) | extracted (ns) |
 |---|---|---|
-| tt_1v80_27 | 2.60 | 4.29 |
-| ss_1v62_m40 | 2.90 | 7.49, over the row |
-| ff_1v98_85 | 2.43 | 4.00 |
+| tt_1v80_27 | 2.60 | 4.10 |
+| ss_1v62_m40 | 2.90 | 4.06 |
+| ff_1v98_85 | 2.43 | 3.83 |
 
-The column's own row, sense_read1_ns, holds the extracted delay to at most 4.5 ns, and the read
-after idle at ss_1v62_m40 misses it: the bench reads 100 ns after the bias enable, before the
-twin-output bias has settled (failure notes, "First read after power-up slow at the slow
-corner"). With the cells of commit b0df38b the output's start-up pulse (OUT high with no read,
-from 117.5 ns) still lasts when the wordline rises at 150.6 ns on the extracted column, dips at
-155.5 ns and is high again at 158.1 ns, so the 7.49 ns is the end of that pulse, not a settled
-read; on the schematic the pulse ends at 150.2 ns (waveforms of the runs above). With the enable
-40 ns earlier in a copy of the extracted deck of commit 0129b7a the read took 4.02 ns at
-ss_1v62_m40 and 4.13 ns at tt_1v80_27. Most of the increase over the schematic comes from
+The schematic column is from the cells of commit b0df38b. The column's own row,
+sense_read1_ns, holds the extracted delay to at most 4.5 ns; it is met at every corner. With the
+start-up pull-down of commit fb759e3 the output's start-up pulse at ss_1v62_m40 ends near
+135 ns, before the read wordline rises at 150.3 ns, and OUT rises at about 154.4 ns (waveforms
+of the run above); with the cells of commit b0df38b the pulse still lasted at the read and the
+extracted read took 7.49 ns (failure notes, "First read after power-up slow at the slow
+corner"). Most of the increase over the schematic comes from
 node Y. In a copy of the extracted netlist at ff_1v98_85 with the wiring
 capacitance of one net removed, an earlier drawing's 4.38 ns fell to 3.11 ns without Y's,
 3.84 ns without node A's, 3.86 ns without node Z's and 4.32 ns without RBL's.
 
-Wiring capacitance of the sensed nets and VB, summed from the extracted netlist of commit
-9e66ec0 (`signoff run signoff/column.toml -j 2 --out build/runs/b0-r2`):
+Wiring capacitance of the sensed nets and VB, summed from the extracted netlist at tt_1v80_27
+(`python3 tools/coupling.py build/runs/RUN/spec/column/tt_1v80_27/cells.spice NET`), before the
+VB shields (commit 745576e, `signoff run signoff/column.toml -j 2 --out build/runs/l4-base`) and
+after (commit f4cdccc, `... --out build/runs/l4-final`):
 
-| net | wiring capacitance (fF) |
-|---|---|
-| RBL | 56.0 (25.0 of it to WBLB) |
-| node A | 22.1 (7.0 of it to VB) |
-| node Y | 17.9 (5.5 of it to VSS, with the high limiter's n-well; 2.4 to PBIAS) |
-| node Z | 7.3 |
-| VB | 50.9 (11.8 of it to PBIAS, under the taller M5/M6 rows; 0.16 to VG2, 0.33 to VM2) |
-| whole column | 768.2 |
+| net | commit 745576e (fF) | commit f4cdccc (fF) |
+|---|---|---|
+| RBL | 56.0 (25.0 of it to WBLB) | 56.3 (25.0 of it to WBLB) |
+| node A | 22.1 (7.0 of it to VB) | 23.4 (3.1 of it to VB) |
+| node Y | 17.9 (5.5 of it to VSS, with the high limiter's n-well; 2.4 to PBIAS) | 17.0 (5.9 to VSS; 2.2 to PBIAS) |
+| node Z | 7.2 | 6.8 |
+| VB | 50.9 (13.5 of it to VSS) | 52.1 (35.9 of it to VSS) |
+| whole column | 768.2 | 792.6 |
+
+VB's coupling to each net that moves in a read, same runs:
+
+| VB to | commit 745576e (fF) | commit f4cdccc (fF) |
+|---|---|---|
+| PBIAS | 11.77 | 2.37 |
+| node A | 7.02 | 3.06 |
+| SM (the diode branches' source) | 5.12 | 0.10 |
+| VG2 | 0.16 | 0.68 |
+| node Y | 0.35 | 0.34 |
+| VM2 | 0.33 | 0.24 |
+| RBL | 0.22 | 0.21 |
+| node Z | 0 | 0 |
+
+What VB keeps to PBIAS and node A is in the device rows, not the lanes: M5's gate (PBIAS) runs
+beside VB's drain contacts over its 2 x 12.75 um of width, and MB1's (A drain, VB source) and
+M2's (VB gate, A drain) contacts face each other across their gates; a lane or track change
+moved these by no more than 0.2 fF (failure notes, "VB coupled to PBIAS and node A through the
+drawn wiring").
 
 ### FVF loop with the drawn wiring
 

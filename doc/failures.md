@@ -330,3 +330,20 @@ is the end of the pulse. On the schematic the pulse ends at 150.2 ns; at tt_1v80
 extracted column it ends at 131.6 ns, against 120.0 ns with the cells of commit df78a5d (OUT read
 from column.dat of each run). Not fixed: the start-up lies in lst_vbias and the bench's enable
 time, which this drawing does not change; listed in signoff/pending as column:spec:sense_read1_ns.
+
+## VB coupled to PBIAS and node A through the drawn wiring
+The psr bench on the extracted column gave VB 10.28 mV peak-to-peak at tt_1v80_27 against the
+10 mV row (4.69 mV on the schematic column). The extracted column of commit 745576e
+(`signoff run signoff/column.toml -j 2 --out build/runs/l4-base`, summed by tools/coupling.py)
+put 11.77 fF between VB and PBIAS, 7.02 fF between VB and node A and 5.12 fF between VB and SM:
+VB's lane ran beside PBIAS's over 95 um, beside A's over 34 um and beside SM's over 51 um.
+Fix: VB's lane between two VSS shield lanes tied to every VSS track they cross (commit
+ae9f8e7): 2.58 fF to PBIAS, 3.79 fF to A, 0.10 fF to SM (run l4-s1). VB's track in
+the MB1 row moved one track away from node A's: 3.66 fF to A (run l4-s2, commit da56374). Each diffusion's via
+moved to the diffusion's end nearest its tracks, so second-metal stubs no longer run over the
+device beside the other diffusion: 2.37 fF to PBIAS, 3.06 fF to A (run l4-s3, commit f4cdccc).
+The read-1 delay went from 4.13 to 4.10 ns at tt_1v80_27 and from 3.87 to 3.83 ns at
+ff_1v98_85. The brief's aim of under 1 fF to PBIAS and A is missed: what remains is in M5's row
+(its PBIAS gate beside VB's drain contacts over 25.5 um of width) and in MB1's and M2's rows
+(A and VB contacts across one gate), which no lane or track change reaches. The psr bench was
+not rerun on this drawing.
