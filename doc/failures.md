@@ -330,6 +330,9 @@ is the end of the pulse. On the schematic the pulse ends at 150.2 ns; at tt_1v80
 extracted column it ends at 131.6 ns, against 120.0 ns with the cells of commit df78a5d (OUT read
 from column.dat of each run). Not fixed: the start-up lies in lst_vbias and the bench's enable
 time, which this drawing does not change; listed in signoff/pending as column:spec:sense_read1_ns.
+Result with the start-up pull-down of commit fb759e3: the pulse ends near 135 ns at ss_1v62_m40
+and the read after idle takes 4.06 ns on the extracted column (`signoff run signoff/column.toml
+-j 2 --out build/runs/l4-final`, commit f4cdccc); the row is off signoff/pending.
 
 ## VB coupled to PBIAS and node A through the drawn wiring
 The psr bench on the extracted column gave VB 10.28 mV peak-to-peak at tt_1v80_27 against the
