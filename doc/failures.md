@@ -364,3 +364,16 @@ ff_1v98_85. The brief's aim of under 1 fF to PBIAS and A is missed: what remains
 (its PBIAS gate beside VB's drain contacts over 25.5 um of width) and in MB1's and M2's rows
 (A and VB contacts across one gate), which no lane or track change reaches. The psr bench was
 not rerun on this drawing.
+
+## VB's slow tail after wake-up
+The wake bench at tt_1v80_27 on commit 745576e (`signoff sim signoff/least.toml wake --corner
+tt_1v80_27 -j 1`, extracted column) gave bias_startup_ns 258.9 ns against 200 ns. From
+wake.dat: PBIAS is pulled down to 0.632 V 40 ns after the release, VB climbs to 1.11 V by
+150 ns, and then both creep: PBIAS 0.632 to 0.617 V and VB 1.111 to 1.135 V over the next
+300 ns. The line now carries about 11 pF of gates (M5 and M6 at 38 um2 in 19 bias blocks, the
+read-1 margin's fix), and its last settling runs through the pin diode's 1/gm (about 9 kohm at
+10 uA) and the pin isolation (about 4 kohm): a time constant near 150 ns. The same drift is most
+of psr_vb_ripple_mv: the psr bench's quiet run at ss_1v62_m40 moves VB 7.3 mV across its window
+with no ripple. Not fixed yet: the directions are a line driver of lower impedance than the pin
+diode (a mirrored, larger diode), less gate area on the line, or a start-up pull-down that lands
+PBIAS closer to its final value.
