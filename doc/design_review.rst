@@ -146,12 +146,15 @@ neither conducts at the decision.
 The VG-VB capacitor is removed. VB is decoupled to VSS only, by 96 um2 of gate. M5 and M6 grow to
 38 um2, which halves their share of the read-1 margin's spread and holds the PBIAS line to VDD. M8
 shrinks to w 1.5 l 0.5 at the same current, so the comparators' Z swing no longer kicks the PBIAS
-line. Each lst_vbias draws 2.5 uA more (about 50 uA for the macro's 20 instances).
+line. Each lst_vbias draws 2.5 uA more (about 50 uA for the macro's 20 instances). The heavier
+PBIAS line needs a stronger start-up pull-down in lst_ibias (w 7 in place of 4.2), or BOK and RDY
+come two cycles late at ss.
 
 Points for review: MB_2 matches MB only as devices do, which sets VC and not the comparator's
 balance; the limits of Y now depend on the bias branch and not on a rail; the decision point and
-both limits at every corner. Covered by the psr bench (row psr_vb_ripple_mv, 4.69 mV at tt and
-5.64 mV at ss_1v62_m40 on the schematic, commit b0df38b; see the README for the current run), the
+both limits at every corner. Covered by the psr bench (row psr_vb_ripple_mv, 7.18 mV at tt and
+7.94 mV at ss_1v62_m40 on the schematic, commit fb759e3; see the README for the current run), the
+wake bench (169 ns at tt, ss and ff), the
 margin bench (rows margin1_* and margin0_*) and the one-column deck tb/blocks/sense_psr.sp.
 
 The review of the first cut

@@ -64,10 +64,10 @@ decoupled to VSS only (96 um2 of gate). MB, MB_2, MB1 and MB2 are pfets, each in
 tied to its source; with the wells at VDD the body effect carried about 0.2 of every supply step
 into VB.
 
-Under 100 mV of ripple at 100 MHz while column 0 reads 1 and 0 in turn, VB moves 4.69 mV
-peak-to-peak at tt_1v80_27 and 5.64 mV at ss_1v62_m40 in the psr bench (`signoff sim
+Under 100 mV of ripple at 100 MHz while column 0 reads 1 and 0 in turn, VB moves 7.18 mV
+peak-to-peak at tt_1v80_27 and 7.94 mV at ss_1v62_m40 in the psr bench (`signoff sim
 signoff/least.toml psr --corner tt_1v80_27 -j 2` and the same at ss_1v62_m40, schematic, commit
-b0df38b), against 94.6 mV in the first cut. The read access under ripple is 2.8 % (tt) and 4.5 %
+fb759e3), against 94.6 mV in the first cut. The read access under ripple is 2.8 % (tt) and 4.3 %
 (ss) slower than on a quiet supply at the ripple's mean.
 
 ## Column layout

@@ -146,7 +146,12 @@ instead of 82 ns after the release to come within 5 mV. Without the filters the 
 --corner tt_1v80_27 -j 2` and the same at ss_1v62_m40: 4.79 and 5.48 mV).
 
 The final bias (commit b0df38b) keeps the twin diode, the limits on the twin branch and 96 um2 on
-VB, and has no filter. M5 and M6 at 38 um2 of gate hold the line in place of the line capacitor.
+VB, and has no filter. M5 and M6 at 38 um2 of gate hold the line in place of the line capacitor:
+4.69 mV at tt and 5.64 mV at ss in the psr bench. With the start-up pull-down resized for the
+heavier line (below) the psr bench gives 7.18 mV at tt and 7.94 mV at ss (commit fb759e3). VB is
+settled before the ripple starts, and most of what remains is a rise of VB's mean by about 3.5 mV
+when the ripple starts, which decays over some 200 ns: the line follows the pin's mean through the
+pin isolation.
 
 ## Y's high limit biased the read-1 margin
 With the high limit of Y at VG2 + 0.85 V, the read-1 margin at ss_1v62_m40, 85 C fell from 3.46
@@ -170,6 +175,18 @@ stay at 4 um2. M5/M6 at l 2 left M5 out of saturation at ss. M5/M6 went to w
 25.5 l 1.5 (38 um2; w 22.5 gave 12 % less I_B against the pin diode at l 1). With the trip point
 above, sigma/mean is 0.145 (mean 3.50 uA) at ss_1v62_m40, 85 C, and the read-0 margin's is 0.080
 at ff_1v98_85. The read-1 delay in the one-column deck rose from 2.32 to 2.44 ns at tt.
+
+## Wake-up late at ss after the bias change
+With M5 and M6 at 38 um2 the PBIAS line carries about 90 um2 of gate a column instead of 38 um2,
+and the start-up pull-down in lst_ibias, sized for the lighter line, took the line down 50 ns
+later at ss_1v62_m40: BOK came 139 ns after bias enable instead of 88 ns in the one-column deck,
+RDY two cycles later, and the wake bench gave t_wake 209 ns against 200 (`signoff sim
+signoff/least.toml wake --corner ss_1v62_m40 -j 2`, commit b0df38b). The pull-down at gain 76
+(w 8) brought BOK back to 92 ns and t_wake to 169 ns, but overshot: VB came back up 5 mV over the
+next 250 ns, because after BOK the line settles through the pin isolation and the pin diode,
+about 13 kohm into 17 pF, and the psr bench gave 9.10 mV at ss. At gain 67 (w 7) the line lands
+within 1.5 mV: t_wake 169 ns, VB settled 119 ns after release, and 7.94 mV in the psr bench at
+ss, where the rest of the drift is the line's slow answer to the ripple's mean (commit fb759e3).
 
 ## Loop margin at idle only
 The loop bench opened the FVF loop at idle, where M1 carries I_B + I_read/2. It now runs a read of
