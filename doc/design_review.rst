@@ -154,8 +154,8 @@ Points for review: MB_2 matches MB only as devices do, which sets VC and not the
 balance; the limits of Y now depend on the bias branch and not on a rail; the decision point and
 both limits at every corner. Covered by the psr bench (row psr_vb_ripple_mv, 7.18 mV at tt and
 7.94 mV at ss_1v62_m40 on the schematic, commit fb759e3; see the README for the current run), the
-wake bench (169 ns at tt, ss and ff), the
-margin bench (rows margin1_* and margin0_*) and the one-column deck tb/blocks/sense_psr.sp.
+wake bench (t_wake 169 ns at tt, ss, ff and fs, schematic), the margin bench (rows margin1_* and
+margin0_*) and the one-column deck tb/blocks/sense_psr.sp.
 
 The review of the first cut
 ---------------------------

@@ -182,7 +182,7 @@ and the start-up pull-down in lst_ibias, sized for the lighter line, took the li
 later at ss_1v62_m40: BOK came 139 ns after bias enable instead of 88 ns in the one-column deck,
 RDY two cycles later, and the wake bench gave t_wake 209 ns against 200 (`signoff sim
 signoff/least.toml wake --corner ss_1v62_m40 -j 2`, commit b0df38b). The pull-down at gain 76
-(w 8) brought BOK back to 92 ns and t_wake to 169 ns, but overshot: VB came back up 5 mV over the
+(w 8) brought BOK back to 92 ns and t_wake to 169 ns, but overshot: VB then fell 5 mV over the
 next 250 ns, because after BOK the line settles through the pin isolation and the pin diode,
 about 13 kohm into 17 pF, and the psr bench gave 9.10 mV at ss. At gain 67 (w 7) the line lands
 within 1.5 mV: t_wake 169 ns, VB settled 119 ns after release, and 7.94 mV in the psr bench at
