@@ -184,7 +184,11 @@ netlist of the sense column it ran on).
      - block deck tb/blocks/sense_psr.sp (VB window over a read-1 and a read-0); psr bench, row
        psr_vb_ripple_mv at tt and ss; block deck 80.6 mV (first cut) to
        3.6 mV at tt and 4.2 mV at ss; psr bench 4.69 mV at tt and 5.64 mV at ss_1v62_m40 on the
-       schematic column (commit b0df38b); RESULT_C1
+       schematic column (commit b0df38b), 7.18 and 7.94 mV after the start-up pull-down was
+       widened for the heavier PBIAS line (commit fb759e3); on the extracted column 10.28 mV at
+       tt (commit ffadd5f) and 11.60 mV at ss (commit 745576e), mostly the PBIAS line's slow
+       settling after the wake-up (Design failures, "VB's slow tail after wake-up"): not met,
+       pending
    * - C2 a cold start with PD low leaves the bias wrong; the pin table forbade it
      - high
      - traced: with PD low the sequencer held BIAS_EN high from power-on, so the bias input
@@ -208,7 +212,8 @@ netlist of the sense column it ran on).
        spread")
      - margin bench, 40 seeds, row margin1_sigma_over_mean; 0.145 (mean 3.50 uA) at ss_1v62_m40,
        85 C, 40 samples, schematic, commit b0df38b (`signoff sim signoff/least.toml margin
-       --corner ss_1v62_m40 --at temp=85 --samples 40 -j 2`); RESULT_C3
+       --corner ss_1v62_m40 --at temp=85 --samples 40 -j 2`), met against the plan's 0.15; read-0 0.080 at
+       ff_1v98_85
    * - C4 the loop bench opens the FVF loop at idle only
      - medium
      - loop opened at both input states (M1 at I_B + I_read/2 and I_B - I_read/2), the lower
