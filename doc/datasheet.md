@@ -54,6 +54,31 @@ M1 carries I_B - I_net, so I_B stays above I_read/2 at every corner with margin 
 voltage of 0.14 V, measured before the cascode devices were body-tied, which lowered VB by
 about 0.1 V and so widened M5's margin.
 
+## Range crossings
+
+The locked corners leave out three crossings of the specification's ranges. Each block's
+shortest bench ran once at each, with the resistor and capacitor corner opposite to the
+transistors' (signoff/crossings.toml; `make crossings`, which runs `signoff sim
+signoff/crossings.toml BENCH --corner C --samples 0 -j 2` for each), outside CI. Column figures
+are on the extracted column, the hold bench on the schematic control block; commit 9496b4d
+(hold: commit 9c378d4, whose control block is unchanged).
+
+| bench, figure | ss_1v62_m40_rclow | ff_1v62_85_rchigh | ff_1v98_m40_rchigh |
+|---|---|---|---|
+| hold: inputs taken 1.0 ns after CLK rise | 0 | 0 | 0 |
+| hold: margin to the stated 1.0 ns (ns) | 0.627 | 0.698 | 0.801 |
+| margin: read-1, read-0 (uA) | 7.25, 7.26 | 4.78, 4.32 | not measured: neither column's decision flipped over the bench's current ramp (-6 to 14 uA) |
+| loop: phase margin, read of 1 and of 0 (degrees) | 77.5, 65.8 | 78.1, 72.3 | 87.5, 65.5 |
+| loop: DC gain in a read of 1 (dB) | 45.5 | 42.3 | 24.8 |
+| strobe: decision to SE without mismatch (ns) | 1.36 | 1.31 | 1.09 |
+
+Fast and cold at 1.98 V is the crossing that stands out. The read current is at its largest
+there, so in a read of 1 M1 carries I_B - I_read/2 close to nothing: the loop's gain in a read
+of 1 falls to 24.8 dB and its unity-gain frequency to 47 MHz, and the margin bench's ramp is too
+narrow to find either decision. The strobe still has 1.09 ns of slack there. This case is listed,
+not yet mended: the margin bench's ramp and the I_B to I_read ratio at that crossing are open
+(review finding R13's rule, I_B > I_read(ff)/2 with margin, is shown only at the locked corners).
+
 ## Cascode VB bias
 
 VB is the source of MB1, whose gate VG comes from the diode MB. MB2, the matching cascode on the
