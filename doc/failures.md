@@ -394,3 +394,11 @@ of psr_vb_ripple_mv: the psr bench's quiet run at ss_1v62_m40 moves VB 7.3 mV ac
 with no ripple. Not fixed yet: the directions are a line driver of lower impedance than the pin
 diode (a mirrored, larger diode), less gate area on the line, or a start-up pull-down that lands
 PBIAS closer to its final value.
+
+## Read-1 bias at the fast, cold, high-supply crossing
+At ff_1v98_m40_rchigh (signoff/crossings.toml, `signoff sim signoff/crossings.toml margin
+--corner ff_1v98_m40_rchigh --samples 0 -j 1`, commit 9496b4d, extracted column) neither the
+read-1 nor the read-0 column's decision flipped over the margin bench's current ramp of -6 to
+14 uA, and the loop bench's read of 1 gave 24.8 dB of DC gain at a 47 MHz unity-gain frequency
+(45.5 dB and 192 MHz at ss_1v62_m40_rclow): the read current is largest there and M1, carrying
+I_B - I_read/2, is close to cut-off. Not mended yet; listed in the datasheet's crossings table.
