@@ -264,17 +264,27 @@ netlist of the sense column it ran on).
      - wake taken continuously, from release to Q valid (the latest Q edge) in the first read
        accepted, when no accepted read is wrong; VB settling still sampled at each access
        start, since reads move VB by about 5 mV until C1 is fixed
-     - wake bench, rows wake_ns and bias_startup_ns; RESULT_C10
+     - wake bench, rows wake_ns and bias_startup_ns; at tt_1v80_27 on the extracted column
+       (commit 745576e) wake 164.8 ns, met; VB within 5 mV 258.9 ns after the release, not
+       met (pending: the PBIAS line's slow tail, Design failures, "VB's slow tail after
+       wake-up"); at ss_1v62_m40 the measurement stops (pending)
    * - C11 every row schematic, including the rows the specification takes extracted
      - high
      - column drawn (layout/column.tcl), DRC and LVS in signoff/column.toml, the extracted
        column (capacitance) in every macro bench
-     - signoff/column.toml; read_access_ns and psr rows on the extracted column; RESULT_C11
+     - signoff/column.toml; read_access_ns and psr rows on the extracted column;
+       signoff/column.toml ends SIGNOFF PASS (DRC zero, LVS match, sense_read1_ns 4.10 ns at
+       tt, 4.06 ns at ss_1v62_m40, 3.83 ns at ff_1v98_85, commit f4cdccc); macro bench on the
+       extracted column: 0 bit errors and read access 6.48 ns at ss_1v62_m40 (commit 745576e),
+       4.97 ns at tt (commit 6afaee9, the earlier bias); the other corners wait for the whole
+       run
    * - C12 no bench sees a write landing on the row read just before it
      - high
      - stimuli (tools/gen_stim.tcl) write words that differ from the row read just before, read
        that row again, and read a written row at once
-     - macro and power benches, rows pattern_errors and power_bit_errors; RESULT_C12
+     - macro and power benches, rows pattern_errors and power_bit_errors; macro bench with
+       the turnaround stimuli: 0 bit errors at tt (commit 6afaee9) and ss_1v62_m40 (commit
+       745576e), extracted column; the power bench waits for the whole run
    * - C13 "accesses with RDY low are ignored" never shown while the clock gate is open
      - high
      - every cycle with RDY low and CKEN high (wake count, drain cycle) carries a write of the
@@ -329,13 +339,19 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
      - medium
      - psr on the extracted column
      - psr bench at tt_1v80_27 and ss_1v62_m40 on the extracted column, row psr_vb_ripple_mv;
-       RESULT_A2
+       found: 10.28 mV at tt and 11.60 mV at ss before the lane was shielded (commits ffadd5f,
+       745576e); VB's lane now runs between VSS shields, its coupling to PBIAS 11.8 to 2.4 fF
+       and to A 7.0 to 3.1 fF (commit f4cdccc); most of the remaining movement is the PBIAS
+       line's slow settling (pending)
    * - A3 the PBIAS line's gate load about doubles and VB's decoupling triples, while BOK's delay
        is fixed: I_B may settle after RDY; bias_startup_ns already missed at ss_1v62_m40 (218.9 ns)
      - high
      - settling budget of the line against BOK's delay; capacitance only where PSR needs it
      - wake bench at every corner on the extracted column (bias_startup_ns, wake_ns,
-       wake_wrong_reads), start-up bench; RESULT_A3
+       wake_wrong_reads), start-up bench; shown: with commit b0df38b the
+       first read after the wake-up at ss_1v62_m40 read 0000 for aaaa in the psr bench (16 bit
+       errors); the start-up pull-down widened for the heavier line (commit fb759e3) gave 0 bit
+       errors there; VB's slow tail keeps bias_startup_ns unmet (pending)
    * - A4 MB2 is driven by a twin of MB's diode branch, so MB itself drives MB1 only: the
        specification's words are "a diode-connected MB driving MB1 and MB2"
      - low
@@ -349,21 +365,25 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
      - medium
      - operating points of the limits against M7's trip and MB2's saturation per corner
      - macro bench at the five corners on the extracted column (pattern_errors,
-       read_access_ns, strobe_slack_ns); RESULT_A5
+       read_access_ns, strobe_slack_ns); ss_1v62_m40 on commit 745576e: 0 bit
+       errors, 6.48 ns, strobe slack 0.85 ns; the other corners wait for the whole run
    * - A6 the loop bench has 7.2 fF on RBL and no wiring on A, against 54 fF and 19 fF drawn
      - medium
      - open the loop with the extracted capacitances
-     - loop bench, row fvf_phase_margin_deg; RESULT_A6
+     - loop bench, row fvf_phase_margin_deg; open: the loop bench still carries estimated
+       wiring; with the extracted capacitances lumped into a scratch copy of the earlier bias's
+       deck the margin fell by 12 to 13 degrees (53.3 at ss_1v62_m40), above 45
    * - A7 a weaker M8 slows Z's return after a read-1; the dummy column reads 1 in every cycle
        and must return within the low phase
      - medium
      - keep M8 ratioed to M5; check the dummy's return at every corner
      - strobe bench at ff_1v98_85 (two reads 20 ns apart), macro bench strobe_slack_ns;
-       RESULT_A7
+       macro bench at ss_1v62_m40 0.85 ns (commit 745576e); ff waits for the whole run
    * - A8 more off pfet width in each lst_vbias
      - low
      - none needed if the power-down rows hold
-     - pd and park benches at ff_1v98_85; RESULT_A8
+     - pd and park benches at ff_1v98_85; power-down current 0.177 uA at ff_1v98_85 on the
+       bias branch (0.124 uA before); park waits for the whole run
    * - A9 area and documents: the strip grows; no failure note for the C1 fix; the sense_psr
        block bench has no row; a commented-out device
      - low
@@ -397,7 +417,7 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
        at ff_1v98_85)
      - low
      - within the power-down limits if the rows hold
-     - pd and park benches at ff_1v98_85; RESULT_A13
+     - pd and park benches at ff_1v98_85; waits for the whole run
    * - A14 documents: the plan's timing row and the strobe bench's absent-column PBIAS load
      - low
      - the datasheet describes the dummy column as the drawn column; the bench's load follows
