@@ -402,3 +402,8 @@ read-1 nor the read-0 column's decision flipped over the margin bench's current 
 14 uA, and the loop bench's read of 1 gave 24.8 dB of DC gain at a 47 MHz unity-gain frequency
 (45.5 dB and 192 MHz at ss_1v62_m40_rclow): the read current is largest there and M1, carrying
 I_B - I_read/2, is close to cut-off. Not mended yet; listed in the datasheet's crossings table.
+With VB's lane shielded (commit f4cdccc) the psr bench at tt_1v80_27 gives 9.15 mV (commit
+b9f3df4, extracted column), met by 0.85 mV. Read from psr_ripple.dat and psr_quiet.dat: in the
+quiet run VB drifts 4.3 mV across the window; under ripple VB starts 8 mV above the quiet run
+(the ripple shifts the line's average) and decays toward it over the window, so the pk-pk is
+again the PBIAS line's slow settling, not the reads or the ripple's own period.
