@@ -53,6 +53,11 @@ sky130_fd_sc_hd and simulated as kit cells inside the transistor benches.
 
 ## Results
 
+The table below is still the first cut's whole run; since then the column is drawn and every
+macro bench simulates it extracted, and the figures of those runs so far stand in the design
+review table and the design failures (doc/), each with its command and commit. The next whole
+run replaces the table through tools/results_table.py.
+
 Every figure below is from the schematic (no layout is drawn yet, so no row is extracted and
 no model exists yet), made by `.ci/run` (`make test`, which runs `signoff run signoff/least.toml`)
 on a clean clone of commit 1f77367, on 8 cores with five simulations at a time. That run took
