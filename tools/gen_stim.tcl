@@ -91,11 +91,13 @@ proc pattern_wake {} {
     # PD falls 1 ns after the CLK rise of cycle 2: the sequencer wakes at 5, opens the clock gate
     # from 6 and raises RDY at 10; until then writes of the complement of the stored word and
     # reads, all to be refused, to words 8 on, which are read from 10 on; then a read every cycle
+    # through all 16 words and words 10 to 15 again, so that a refused write is read back even
+    # when RDY rises up to six cycles late (the reads before it are refused too)
     set accesses {}
     for {set cycle 2} {$cycle < 10} {incr cycle} {
         lappend accesses [list $cycle [expr {$cycle % 2 ? "Z" : "X"}] [expr {($cycle + 8) % 16}] 0]
     }
-    for {set cycle 10} {$cycle < 24} {incr cycle} { lappend accesses [list $cycle R [expr {$cycle % 16}] 0] }
+    for {set cycle 10} {$cycle < 32} {incr cycle} { lappend accesses [list $cycle R [expr {$cycle % 16}] 0] }
     return $accesses
 }
 
