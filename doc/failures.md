@@ -407,3 +407,7 @@ b9f3df4, extracted column), met by 0.85 mV. Read from psr_ripple.dat and psr_qui
 quiet run VB drifts 4.3 mV across the window; under ripple VB starts 8 mV above the quiet run
 (the ripple shifts the line's average) and decays toward it over the window, so the pk-pk is
 again the PBIAS line's slow settling, not the reads or the ripple's own period.
+The wake bench at ss_1v62_m40 on commit 02ec921 (wake stimulus reading every word, so a refused
+write is read back when RDY is late) gives a wake of 185.4 ns, VB within 5 mV 198.9 ns after the
+release (at a clock-start sample), no wrong read and no refused access taken: met there, by 1 ns
+on the start-up row. The 258.9 ns at tt_1v80_27 stands.
