@@ -187,8 +187,9 @@ netlist of the sense column it ran on).
        schematic column (commit b0df38b), 7.18 and 7.94 mV after the start-up pull-down was
        widened for the heavier PBIAS line (commit fb759e3); on the extracted column 10.28 mV at
        tt (commit ffadd5f) and 11.60 mV at ss (commit 745576e), mostly the PBIAS line's slow
-       settling after the wake-up (Design failures, "VB's slow tail after wake-up"): not met,
-       pending
+       settling after the wake-up (Design failures, "VB's slow tail after wake-up"); with VB's
+       lane shielded, 9.15 mV at tt and 9.48 mV at ss_1v62_m40 on the extracted column (commit
+       76e9674): met, short of the 5 mV design target
    * - C2 a cold start with PD low leaves the bias wrong; the pin table forbade it
      - high
      - traced: with PD low the sequencer held BIAS_EN high from power-on, so the bias input

@@ -411,3 +411,6 @@ The wake bench at ss_1v62_m40 on commit 02ec921 (wake stimulus reading every wor
 write is read back when RDY is late) gives a wake of 185.4 ns, VB within 5 mV 198.9 ns after the
 release (at a clock-start sample), no wrong read and no refused access taken: met there, by 1 ns
 on the start-up row. The 258.9 ns at tt_1v80_27 stands.
+At ss_1v62_m40 on commit 76e9674 the psr bench gives 9.48 mV (quiet run 4.31 mV of drift), met by
+0.52 mV; with 9.15 mV at tt the row psr_vb_ripple_mv is met at both its corners on the extracted
+column, short of the 5 mV design target. Both margins hang on the PBIAS line's slow settling.
