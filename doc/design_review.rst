@@ -342,8 +342,8 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
      - psr bench at tt_1v80_27 and ss_1v62_m40 on the extracted column, row psr_vb_ripple_mv;
        found: 10.28 mV at tt and 11.60 mV at ss before the lane was shielded (commits ffadd5f,
        745576e); VB's lane now runs between VSS shields, its coupling to PBIAS 11.8 to 2.4 fF
-       and to A 7.0 to 3.1 fF (commit f4cdccc); most of the remaining movement is the PBIAS
-       line's slow settling (pending)
+       and to A 7.0 to 3.1 fF (commit f4cdccc); then 9.15 mV at tt and 9.48 mV at ss, met;
+       most of the remaining movement is the PBIAS line's slow settling
    * - A3 the PBIAS line's gate load about doubles and VB's decoupling triples, while BOK's delay
        is fixed: I_B may settle after RDY; bias_startup_ns already missed at ss_1v62_m40 (218.9 ns)
      - high
