@@ -267,8 +267,10 @@ netlist of the sense column it ran on).
        start, since reads move VB by about 5 mV until C1 is fixed
      - wake bench, rows wake_ns and bias_startup_ns; at tt_1v80_27 on the extracted column
        (commit 745576e) wake 164.8 ns, met; VB within 5 mV 258.9 ns after the release, not
-       met (pending: the PBIAS line's slow tail, Design failures, "VB's slow tail after
-       wake-up"); at ss_1v62_m40 the measurement stops (pending)
+       met (the PBIAS line's slow tail, Design failures, "VB's slow tail after wake-up"); on
+       commit f8f2d70, with VB's lane shielded, 198.9 ns at tt and ss_1v62_m40 and 178.9 ns at
+       ff_1v98_85, met at the clock-start samples (20 ns apart); VB's settling is still sampled
+       at access starts, not continuously, because reads move VB by about 1 mV
    * - C11 every row schematic, including the rows the specification takes extracted
      - high
      - column drawn (layout/column.tcl), DRC and LVS in signoff/column.toml, the extracted
@@ -352,7 +354,8 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
        wake_wrong_reads), start-up bench; shown: with commit b0df38b the
        first read after the wake-up at ss_1v62_m40 read 0000 for aaaa in the psr bench (16 bit
        errors); the start-up pull-down widened for the heavier line (commit fb759e3) gave 0 bit
-       errors there; VB's slow tail keeps bias_startup_ns unmet (pending)
+       errors there; bias_startup_ns met at tt, ss and ff on commit f8f2d70 by one sample
+       (1.1 ns), the slow tail still its limit
    * - A4 MB2 is driven by a twin of MB's diode branch, so MB itself drives MB1 only: the
        specification's words are "a diode-connected MB driving MB1 and MB2"
      - low

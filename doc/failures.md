@@ -414,3 +414,9 @@ on the start-up row. The 258.9 ns at tt_1v80_27 stands.
 At ss_1v62_m40 on commit 76e9674 the psr bench gives 9.48 mV (quiet run 4.31 mV of drift), met by
 0.52 mV; with 9.15 mV at tt the row psr_vb_ripple_mv is met at both its corners on the extracted
 column, short of the 5 mV design target. Both margins hang on the PBIAS line's slow settling.
+On commit f8f2d70 (VB's lane shielded, wake stimulus reading every word) the wake bench gives VB
+within 5 mV of its final value 198.9 ns after the release at tt_1v80_27, 198.9 ns at
+ss_1v62_m40 and 178.9 ns at ff_1v98_85, at the clock-start samples of 20 ns resolution, and a
+wake of 164.8, 185.4 and 164.7 ns (`signoff sim signoff/least.toml wake --corner C -j 1`,
+extracted column): bias_startup_ns met at those three corners by 1.1 ns of its sampling, so the
+slow tail is still the row's limit; sf_1v62_85 and fs_1v62_m40 were not run on this tree.
