@@ -287,7 +287,7 @@ netlist of the sense column it ran on).
        that row again, and read a written row at once
      - macro and power benches, rows pattern_errors and power_bit_errors; macro bench with
        the turnaround stimuli: 0 bit errors at tt (commit 6afaee9) and ss_1v62_m40 (commit
-       745576e), extracted column; the power bench waits for the whole run
+       745576e), extracted column; power bench at tt 0 bit errors, 1.98 mW (commit 56ce0bd)
    * - C13 "accesses with RDY low are ignored" never shown while the clock gate is open
      - high
      - every cycle with RDY low and CKEN high (wake count, drain cycle) carries a write of the
@@ -386,8 +386,9 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
    * - A8 more off pfet width in each lst_vbias
      - low
      - none needed if the power-down rows hold
-     - pd and park benches at ff_1v98_85; power-down current 0.177 uA at ff_1v98_85 on the
-       bias branch (0.124 uA before); park waits for the whole run
+     - pd and park benches at ff_1v98_85; power-down current 0.467 uA at ff_1v98_85 on
+       commit 56ce0bd (extracted column, 0.124 uA in the first cut), within 2 uA and the 1 uA
+       stretch; park waits for the whole run
    * - A9 area and documents: the strip grows; no failure note for the C1 fix; the sense_psr
        block bench has no row; a commented-out device
      - low
@@ -421,7 +422,8 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
        at ff_1v98_85)
      - low
      - within the power-down limits if the rows hold
-     - pd and park benches at ff_1v98_85; waits for the whole run
+     - pd and park benches at ff_1v98_85; included in the 0.467 uA above (commit 56ce0bd), not
+       separated
    * - A14 documents: the plan's timing row and the strobe bench's absent-column PBIAS load
      - low
      - the datasheet describes the dummy column as the drawn column; the bench's load follows
