@@ -675,6 +675,13 @@ proc measure::column {wave} {
 
 # benches
 
+# the refused-access figures of a bench, from measure::refused
+proc measure::print_refused {refused} {
+    puts "refused_data_errors = [expr {[dict get $refused taken] + [dict get $refused changed_bits]}]"
+    puts "refused_q_edges = [dict get $refused q_edges]"
+    puts "refused_open_cycles = [dict get $refused open_cycles]"
+}
+
 proc bench::macro {folder} {
     set wave [wave::load [file join $folder macro.dat]]
     set expectation [measure::expected tb/stim/macro.exp]
@@ -856,9 +863,7 @@ proc bench::pdphase {folder} {
     puts "phase_errors = [expr {[dict get $entry sequence] + [dict get $entry partial] + [dict get $entry bit_errors]}]"
     puts "partial_words = [dict get $entry partial]"
     puts "sequence_errors = [dict get $entry sequence]"
-    puts "refused_data_errors = [expr {[dict get $refused taken] + [dict get $refused changed_bits]}]"
-    puts "refused_q_edges = [dict get $refused q_edges]"
-    puts "refused_open_cycles = [dict get $refused open_cycles]"
+    measure::print_refused $refused
 }
 
 # wake-up from power-down with a read every cycle once RDY is high
@@ -884,9 +889,7 @@ proc bench::wake {folder} {
     if {$settle ne ""} { puts "t_vb_settle_ns = [expr {$settle * 1e9}]" }
     set refused [measure::refused [measure::accesses $wave $expectation 10e-9] 16]
     if {[dict get $refused open_cycles] == 0} { error "no refused access with the clock gate open" }
-    puts "refused_data_errors = [expr {[dict get $refused taken] + [dict get $refused changed_bits]}]"
-    puts "refused_q_edges = [dict get $refused q_edges]"
-    puts "refused_open_cycles = [dict get $refused open_cycles]"
+    measure::print_refused $refused
 }
 
 # power-down during a write, 1 us with clock and inputs running, read back
@@ -913,9 +916,7 @@ proc bench::pd {folder} {
     puts "i_pd_ua = [expr {$i_pd * 1e6}]"
     puts "i_pin_pd_ua = [expr {$i_pin * 1e6}]"
     puts "wordline_samples = $clocked"
-    puts "refused_data_errors = [expr {[dict get $refused taken] + [dict get $refused changed_bits]}]"
-    puts "refused_q_edges = [dict get $refused q_edges]"
-    puts "refused_open_cycles = [dict get $refused open_cycles]"
+    measure::print_refused $refused
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "measure.tcl"} {
