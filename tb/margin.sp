@@ -20,14 +20,14 @@ vselect select 0 {vdd}
 xone select 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + wbl1 wblb1 0 be be_n pbias refp out1 vdd 0 lst_column
-iadd1 0 xone.rbl pwl(0 -6u 10n -6u 76.667n 14u 143.333n -6u)
+iadd1 0 xone.rbl pwl(0 -6u 10n -6u 130n 30u 250n -6u)
 cout1 out1 0 5f
 
 * read 0: word 0 holds 0 and is selected, the other 15 hold 1 and leak
 xzero select 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + wbl0 wblb0 0 be be_n pbias refp out0 vdd 0 lst_column
-iadd0 xzero.rbl 0 pwl(0 -6u 10n -6u 76.667n 14u 143.333n -6u)
+iadd0 xzero.rbl 0 pwl(0 -6u 10n -6u 130n 30u 250n -6u)
 cout0 out0 0 5f
 
 .ic v(xone.xcell0.q)={vdd} v(xone.xcell0.qb)=0
@@ -64,12 +64,12 @@ cout0 out0 0 5f
 .ic v(xzero.xcell15.q)={vdd} v(xzero.xcell15.qb)=0
 
 .control
-* triangle ramps of added current from -6 to 14 uA at 0.3 uA/ns, so a wrong decision shows as a
+* triangle ramps of added current from -6 to 30 uA at 0.3 uA/ns, so a wrong decision shows as a
 * negative margin; tb/measure.tcl takes each flip as the mean of the crossing on the way up and on
 * the way down, which cancels the comparator's lag
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 143.333n
+tran 0.2n 250n
 wrdata margin.dat v(vdd) v(out1) v(out0)
 .endc
 .end

@@ -753,8 +753,10 @@ proc bench::park {folder} {
 
 proc bench::margin {folder} {
     set wave [wave::load [file join $folder margin.dat]]
-    # ramps from -6 to 14 uA at 0.3 uA/ns, from 10 ns to the peak at 76.667 ns and back
-    set margins [measure::margin $wave 10e-9 76.667e-9 143.333e-9 -6e-6 0.3e3 v(vdd)]
+    # ramps from -6 to 30 uA at 0.3 uA/ns, from 10 ns to the peak at 130 ns and back; the top lies
+    # above the 21 uA read-0 margin of a reference at twice its ratio (ff, -40 C), so that still
+    # flips on the way up (the earlier top of 14 uA gave no flip there)
+    set margins [measure::margin $wave 10e-9 130e-9 250e-9 -6e-6 0.3e3 v(vdd)]
     puts "read1_margin_ua = [expr {[dict get $margins read1] * 1e6}]"
     puts "read0_margin_ua = [expr {[dict get $margins read0] * 1e6}]"
 }

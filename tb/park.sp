@@ -19,6 +19,10 @@ vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd} 251n {vdd} 251.1n 0)
 + v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11) v(xmacro.wwl12) v(xmacro.wwl13)
 + v(xmacro.wwl14) v(xmacro.wwl15) i(vsupply)
 
+* gear, not trapezoidal: at 5 us steps the supply's 1 ohm and the macro's capacitance are a mode
+* far faster than the step, which trapezoidal integration leaves ringing from point to point
+* (+5.2 and -5.5 uA by turns at ff, 85 C); gear damps it, so i(vsupply) is the leakage itself
+.options method=gear
 .control
 tran 0.5n 1m 0 5u uic
 set wr_singlescale

@@ -420,3 +420,23 @@ ss_1v62_m40 and 178.9 ns at ff_1v98_85, at the clock-start samples of 20 ns reso
 wake of 164.8, 185.4 and 164.7 ns (`signoff sim signoff/least.toml wake --corner C -j 1`,
 extracted column): bias_startup_ns met at those three corners by 1.1 ns of its sampling, so the
 slow tail is still the row's limit; sf_1v62_85 and fs_1v62_m40 were not run on this tree.
+
+## Power-down current lost in integration ringing
+The whole CI run on commit 5e8bd63 gave no park figure at ff_1v98_85: the park bench's entry
+current from 1 to 2 us read as no current drawn. From park.dat: at steps of 0.5 to 5 us,
+i(vsupply) alternates between about +5.2 and -5.5 uA from point to point, and from 10 us to 1 ms
+it sits at -5.45 uA on every second point; the supply's 1 ohm and the macro's capacitance make a
+mode far faster than the step, which trapezoidal integration leaves undamped, so an average over
+a window was the ringing's residue (the first cut's 0.053 uA was that residue too). Fix: the park
+bench integrates with gear, which damps such a mode. Same run with gear (`signoff sim
+signoff/least.toml park --corner ff_1v98_85 -j 1`, extracted column): current smooth, 0.163 uA
+from 1 to 2 us, 0.098 uA settled at 1 ms, no node high.
+
+## Margin ramp too short for the planted reference fault
+In the same CI run the planted fault replica_ratio (reference at twice its ratio) was not caught:
+21 of its 80 margin runs gave no value, since the read-0 decision did not flip before the ramp's
+top of 14 uA (at ss_1v62_m40, -40 C, the flip came just after the peak). A run with no value is
+an error, not a failed row, so the fault did not turn the row from pass to fail. Fix: the ramps
+run from -6 to 30 uA at the same slope. With the fault (`signoff sim signoff/least.toml margin
+--corner C --samples 3 -j 2`, in a patched copy) every run gives a value: read-0 margins up to
+21 uA at ff, -40 C; read-1 margin sigma/mean 0.239 at ss_1v62_m40, 85 C, against 0.2.
