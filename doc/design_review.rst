@@ -445,3 +445,64 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
      - the pin table keeps RST_N a power-on reset
      - reading: the pin table calls RST_N a power-on reset, to be given again after a VDD
        dip
+
+Review of the bias input's line driver (withdrawn)
+--------------------------------------------------
+
+To meet bias_startup_ns at sf_1v62_85, a line driver was tried in lst_ibias: the pin detached
+from the PBIAS line, and a copy of the pin current, times eight, feeding a diode eight times M0 on
+the line; in a second version the copy's gate was the pin filtered to VDD (about 50 kohm into
+0.85 pF, bypassed from the start-up pull-down's start to BOK). A reviewer with no part in it
+read both versions against the specification and the plan, by reading only (the cell before and
+after, the specification, the plan and its review, the other cells, the benches, the
+configuration and three earlier wake runs' waveforms; no simulation, no kit model files, no
+layout). The cell changed while the review ran; the findings are on the filtered version, with
+notes where they also hold for the first. The change was withdrawn after the runs named below,
+so the findings stand against a design that is not in the tree; they are kept for the next
+attempt (Design failures, "VB start-up past 200 ns at sf_1v62_85").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covering run
+   * - A18 the filter's bypass hands the filter node's power-down charge (held at VDD) to the pin
+       at start, so the pin copies, the pull-down and BOK come late; wake-up at ss may lose a
+       cycle
+     - high
+     - tie the filter to the pin from release, or close the bypass only near the pin's level
+     - wake bench on the filtered version: wake 205 ns at sf_1v62_85 and 225 ns at
+       ss_1v62_m40, against 200 (`signoff sim signoff/least.toml wake --corner C -j 1`,
+       extracted column); shown, change withdrawn
+   * - A19 the copy and the sink have drain voltages far from their references' (about -0.5 V
+       at ss, +0.3 V at ff), a systematic error of several percent in the column currents, and
+       three more mirror stages add random error; thresholds set for a line equal to the pin
+     - medium
+     - cascodes holding the drain voltages equal, or longer devices
+     - wake bench: VB's awake value moved from 1.0996 to 1.1086 V at sf_1v62_85 with the
+       unfiltered version; change withdrawn; named as the condition of the next attempt
+   * - A20 supply rejection must be shown again: when the ripple starts the pin lags the supply
+       and the chain carries it to the line
+     - medium
+     - psr bench at tt and ss with PBIAS and the pin saved
+     - psr bench at ss_1v62_m40: psr_vb_ripple_mv 14.3 mV unfiltered, 20.1 mV filtered, 16.2
+       mV with a capacitor on the copy's diode, against 10 (extracted column); shown, change
+       withdrawn
+   * - A21 the doubled pin switch and the sink add power-down leakage
+     - low
+     - none needed if pd_current_ua holds
+     - not run on the withdrawn change
+   * - A22 active power rises by about 0.16 mW (90 uA); the plan's split for the bias is
+       exceeded
+     - low
+     - none needed if active_power_mw holds
+     - not run on the withdrawn change
+   * - A23 the plan and the documents no longer describe the bias input (new nodes, R8's row,
+       stale comments)
+     - low
+     - a section here and updated rows, if the change is kept
+     - reading: the change is withdrawn; R8's row and the comments describe the design in the
+       tree

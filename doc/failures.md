@@ -440,3 +440,44 @@ an error, not a failed row, so the fault did not turn the row from pass to fail.
 run from -6 to 30 uA at the same slope. With the fault (`signoff sim signoff/least.toml margin
 --corner C --samples 3 -j 2`, in a patched copy) every run gives a value: read-0 margins up to
 21 uA at ff, -40 C; read-1 margin sigma/mean 0.239 at ss_1v62_m40, 85 C, against 0.2.
+
+## VB start-up past 200 ns at sf_1v62_85
+The whole CI run on commit 5e8bd63 gave bias_startup_ns 218.9 ns at sf_1v62_85 against 200 ns
+(wake 165.0 ns, no wrong read); the same run alone (`signoff sim signoff/least.toml wake --corner
+sf_1v62_85 -j 1`, extracted column) gave the same. From wake.dat: the start-up pull-down leaves
+PBIAS about 10 mV above its final value at 150 ns, and the line then creeps down with a time
+constant near 160 ns (m0's gm, about 67 uS at sf, 85 C, against 11 pF of column gates), VB
+following it. Attempts, each with the wake bench at sf_1v62_85 and the psr bench at ss_1v62_m40
+(extracted column, `-j 1`), on cells/lst_ibias.sp in scratch copies:
+- A line diode four times m0, fed 40 uA by a mirror of the pin copy, the pin isolation kept:
+  238.9 ns. Through the isolation the pin follows the line, so the copy's current follows the
+  diode's and the added gm cancels.
+- The pin detached from the line (isolation and bypass removed), a copy of the pin current
+  times eight into a diode eight times m0: 98.9 ns at sf and 118.9 ns at ss, and the quiet
+  psr run's VB drift fell from 4.3 to 1.7 mV; but psr_vb_ripple_mv rose to 14.3 mV. When the
+  ripple starts, the supply's mean rises 50 mV and the pin's 0.5 pF lags it through m0 (about
+  7.5 ns); the charge that m0 carries to it, 25 fC, reaches the line eight times over through
+  the copy, faster than the line can absorb it: VB jumps 17 mV and recovers over 40 ns, into the
+  bench's window. The disturbance is the supply step times the pin's time constant over the
+  line's, so a faster line is a larger onset error.
+- The same with the copy's gate filtered to VDD (50 kohm, 0.85 pF, bypassed from start to
+  BOK): 158.9 ns at sf, but the wake went to 205 ns (sf) and 225 ns (ss), the bypass handing the
+  filter's power-down charge to the pin, and psr_vb_ripple_mv 20.1 mV: under ripple the pin's
+  mean shifts (m0 rectifies the ripple it cannot follow) and the filter, which does not, carries
+  the shift to the line.
+- The same as the second, with 0.85 pF on the copy's nfet diode: 118.9 ns, psr 16.2 mV.
+- The design of commit 5e8bd63 with the start-up pull-down aimed at 98 % of the pin copy in
+  place of 90 %: 158.9 ns, but the pull-down overshot (VB 15 mV low at the end of the wake-up
+  in the psr bench, creeping back) and psr_vb_ripple_mv rose to 11.1 mV.
+- The same with the pull-down aimed at 94 %: 198.9 ns at sf_1v62_85 and 158.9 ns at fs_1v62_m40
+  (met, by one 20 ns sample at sf), but psr_vb_ripple_mv 10.13 mV at tt_1v80_27 and at
+  ss_1v62_m40, against 10.
+Each faster landing of the line moved VB's wake-up tail into the psr bench's window. The design
+of commit 5e8bd63 is kept (psr_vb_ripple_mv 9.15 mV at tt and 9.48 mV at ss), and
+bias_startup_ns stands in the pending list with its best figure at sf_1v62_85, 218.9 ns. What is
+left to try: matched copies (drain voltages held equal by cascodes, as the review's A19 asks)
+with a line driver that is on only between start and BOK, so that the line is fast while waking
+and the pin's charge is not multiplied under ripple.
+A review by reading of the line-driver versions (findings A18 to A23 in the review table) came
+to the same points from the other side (the filter's charge at start, the copies' drain-voltage
+error, the onset under ripple).
