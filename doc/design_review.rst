@@ -80,7 +80,7 @@ The plan's review
    * - R15 CI time
      - medium
      - data preloaded by .ic where writing is not the test; one rippled and one quiet run a corner; 19 macro-scale transients
-     - CI's wall time, recorded in the README; CI took 30.8 minutes (commit 1f77367) on 8 cores with five simulations at a time, against 30 aimed at and 120 allowed
+     - CI's wall time, recorded in the README; CI took 30.8 minutes (commit 1f77367) on 8 cores with five simulations at a time, against 30 aimed at and 120 allowed; with the extracted column in every macro bench and the added rows, 116.5 minutes on a clean clone of commit a504caf (530 simulation-minutes at five at a time), inside 120 but over the plan of 60: open
 
 The plan's second review
 ------------------------
@@ -214,7 +214,9 @@ netlist of the sense column it ran on).
      - margin bench, 40 seeds, row margin1_sigma_over_mean; 0.145 (mean 3.50 uA) at ss_1v62_m40,
        85 C, 40 samples, schematic, commit b0df38b (`signoff sim signoff/least.toml margin
        --corner ss_1v62_m40 --at temp=85 --samples 40 -j 2`), met against the plan's 0.15; read-0 0.080 at
-       ff_1v98_85
+       ff_1v98_85. Whole run on commit a504caf with the extracted column in the margin bench:
+       0.157 (mean 3.14 uA) at ss_1v62_m40, 85 C, met against 0.2, not the plan's design target
+       of 0.15; read-0 0.077 at ff_1v98_85
    * - C4 the loop bench opens the FVF loop at idle only
      - medium
      - loop opened at both input states (M1 at I_B + I_read/2 and I_B - I_read/2), the lower
@@ -270,7 +272,11 @@ netlist of the sense column it ran on).
        met (the PBIAS line's slow tail, Design failures, "VB's slow tail after wake-up"); on
        commit f8f2d70, with VB's lane shielded, 198.9 ns at tt and ss_1v62_m40 and 178.9 ns at
        ff_1v98_85, met at the clock-start samples (20 ns apart); VB's settling is still sampled
-       at access starts, not continuously, because reads move VB by about 1 mV
+       at access starts, not continuously, because reads move VB by about 1 mV. Whole run on
+       commit a504caf: wake 164.7 to 185.5 ns, met at the five corners; VB within 5 mV 178.9 ns
+       (ff), 198.9 ns (tt, ss, fs) and 218.9 ns (sf_1v62_85, missed, pending after six recorded
+       attempts, Design failures, "VB start-up past 200 ns at sf_1v62_85"). Still open: VB's
+       settling at a resolution finer than the 20 ns clock-start samples
    * - C11 every row schematic, including the rows the specification takes extracted
      - high
      - column drawn (layout/column.tcl), DRC and LVS in signoff/column.toml, the extracted
@@ -279,8 +285,9 @@ netlist of the sense column it ran on).
        signoff/column.toml ends SIGNOFF PASS (DRC zero, LVS match, sense_read1_ns 4.10 ns at
        tt, 4.06 ns at ss_1v62_m40, 3.83 ns at ff_1v98_85, commit f4cdccc); macro bench on the
        extracted column: 0 bit errors and read access 6.48 ns at ss_1v62_m40 (commit 745576e),
-       4.97 ns at tt (commit 6afaee9, the earlier bias); the other corners wait for the whole
-       run
+       4.97 ns at tt (commit 6afaee9, the earlier bias); whole run on commit a504caf: every
+       macro bench on the extracted column, read access 5.41 to 6.69 ns over the five corners,
+       psr_vb_ripple_mv 9.15 mV (tt) and 9.48 mV (ss)
    * - C12 no bench sees a write landing on the row read just before it
      - high
      - stimuli (tools/gen_stim.tcl) write words that differ from the row read just before, read
@@ -369,8 +376,9 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
      - medium
      - operating points of the limits against M7's trip and MB2's saturation per corner
      - macro bench at the five corners on the extracted column (pattern_errors,
-       read_access_ns, strobe_slack_ns); ss_1v62_m40 on commit 745576e: 0 bit
-       errors, 6.48 ns, strobe slack 0.85 ns; the other corners wait for the whole run
+       read_access_ns, strobe_slack_ns); whole run on commit a504caf (`.ci/run`, extracted
+       column): 0 bit errors at the five corners, read access 5.41 (ff) to 6.69 ns (fs), least
+       strobe slack 0.73 ns at ff_1v98_85
    * - A6 the loop bench has 7.2 fF on RBL and no wiring on A, against 54 fF and 19 fF drawn
      - medium
      - open the loop with the extracted capacitances
@@ -382,13 +390,16 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
      - medium
      - keep M8 ratioed to M5; check the dummy's return at every corner
      - strobe bench at ff_1v98_85 (two reads 20 ns apart), macro bench strobe_slack_ns;
-       macro bench at ss_1v62_m40 0.85 ns (commit 745576e); ff waits for the whole run
+       whole run on commit a504caf: macro strobe slack 0.73 ns at ff_1v98_85 (0.73 to 1.15 ns
+       over the corners), 0 bit errors and 0 extra Q edges at every corner, extracted column
    * - A8 more off pfet width in each lst_vbias
      - low
      - none needed if the power-down rows hold
      - pd and park benches at ff_1v98_85; power-down current 0.467 uA at ff_1v98_85 on
        commit 56ce0bd (extracted column, 0.124 uA in the first cut), within 2 uA and the 1 uA
-       stretch; park waits for the whole run
+       stretch; park bench at ff_1v98_85 on commit a504caf: 0.098 uA settled after 1 ms, no
+       node high (after the park bench was moved to gear integration, Design failures, "Power-down
+       current lost in integration ringing")
    * - A9 area and documents: the strip grows; no failure note for the C1 fix; the sense_psr
        block bench has no row; a commented-out device
      - low
@@ -410,7 +421,10 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
      - sf_1v62_85 added to the row, reason rewritten
      - row strobe_mismatch_slack_ns at three corners; sf_1v62_85 over 40
        samples: least slack 0.469 ns (mean 1.130, sigma 0.25 ns), commit f574df4, extracted
-       column, `signoff sim signoff/least.toml strobe --corner sf_1v62_85 --samples 40 -j 2`
+       column, `signoff sim signoff/least.toml strobe --corner sf_1v62_85 --samples 40 -j 2`;
+       whole run on commit a504caf (final bias): least slack 0.383 ns at sf_1v62_85 (mean 1.155,
+       sigma 0.28 ns), 0.402 ns at ff_1v98_85 (mean 1.137, sigma 0.24 ns), 0.582 ns at
+       ss_1v62_m40 (mean 1.213, sigma 0.24 ns), every one of 120 samples positive
    * - A12 "every sample of 40 at least 0" shows about 2.2 sigma for four columns; the macro has 16
      - medium
      - a row on the slack's mean less k sigma, k chosen for 16 columns
