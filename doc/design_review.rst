@@ -24,39 +24,39 @@ The plan's review
    * - R1 stale wordline from address registers
      - high
      - input latches transparent while CLK is low, closed at CLK rise; decode settles in the low phase
-     - macro bench (checkerboard neighbours are inverses), row pattern_errors; power bench writing rows one address bit apart and reading the row written the step before, row power_bit_errors; met: 0 bit errors at every corner in the macro bench, 0 in the power bench at tt
+     - macro bench (checkerboard neighbours are inverses), row pattern_errors; power bench writing rows one address bit apart and reading the row written the step before, row power_bit_errors; met: 0 bit errors at every corner in the macro bench, 0 in the power bench at tt. Whole run on commit a504caf (`.ci/run`, extracted column in every macro bench): 0 bit errors at the five corners and 0 in the power bench at tt.
    * - R2 data out transparent while CLK is high
      - high
      - dummy column fires SE; data-out latches capture at SE; Q held through writes
-     - macro bench counts every Q edge against one per changed bit, row q_single_edge; met: no extra Q edge at any corner
+     - macro bench counts every Q edge against one per changed bit, row q_single_edge; met: no extra Q edge at any corner. Whole run on commit a504caf (`.ci/run`, extracted column in every macro bench): no extra Q edge at the five corners.
    * - R3 precharge before the written row's WWL falls
      - high
      - precharge, write-driver release and latch opening wait for the dummy wordline's fall; core beta 1.52
-     - macro bench at fs_1v62_m40 (the inverse pattern writes 0 over 1 in every cell), row pattern_errors; array block bench tb/blocks/array_write.sp; met: 0 bit errors at fs_1v62_m40; the array bench keeps a written 0 below 0.25 mV as precharge turns on
+     - macro bench at fs_1v62_m40 (the inverse pattern writes 0 over 1 in every cell), row pattern_errors; array block bench tb/blocks/array_write.sp; met: 0 bit errors at fs_1v62_m40; the array bench keeps a written 0 below 0.25 mV as precharge turns on. Whole run on commit a504caf (`.ci/run`, extracted column in every macro bench): 0 bit errors at fs_1v62_m40.
    * - R4 replica without a VB source
      - high
      - the replica is a column read path with a bitcell held at 1, two column clamps and its own lst_vbias; REFP mirrored 1:2
-     - margin bench, rows margin1_* and margin0_*; reference 0.98 to 1.06 of I_read/2 over the corners in tb/blocks/sense_read.sp; met: read-1 margin mean 3.47 uA (ss, 85 C) to 7.64 uA (ss, -40 C), read-0 margin 5.86 uA at ff
+     - margin bench, rows margin1_* and margin0_*; reference 0.98 to 1.06 of I_read/2 over the corners in tb/blocks/sense_read.sp; met: read-1 margin mean 3.47 uA (ss, 85 C) to 7.64 uA (ss, -40 C), read-0 margin 5.86 uA at ff. Whole run on commit a504caf (`.ci/run`, extracted column in every macro bench): read-1 mean 3.14 uA (ss, 85 C) to 7.31 uA (ss, -40 C), read-0 mean 5.42 uA at ff.
    * - R5 FVF loop stability with the bitline at its input
      - high
      - 2.4 um2 of gate at node A, M1/M3 4 um2
-     - loop bench, idle with the reference injected and RBL fully loaded, row fvf_phase_margin_deg; met: 66.1 to 72.2 degrees over the five corners
+     - loop bench, idle with the reference injected and RBL fully loaded, row fvf_phase_margin_deg; met: 66.1 to 72.2 degrees over the five corners. Whole run on commit a504caf (`.ci/run`, extracted column in every macro bench): 65.8 to 72.5 degrees, the lower of both input states (estimated wiring, A6).
    * - R6 asynchronous PD cutting an access short
      - high
      - PD passes the sequencer's synchroniser; EN latched at CLK rise; bias and clock gate drop a cycle after EN
-     - pd bench: PD rises 3 ns into a write of word 5, which reads back wholly new, row pd_retention_errors; pdphase bench (two-column copy): PD raised 0.5, 3, 5.5, 8, 10.5, 13, 15.5 and 18 ns after a CLK rise, each during a write, row pd_phase_errors; met: 0 errors at tt, ss and ff (see C9)
+     - pd bench: PD rises 3 ns into a write of word 5, which reads back wholly new, row pd_retention_errors; pdphase bench (two-column copy): PD raised 0.5, 3, 5.5, 8, 10.5, 13, 15.5 and 18 ns after a CLK rise, each during a write, row pd_phase_errors; met: 0 errors at tt, ss and ff (see C9). Whole run on commit a504caf (`.ci/run`, extracted column in every macro bench): pd_retention_errors 0 at the five corners, pd_phase_errors 0 at ss_1v62_m40 and ff_1v98_85.
    * - R7 periphery switching in power-down
      - high
      - latch-based clock gate on CKEN; input latches closed while CKEN is low
-     - pd bench with CLK at 50 MHz and inputs toggling, rows pd_current_ua and pd_wordline_samples; met: 0.124 uA at ff_1v98_85 with CLK and inputs running, no wordline clock in power-down
+     - pd bench with CLK at 50 MHz and inputs toggling, rows pd_current_ua and pd_wordline_samples; met: 0.124 uA at ff_1v98_85 with CLK and inputs running, no wordline clock in power-down. Whole run on commit a504caf (`.ci/run`, extracted column in every macro bench): 0.467 uA at ff_1v98_85, no wordline clock at any corner.
    * - R8 pin capacitance on PBIAS
      - high
      - pin isolated from PBIAS by about 4 kohm once BOK is high; PBIAS decoupled to VDD; VB decoupled to VSS
-     - psr bench, row psr_vb_ripple_mv; missed: VB moves 94.6 mV pk-pk at tt and 84.4 mV at ss, mostly with the reads (5.9 and 7.1 mV from ripple alone in tb/blocks/sense_psr.sp); listed as pending
+     - psr bench, row psr_vb_ripple_mv; missed: VB moves 94.6 mV pk-pk at tt and 84.4 mV at ss, mostly with the reads (5.9 and 7.1 mV from ripple alone in tb/blocks/sense_psr.sp); listed as pending. Whole run on commit a504caf (`.ci/run`, extracted column in every macro bench): 9.15 mV at tt and 9.48 mV at ss_1v62_m40, met, off the pending list.
    * - R9 wake-up from a drained bias; RDY without IBIAS
      - high
      - source switches cut the branches and the pin opens; proportional start-up pull-down on PBIAS; BOK latched; RDY needs the count and BOK
-     - wake bench, rows wake_ns and bias_startup_ns; pd bench, row pd_pin_current_ua; met: t_wake 169 ns and VB settled 179 ns after release at every corner; pin current 0.0003 uA in power-down. With the pin open, the start-up bench's run nopin keeps RDY low through a cold start and a wake-up from power-down, row ibias_absent_rdy_samples (see C2)
+     - wake bench, rows wake_ns and bias_startup_ns; pd bench, row pd_pin_current_ua; met: t_wake 169 ns and VB settled 179 ns after release at every corner; pin current 0.0003 uA in power-down. With the pin open, the start-up bench's run nopin keeps RDY low through a cold start and a wake-up from power-down, row ibias_absent_rdy_samples (see C2). Whole run on commit a504caf (`.ci/run`, extracted column in every macro bench): wake 164.7 to 185.5 ns, met; VB within 5 mV 178.9 to 198.9 ns at four corners and 218.9 ns at sf_1v62_85, missed and pending; pin current at most 0.00032 uA; no RDY with the pin open at the five corners.
    * - R10 benches that pass when they find nothing
      - medium
      - every measure tested before its figure is printed; VB settle against its awake value after crossing 50%; t_wake only when every read with RDY high is right; i_pd from I(VDD) alone, the pin apart; margins signed
@@ -64,19 +64,19 @@ The plan's review
    * - R11 access split in schematic terms
      - high
      - sense budget 2.5 ns schematic; decode in setup
-     - macro bench, row read_access_ns (schematic); met on the schematic: 2.99 ns (ff) to 4.44 ns (ss); the extracted column is not drawn yet
+     - macro bench, row read_access_ns (schematic); met on the schematic: 2.99 ns (ff) to 4.44 ns (ss); the extracted column was not drawn then (first cut). Whole run on commit a504caf (`.ci/run`, extracted column in every macro bench): read access 5.41 ns (ff) to 6.69 ns (fs_1v62_m40) on the extracted column.
    * - R12 sense margin against mismatch
      - high
      - M1/M3 4 um2, M5/M6 15 um2, reference output 4 um2, read stack 0.42 um2 per device at L = 1
-     - margin bench with 40 seeds, rows margin1_sigma_over_mean and margin0_sigma_over_mean; met: sigma/mean 0.186 for read-1 at ss, 85 C and 0.106 for read-0 at ff, 40 seeds
+     - margin bench with 40 seeds, rows margin1_sigma_over_mean and margin0_sigma_over_mean; met: sigma/mean 0.186 for read-1 at ss, 85 C and 0.106 for read-0 at ff, 40 seeds. Whole run on commit a504caf (`.ci/run`, extracted column in every macro bench): 0.157 for read-1 at ss, 85 C and 0.077 for read-0 at ff.
    * - R13 M1 near cut-off at ff
      - medium
      - I_B = 15 uA, above I_read(ff)/2 = 8.3 uA; M1 keeps about 6.7 uA in a read-1 at ff
-     - margin and macro benches at ff_1v98_85; met: I_B 16.1 uA against I_read/2 of 6.0 uA at ff; 0 bit errors at ff
+     - margin and macro benches at ff_1v98_85; met: I_B 16.1 uA against I_read/2 of 6.0 uA at ff; 0 bit errors at ff. Whole run on commit a504caf (`.ci/run`, extracted column in every macro bench): 0 bit errors at ff_1v98_85; I_B not printed by that run.
    * - R14 headroom at the slow corner
      - medium
      - M1/M2 at L = 1 and 0.5; VB 1.25 V at ss_1v62_m40, M5 with 0.28 V against 0.14 V of saturation before the body tie lowered VB
-     - loop and macro benches at ss_1v62_m40 and fs_1v62_m40; met: 0 bit errors and 66.1 degrees at ss_1v62_m40, 0 bit errors and 66.6 degrees at fs_1v62_m40
+     - loop and macro benches at ss_1v62_m40 and fs_1v62_m40; met: 0 bit errors and 66.1 degrees at ss_1v62_m40, 0 bit errors and 66.6 degrees at fs_1v62_m40. Whole run on commit a504caf (`.ci/run`, extracted column in every macro bench): 0 bit errors at both, loop 65.8 degrees at ss_1v62_m40 and 66.6 at fs_1v62_m40.
    * - R15 CI time
      - medium
      - data preloaded by .ic where writing is not the test; one rippled and one quiet run a corner; 19 macro-scale transients
@@ -104,7 +104,7 @@ Each case that held is kept below with its fix and the run that covers it.
      - The strobe delay is checked against the columns' own decisions: the macro bench prints the
        least slack between every read-1 decision and SE at each corner, and a transient
        mismatch run of a column with the dummy column together is to set the delay.
-     - row strobe_slack_ns (macro bench, every corner); the mismatch run is listed as pending
+     - row strobe_slack_ns (macro bench, every corner); the mismatch run was listed as pending. Whole run on commit a504caf (`.ci/run`, extracted column in every macro bench): macro strobe slack at least 0.73 ns, the mismatch run is now row strobe_mismatch_slack_ns (see C5 and A11).
    * - PD rising just after a clock edge reaches the bias and clock enables only at the fifth
        falling edge (two synchroniser stages, one cycle to drain the access in flight, one more
        before the bias drops). A user stopping CLK after three cycles leaves the comparators,

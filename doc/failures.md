@@ -427,7 +427,8 @@ current from 1 to 2 us read as no current drawn. From park.dat: at steps of 0.5 
 i(vsupply) alternates between about +5.2 and -5.5 uA from point to point, and from 10 us to 1 ms
 it sits at -5.45 uA on every second point; the supply's 1 ohm and the macro's capacitance make a
 mode far faster than the step, which trapezoidal integration leaves undamped, so an average over
-a window was the ringing's residue (the first cut's 0.053 uA was that residue too). Fix: the park
+a window was the ringing's residue (the first cut's 0.053 uA was taken the same way and may
+have been such a residue; its waveforms were not read again). Fix: the park
 bench integrates with gear, which damps such a mode. Same run with gear (`signoff sim
 signoff/least.toml park --corner ff_1v98_85 -j 1`, extracted column): current smooth, 0.163 uA
 from 1 to 2 us, 0.098 uA settled at 1 ms, no node high.
