@@ -658,6 +658,120 @@ proc measure::delay {times trigger trigger_edge target target_edge level from to
 
 # one column: word 0 holds 1 and is read at 150 and 190 ns, word 1 holds 0 and is read at
 # 170 ns; read1 is the worse of the read after idle and the read after a read of 0
+# read access of each polarity for the model's comparison: CLK pin rise to Q at half supply, over
+# the reads accepted with RDY high that follow an accepted read, for the bits that change. Every
+# accepted read must return its word, with Q within a tenth of the supply of a rail at the sample.
+proc measure::polarity_access {wave expectation {bits 16}} {
+    lassign $expectation timing accesses
+    set period [dict get $timing period]
+    set first_rise [dict get $timing first_rise]
+    set half [measure::half $wave]
+    set times [wave::column $wave time]
+    set clock [wave::column $wave v(clk)]
+    set ready [wave::column $wave v(rdy)]
+    for {set bit 0} {$bit < $bits} {incr bit} { set q($bit) [wave::column $wave v(q$bit)] }
+    set worst [dict create rise "" fall ""]
+    set count [dict create rise 0 fall 0]
+    set previous ""
+    foreach access $accesses {
+        lassign $access op cycle address word
+        if {$op ne "R"} continue
+        set nominal [expr {$first_rise + $cycle * $period}]
+        set rise [wave::cross $times $clock $half rise [expr {$nominal - $period / 4}] [expr {$nominal + $period / 4}]]
+        if {$rise eq ""} { error "read at cycle $cycle: no CLK rise" }
+        if {[wave::at $times $ready $rise] <= $half} {
+            set previous ""
+            continue
+        }
+        set sample [expr {$nominal + $period - 0.5e-9}]
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set value [wave::at $times $q($bit) $sample]
+            if {$value > 0.2 * $half && $value < 1.8 * $half} {
+                error "read at cycle $cycle: Q$bit at $value V, no logic level"
+            }
+            if {($value > $half) != (($word >> $bit) & 1)} {
+                error "read at cycle $cycle: Q$bit wrong"
+            }
+            if {$previous eq "" || ((($previous ^ $word) >> $bit) & 1) == 0} continue
+            set direction [expr {(($word >> $bit) & 1) ? "rise" : "fall"}]
+            set edge [wave::cross $times $q($bit) $half $direction $rise [expr {$rise + $period}]]
+            if {$edge eq ""} { error "read at cycle $cycle: no $direction of Q$bit" }
+            set delay [expr {$edge - $rise}]
+            set old [dict get $worst $direction]
+            if {$old eq "" || $delay > $old} { dict set worst $direction $delay }
+            dict incr count $direction
+        }
+        set previous $word
+    }
+    foreach direction {rise fall} {
+        if {[dict get $count $direction] == 0} { error "no Q $direction measured" }
+    }
+    return [dict create rise [dict get $worst rise] fall [dict get $worst fall] \
+                rises [dict get $count rise] falls [dict get $count fall]]
+}
+
+# model against transistors on access, in per cent of the transistors' figure, the worse polarity
+proc measure::access_error {model transistors} {
+    set worst ""
+    foreach direction {rise fall} {
+        foreach view {model transistors} {
+            set value [dict get [set $view] $direction]
+            if {![string is double -strict $value]} { error "no $direction access from the $view" }
+        }
+        set reference [dict get $transistors $direction]
+        if {$reference <= 0} { error "transistor $direction access $reference is not positive" }
+        set error [expr {abs([dict get $model $direction] - $reference) / $reference * 100}]
+        if {$worst eq "" || $error > $worst} { set worst $error }
+    }
+    return $worst
+}
+
+# the model's read parameters from the one-column read path: a read of 1 at cycle 2 and of 0 at
+# cycle 3; a parameter whose edge is missing is left empty
+proc measure::read_parameters {wave {first_rise 10e-9} {period 20e-9}} {
+    set half [measure::half $wave]
+    set times [wave::column $wave time]
+    set clock [wave::column $wave v(clk)]
+    set result [dict create t_wl "" t_sense "" t_strobe "" t_q_rise "" t_q_fall ""]
+    foreach {cycle wordline} {2 v(xslice.rwl0) 3 v(xslice.rwl1)} {
+        set nominal [expr {$first_rise + $cycle * $period}]
+        set rise($cycle) [wave::cross $times $clock $half rise [expr {$nominal - $period / 4}] [expr {$nominal + $period / 4}]]
+        if {$rise($cycle) eq ""} { error "no CLK rise at cycle $cycle" }
+        set end($cycle) [expr {$rise($cycle) + $period}]
+        set strobe($cycle) [wave::cross $times [wave::column $wave v(xslice.se)] $half rise $rise($cycle) $end($cycle)]
+        set line($cycle) [wave::cross $times [wave::column $wave $wordline] $half rise $rise($cycle) $end($cycle)]
+    }
+    if {$line(2) ne ""} {
+        dict set result t_wl [expr {$line(2) - $rise(2)}]
+        set decision [wave::cross $times [wave::column $wave v(xslice.out0)] $half rise $line(2) $end(2)]
+        if {$decision ne ""} {
+            dict set result t_sense [expr {$decision - $line(2)}]
+            if {$strobe(2) ne ""} { dict set result t_strobe [expr {$strobe(2) - $decision}] }
+        }
+    }
+    set q [wave::column $wave v(q0)]
+    if {$strobe(2) ne ""} {
+        set edge [wave::cross $times $q $half rise $strobe(2) $end(2)]
+        if {$edge ne ""} { dict set result t_q_rise [expr {$edge - $strobe(2)}] }
+    }
+    if {$strobe(3) ne ""} {
+        set edge [wave::cross $times $q $half fall $strobe(3) $end(3)]
+        if {$edge ne ""} { dict set result t_q_fall [expr {$edge - $strobe(3)}] }
+    }
+    return $result
+}
+
+# bias settling: BIAS_EN rise to BOK rise
+proc measure::bias_settling {wave} {
+    set half [measure::half $wave]
+    set times [wave::column $wave time]
+    set enable [wave::cross $times [wave::column $wave v(be)] $half rise [lindex $times 0] [lindex $times end]]
+    if {$enable eq ""} { error "BIAS_EN never rises" }
+    set good [wave::cross $times [wave::column $wave v(bok)] $half rise $enable [lindex $times end]]
+    if {$good eq ""} { error "BOK never rises" }
+    return [expr {$good - $enable}]
+}
+
 proc measure::column {wave} {
     set times [wave::column $wave time]
     set supply [lindex [wave::column $wave v(vdd)] 0]
