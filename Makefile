@@ -7,7 +7,7 @@ JOBS      ?= 5
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ_PORTS := CLK RST_N PD BOK BIAS_EN CKEN EN RDY
 
-.PHONY: all seq netlists layout drc lvs pex column-png tt corners mc crossings measure-test test clean
+.PHONY: all seq netlists layout drc lvs pex column-png tt corners mc crossings measure-test model logic test clean
 
 STIMULI := macro power pd wake psr park startup pdphase ic_zero ic_checker ic_wake ic_narrow
 
@@ -75,6 +75,16 @@ crossings: seq netlists layout
 	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $$corner --samples 0 -j 2 \
 	    --out build/crossings/$$bench-$$corner > build/crossings-$$bench-$$corner.log 2>&1; \
 	  echo "$$bench $$corner exit $$?"; tail -3 build/crossings-$$bench-$$corner.log; done; done
+
+# real-number model in Icarus: the demo bench wakes it, writes two words and reads them back
+model:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/demo.vvp rtl/lst_seq.sv model/lst_macro.sv model/demo_tb.sv
+	vvp -n build/model/demo.vvp
+
+# the sequencer's self-checking bench and reset test around the model (Icarus)
+logic:
+	tclsh tb/logic/run.tcl build/logic
 
 # known-answer tests of the measurement code in tb/measure.tcl
 measure-test:
