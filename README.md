@@ -147,6 +147,8 @@ SIGNOFF OPEN means that everything that failed stands on the pending list.
 | `make corners CORNER=ss_1v62_m40` | the same bench at one corner |
 | `make mc SEEDS=40` | the sense-margin mismatch run at its rows' corners |
 | `make seq` | the sequencer's kit-cell netlist from rtl/lst_seq.sv (Yosys) |
+| `make model` | the real-number model in Icarus: a demo bench wakes it, writes two words, reads them back before and after a power-down, prints the access and wake-up times and PASS or FAIL |
+| `make logic` | the sequencer's self-checking bench and reset test around the model in Icarus (the logic bench), printing failures and reset_unknowns |
 | `make netlists` | the typed-out netlists (row decoder, macro top level) and bench stimuli |
 | `make layout` | the column's GDS from layout/column.tcl (Magic), in build/layout |
 | `make drc`, `make lvs` | signoff's DRC (KLayout deck and Magic's full rules) and LVS of the drawn column |
@@ -164,7 +166,8 @@ A macro-scale transient holds about 4 GB, so `make test` runs five simulations a
 |---|---|
 | cells/ | one block a file, each a hand-written subcircuit, except lst_rowdec.sp, lst_macro.sp and lst_seq.sp, which are generated (each says so on its first line) |
 | rtl/ | the sequencer and its synthesis script |
-| tb/ | the benches, one plain ngspice deck each; tb/stim/ holds their generated stimuli; tb/blocks/ the block decks used while sizing |
+| model/ | the real-number SystemVerilog model of the macro, which instantiates rtl/lst_seq.sv, and its demo bench |
+| tb/ | the benches, one plain ngspice deck each; tb/stim/ holds their generated stimuli; tb/blocks/ the block decks used while sizing; tb/logic/ the sequencer's Icarus benches and their command (run.tcl) |
 | tools/ | the generators of the typed-out netlists and stimuli, and the column plot |
 | layout/ | the Magic script that draws the column |
 | signoff/ | the configurations (least.toml for the macro, column.toml for the drawn column), the byte copy of the locked limits, and the pending list |
