@@ -453,7 +453,10 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
    * - A16 the sequencer change is exercised only in transistor benches
      - low
      - the logic bench and reset test of the model issue
-     - pending logic rows; by reading, the gate netlist gives BIAS_EN = CKEN | (RST_N & ~PD)
+     - logic bench and reset test around the model (rows logic_bench_failures and
+       logic_reset_unknowns, 0 and 0, `signoff sim signoff/least.toml logic`, commit fab5107):
+       BIAS_EN at once on PD release, held off with RST_N low; by reading, the gate netlist
+       gives BIAS_EN = CKEN | (RST_N & ~PD)
    * - A17 an RST_N pulse in operation now also drops the bias
      - low
      - the pin table keeps RST_N a power-on reset

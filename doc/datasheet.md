@@ -209,3 +209,72 @@ extracted wiring, an estimate).
 | ff_1v98_85 | 72.2 | 60.6 |
 | sf_1v62_85 | 70.2 | 57.6 |
 | fs_1v62_m40 | 66.7 | 54.3 |
+
+## Power-mode sequence
+
+The sequencer (rtl/lst_seq.sv) takes PD and BOK through two-flop synchronisers, changes state
+at CLK rise and moves its outputs at the falling edge after it, so the control block's input
+latches, which close at the rise, see EN and CKEN steady. Counted in CLK rises, with PD first
+taken at rise k (high) or j (low):
+
+| event | outputs |
+|---|---|
+| PD entry from ready | EN and RDY fall after rise k+2; the access taken at rise k+2 completes; CKEN and BIAS_EN fall after rise k+3 |
+| PD entry during the wake count | CKEN and BIAS_EN fall after rise k+2; RDY never rose |
+| PD release | BIAS_EN rises at once; CKEN rises after rise j+2, and no sooner than one cycle after it fell |
+| ready | RDY rises after the rise N_WAKE + 1 = 4 rises after CKEN rose, and no sooner than two rises after the first rise that takes BOK high |
+| PD pulse that no CLK rise takes | ignored; BIAS_EN alone follows PD |
+| PD pulse that one CLK rise takes | the whole sequence: EN and RDY fall, CKEN is low for one cycle (the bias stays on), the wake count, RDY |
+| clock stopped low in power-down | nothing moves; a release while it is stopped raises BIAS_EN and BOK, and the count starts with the clock |
+| RST_N low | BIAS_EN, CKEN, EN and RDY low at once, Q low; after the release a whole wake-up |
+| pin current lost while ready | BOK holds itself and RDY stays high; the model answers X to reads until the bias has had T_BIAS_NS with the pin back |
+
+The logic bench (tb/logic/seq_tb.sv) checks these latencies exactly over 37 sequences: PD
+raised at 17 phases of the cycle (a write in flight at each) and released at as many, pulses
+shorter than the synchroniser at both levels, releases taken during the drain cycle, BOK late,
+absent and under 5 uA, the pin lost while ready, PD in the wake count, the clock parked five
+cycles after PD with the inputs toggling, RST_N at four phases and in the wake count and drain
+cycle, and 150 random PD and RST_N pulses, with an access every cycle and every word read back
+after each wake-up. Always on, it checks that RDY rises only with BOK taken at the last three
+rises and after the counted cycles, that RDY is EN, that EN implies CKEN and CKEN implies
+BIAS_EN, that EN and CKEN move only at a CLK fall or with RST_N low, that CKEN closes only after
+a rise with EN low, that Q is low with the clock gate closed and moves once a read at its
+access time, that accesses with RDY low change nothing (reads answer X in the model) and that
+no sequencer output is unknown out of reset. The reset test (tb/logic/reset_tb.sv) starts every
+input unknown, asserts RST_N, starts the clock from unknown, and counts each unknown on the
+sequencer's outputs and on RDY and Q on a 0.5 ns grid and at each change, through two resets
+and wake-ups; each run also checks that the test counts unknowns when PD is left unknown.
+
+| figure | value | run |
+|---|---|---|
+| logic bench failures | 0 | `signoff sim signoff/least.toml logic -j 1 --out build/logicsim`, commit fab5107; row at tt_1v80_27, Icarus on the RTL and the model (no corner bears on it) |
+| reset test unknowns | 0 | the same run |
+| logic bench failures with the planted fault seq_one_stage | 132 | the same command in a copy of commit fab5107 with tests/faults/seq_one_stage.patch applied |
+
+## Real-number model
+
+model/lst_macro.sv has the macro's pins (supplies in volts and IBIAS in amperes as real inputs)
+and instantiates the sequencer's RTL. Read access is
+
+    t_access = T_WL_NS + T_SENSE_NS + T_STROBE_NS + T_Q_RISE_NS (or T_Q_FALL_NS)
+
+per bit: CLK rise to the read wordline, wordline to the comparator's read-1 decision, decision
+to SE, SE to Q for a rising or falling bit. Q changes once per read and holds until the next
+one; it is low while CKEN is low, and the data-out latch is cleared then. BOK rises T_BIAS_NS
+after BIAS_EN with at least 5 uA at IBIAS, holds itself and falls with BIAS_EN; the wake-up
+follows from the sequencer's own synchroniser and count. The model is pessimistic where the
+transistors give no defined answer: a read with RDY low and the clock gate open, a read with A,
+CE or WE unknown at the rise, a read without the bias current, or any supply outside 1.62 to
+1.98 V gives X on Q; a write with an unknown address or access spoils, as X, every bit that it
+might change in every word that it might reach; with T_STROBE_NS below 0 a read of 1 returns
+0, the comparator's precharged output. The defaults are not from block runs: T_WL_NS 1.0,
+T_SENSE_NS 2.5, T_STROBE_NS 0.8, T_Q_RISE_NS and T_Q_FALL_NS 0.6 are near the plan's access
+budget on the schematic (wordline 1.0, sense 2.5, SE margin 0.5, latch and Q 1.0 ns), and T_BIAS_NS 90 lies between the 66.7 ns at tt in the operating-point
+table above and the 92 ns recorded at ss_1v62_m40 after the bias change (Design failures,
+"Wake-up late at ss after the bias change"). The model bench sets each from block runs at its
+corner through top-level parameters of the same names.
+
+| figure | value | run |
+|---|---|---|
+| read access, default parameters | 4.90 ns, both polarities | `make model` (model/demo_tb.sv), commit fab5107; model, not transistors |
+| wake-up, PD release to Q of the first read, default parameters | 179.9 ns | the same run |

@@ -482,3 +482,28 @@ and the pin's charge is not multiplied under ripple.
 A review by reading of the line-driver versions (findings A18 to A23 in the review table) came
 to the same points from the other side (the filter's charge at start, the copies' drain-voltage
 error, the onset under ripple).
+
+## Logic bench: unknowns counted on known outputs
+The first run of the logic bench (tb/logic/seq_tb.sv) counted about 3500 unknown sequencer
+outputs while every value it printed was 0 or 1. Icarus Verilog 13's $isunknown returns 1 for a
+concatenation of known bits ($isunknown({a, b}) with a = 0 and b = 1 gives 1; on a vector
+variable it is right). The bench and the model now test for unknowns by XOR reduction,
+(^v) === 1'bx.
+
+## Logic bench: a refused read and the power-down clear counted as two Q edges
+The rule that Q moves once a cycle then counted 16 failures at each PD entry: in the drain
+cycle the refused read sets Q to X and the clock gate closing sets it to 0. The clear is a rule
+of its own (Q low with the clock gate closed), so only moves with the gate open count towards
+once a cycle.
+
+## Logic bench: the rise counter raced the steps that waited on it
+The next run counted one failure, "release taken at k+3: CKEN rose: rise 833, expected 832".
+The rise counter moved in an always block on the CLK rise, and a step waiting for rise n on the
+same edge could read the old count and wait a rise more: PD fell at 16605 ns instead of
+16585 ns (node values printed from 16.50 to 16.79 us). The counter now moves in the clock
+generator before CLK rises. `tclsh tb/logic/run.tcl`: failures = 0, reset_unknowns = 0; eleven
+hand-made faults in copies of rtl/lst_seq.sv (one-stage synchroniser, RDY without BOK, BOK on
+one stage, CKEN dropped with EN, no drain state, a short count, the bias not held by reset or
+not raised by PD, outputs at the rise, PD ignored in the wake count, synchroniser reset to 0)
+gave 7 to 753 failures each, and three in the model (accesses without EN, Q not cleared in
+power-down, BOK not holding itself) 1 to 2240.
