@@ -484,8 +484,8 @@ to the same points from the other side (the filter's charge at start, the copies
 error, the onset under ripple).
 
 ## Logic bench: unknowns counted on known outputs
-The first run of the logic bench (tb/logic/seq_tb.sv) counted about 3500 unknown sequencer
-outputs while every value it printed was 0 or 1. Icarus Verilog 13's $isunknown returns 1 for a
+The first run of the logic bench (tb/logic/seq_tb.sv) counted 3588 failures, most of them
+unknown sequencer outputs while every value it printed was 0 or 1. Icarus Verilog 13's $isunknown returns 1 for a
 concatenation of known bits ($isunknown({a, b}) with a = 0 and b = 1 gives 1; on a vector
 variable it is right). The bench and the model now test for unknowns by XOR reduction,
 (^v) === 1'bx.
