@@ -7,7 +7,7 @@
 // access = T_WL_NS + T_SENSE_NS + T_STROBE_NS + T_Q_RISE_NS (or T_Q_FALL_NS)
 // wake   = synchroniser + N_WAKE counted cycles (lst_seq) and BOK, T_BIAS_NS after BIAS_EN
 module lst_macro #(
-  // typical figures; the model bench sets each from block runs at its corner
+  // defaults near the plan's budget; the model bench sets each from block runs at its corner
   parameter real T_WL_NS     = 1.0,   // clk rise to the selected read wordline at 50 %
   parameter real T_SENSE_NS  = 2.5,   // wordline to the comparator's read-1 decision
   parameter real T_STROBE_NS = 0.8,   // decision to se; below 0 a read-1 misses
