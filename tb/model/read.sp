@@ -19,7 +19,7 @@ vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 330n 0 0.5n uic
+tran 0.5n 340n 0 0.5n uic
 wrdata read.dat v(vio) v(clk) v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

@@ -1,5 +1,5 @@
 // the model through the transistor read run's stimulus: the same clock, reset, PD release and
-// accesses (from the stimulus's expectation file), Q sampled every 10 ps as a waveform table
+// accesses (from the stimulus's expectation file), Q sampled every 10 ps as a waveform dump
 `timescale 1ns / 1ps
 
 module read_tb #(
@@ -10,7 +10,7 @@ module read_tb #(
   parameter real T_Q_FALL_NS = 0.6,
   parameter real T_BIAS_NS   = 180.0,
   parameter real VDD         = 1.8,
-  parameter real STOP_NS     = 330.0
+  parameter real STOP_NS     = 340.0
 );
 
   localparam real PERIOD_NS = 20.0;
@@ -32,7 +32,7 @@ module read_tb #(
     .T_Q_RISE_NS(T_Q_RISE_NS), .T_Q_FALL_NS(T_Q_FALL_NS), .T_BIAS_NS(T_BIAS_NS)
   ) dut (
     .VDD(VDD), .VSS(0.0), .VDDL(VDD), .CLK(clk), .RST_N(rst_n), .CE(ce), .WE(we), .A(a), .D(d),
-    .Q(q), .PD(pd), .RDY(rdy), .IBIAS(10.0)
+    .Q(q), .PD(pd), .RDY(rdy), .IBIAS(10e-6)
   );
 
   // clock, reset and PD as the deck's sources give them
@@ -47,7 +47,7 @@ module read_tb #(
   initial #25.0 rst_n = 1'b1;
   initial #51.0 pd = 1'b0;
 
-  // accesses and preload from the expectation file: "op cycle address word"
+  // accesses and preload from the expectation file: "op cycle address word", in cycle order
   string file_name;
   integer channel;
   integer status;
@@ -56,6 +56,7 @@ module read_tb #(
   integer cycle;
   integer address;
   integer word;
+  real at_ns;
   initial begin
     if (!$value$plusargs("stimulus=%s", file_name)) begin
       $display("error: no +stimulus=FILE");
@@ -70,39 +71,40 @@ module read_tb #(
       status = $fgets(line, channel);
       if (status == 0 || line.len() < 2 || line[0] == "#") continue;
       if ($sscanf(line, "%s %d %d %d", op, cycle, address, word) != 4) continue;
-      if (op == "P") dut.mem[address] = word[15:0];
-      else if (op == "R" || op == "W" || op == "X" || op == "Z" || op == "N")
-        fork
-          apply(op, cycle, address, word);
-        join_none
+      if (op == "P") begin
+        dut.mem[address] = word[15:0];
+        continue;
+      end
+      at_ns = FIRST_RISE_NS + cycle * PERIOD_NS - SETUP_NS;
+      if (at_ns < $realtime) begin
+        $display("error: access at cycle %0d out of order", cycle);
+        $finish(1);
+      end
+      #(at_ns - $realtime);
+      ce = (op != "N");
+      we = (op == "W" || op == "X");
+      a = address[3:0];
+      d = word[15:0];
     end
     $fclose(channel);
   end
 
-  task automatic apply(input string kind, input integer at_cycle, input integer to, input integer data);
-    #(FIRST_RISE_NS + at_cycle * PERIOD_NS - SETUP_NS);
-    ce = (kind != "N");
-    we = (kind == "W" || kind == "X");
-    a = to[3:0];
-    d = data[15:0];
-  endtask
-
   // waveform table, as ngspice's wrdata writes it; an unknown Q bit is written as -1 V
-  integer table;
+  integer dump;
   function automatic real level(input logic value);
     return (value === 1'b1) ? VDD : (value === 1'b0) ? 0.0 : -1.0;
   endfunction
   initial begin
-    table = $fopen("model.dat", "w");
-    $fwrite(table, "time v(vio) v(clk) v(rdy)");
-    for (int bit_index = 0; bit_index < 16; bit_index++) $fwrite(table, " v(q%0d)", bit_index);
-    $fwrite(table, "\n");
+    dump = $fopen("model.dat", "w");
+    $fwrite(dump, "time v(vio) v(clk) v(rdy)");
+    for (int bit_index = 0; bit_index < 16; bit_index++) $fwrite(dump, " v(q%0d)", bit_index);
+    $fwrite(dump, "\n");
     forever begin
-      $fwrite(table, "%.5e %.3f %.3f %.3f", $realtime * 1e-9, VDD, level(clk), level(rdy));
-      for (int bit_index = 0; bit_index < 16; bit_index++) $fwrite(table, " %.3f", level(q[bit_index]));
-      $fwrite(table, "\n");
+      $fwrite(dump, "%.5e %.3f %.3f %.3f", $realtime * 1e-9, VDD, level(clk), level(rdy));
+      for (int bit_index = 0; bit_index < 16; bit_index++) $fwrite(dump, " %.3f", level(q[bit_index]));
+      $fwrite(dump, "\n");
       if ($realtime >= STOP_NS) begin
-        $fclose(table);
+        $fclose(dump);
         $finish;
       end
       #0.01;
