@@ -7,7 +7,7 @@ JOBS      ?= 5
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ_PORTS := CLK RST_N PD BOK BIAS_EN CKEN EN RDY
 
-.PHONY: all seq netlists layout drc lvs pex column-png tt corners mc crossings measure-test model logic test clean
+.PHONY: all seq netlists layout drc lvs pex column-png tt corners mc crossings flow measure-test model logic test clean
 
 STIMULI := macro power pd wake psr park startup pdphase ic_zero ic_checker ic_wake ic_narrow
 
@@ -86,7 +86,12 @@ model:
 logic:
 	tclsh tb/logic/run.tcl build/logic
 
-# known-answer tests of the measurement code in tb/measure.tcl
+# the sequencer through the stock OpenROAD flow ($FLOW_HOME, sky130hd) to a routed block, with its
+# route violations and slack at the slow and fast libraries; work folder build/flow
+flow:
+	tclsh flow/run.tcl
+
+# known-answer tests of the measurement code in tb/measure.tcl and the flow parsing in flow/run.tcl
 measure-test:
 	tclsh tests/run.tcl
 

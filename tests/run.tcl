@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# known-answer cases of the benches' measurement code (tb/measure.tcl); cases listed in
+# known-answer cases of the benches' measurement code (tb/measure.tcl) and of the OpenROAD flow's
+# report parsing (flow/run.tcl, sourced by tests/cases/flow.test); cases listed in
 # tests/cases/misses may fail without failing the run, any other failure or a crash fails it
 
 set root [file dirname [file dirname [file normalize [info script]]]]

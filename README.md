@@ -154,6 +154,7 @@ SIGNOFF OPEN means that everything that failed stands on the pending list.
 | `make drc`, `make lvs` | signoff's DRC (KLayout deck and Magic's full rules) and LVS of the drawn column |
 | `make pex` | the column's extracted netlist (capacitance only), build/extracted/lst_column.spice |
 | `make column-png` | doc/column.png from the drawn GDS (KLayout) |
+| `make flow` | `tclsh flow/run.tcl`: the sequencer through the stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME, sky130hd, flow/config.mk and flow/constraint.sdc) to a routed block in build/flow, about a minute on two cores; prints its route violations, derate and slack at the kit's slow and fast libraries (the bench `flow`) |
 | `make crossings` | each block's shortest bench at the range crossings that the locked corners leave out (signoff/crossings.toml), once, outside CI |
 | `python3 tools/results_table.py REPORT COMMIT 'COMMAND'` | the results table below, from a whole run's build/signoff/least/report.json |
 
@@ -167,6 +168,7 @@ A macro-scale transient holds about 4 GB, so `make test` runs five simulations a
 | cells/ | one block a file, each a hand-written subcircuit, except lst_rowdec.sp, lst_macro.sp and lst_seq.sp, which are generated (each says so on its first line) |
 | rtl/ | the sequencer and its synthesis script |
 | model/ | the real-number SystemVerilog model of the macro, which instantiates rtl/lst_seq.sv, and its demo bench |
+| flow/ | the sequencer's OpenROAD flow: configuration, constraints, per-corner report step and the script that runs it and reads its figures |
 | tb/ | the benches, one plain ngspice deck each; tb/stim/ holds their generated stimuli; tb/blocks/ the block decks used while sizing; tb/logic/ the sequencer's Icarus benches and their command (run.tcl) |
 | tools/ | the generators of the typed-out netlists and stimuli, and the column plot |
 | layout/ | the Magic script that draws the column |
