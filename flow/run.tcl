@@ -3,7 +3,8 @@
 # (platform sky130hd, flow/config.mk, flow/constraint.sdc) to a routed block, then its figures,
 # each parsed from the flow's own reports and metrics:
 #   route_violations       detailed route's violation count (5_2_route.json, 5_route_drc.rpt)
-#   derate_pct             the smaller of the late and early derates in the SDC the final report read
+#   derate_pct             the smaller of the late and early derates, in percent, in the SDC
+#                          that the final report step read (6_1_fill.sdc)
 #   setup/hold_slack_*_ns  worst max and min path slack at each corner, from the per-corner
 #                          reports that flow/corners.tcl writes in the final report step (the
 #                          stock report gives only the worst over both corners, which must agree)
@@ -37,7 +38,9 @@ proc flow::metric {file key} {
 # detailed route: the flow's metric, which must agree with the violations listed in its report
 proc flow::route_violations {metrics_file drc_report} {
     set count [flow::metric $metrics_file detailedroute__route__drc_errors]
-    if {![string is integer -strict $count] || $count < 0} { error "$metrics_file: violation count '$count'" }
+    if {![string is integer -strict $count] || $count < 0} {
+        error "$metrics_file: violation count '$count'"
+    }
     set listed [regexp -all -line {^\s*violation type:} [flow::read_file $drc_report]]
     if {$listed != $count} { error "$drc_report lists $listed violations, the metric says $count" }
     return $count
@@ -88,14 +91,24 @@ proc flow::corner_slack {report corner} {
     foreach line [split [flow::read_file $report] \n] {
         if {[regexp {^Path Type:\s*(\S*)} $line -> type]} { set path_corner ""; continue }
         if {[regexp {^Corner:\s*(\S*)} $line -> path_corner]} {
-            if {$path_corner ne $corner} { error "$report: a path of corner '$path_corner', expected $corner" }
+            if {$path_corner ne $corner} {
+                error "$report: a path of corner '$path_corner', expected $corner"
+            }
             continue
         }
         if {[regexp {slack \((MET|VIOLATED)\)\s*$} $line -> verdict]} {
-            if {$type ni {max min} || $path_corner ne $corner} { error "$report: slack outside a $corner path: '$line'" }
+            if {$type ni {max min} || $path_corner ne $corner} {
+                error "$report: slack outside a $corner path: '$line'"
+            }
             set value [flow::number [lindex [string trim $line] 0] "$report slack"]
-            if {($verdict eq "MET") != ($value >= 0)} { error "$report: slack $value marked $verdict" }
+            # a violation smaller than the report's digits (-0.0000) fails rather than pass as 0
+            if {($verdict eq "MET") != ($value >= 0) || ($verdict eq "VIOLATED" && $value == 0)} {
+                error "$report: slack $value marked $verdict"
+            }
             dict lappend slack $type $value
+            # each path names its own type and corner
+            set type ""
+            set path_corner ""
         } elseif {[regexp {slack} $line] && ![regexp {^\s*(Group|Endpoint|worst slack|-)} $line]} {
             error "$report: unread slack line '$line'"
         }
@@ -113,7 +126,8 @@ proc flow::figures {work} {
     set logs $work/logs/$tail
     set reports $work/reports/$tail
     set figures [dict create]
-    dict set figures route_violations [flow::route_violations $logs/5_2_route.json $reports/5_route_drc.rpt]
+    dict set figures route_violations \
+        [flow::route_violations $logs/5_2_route.json $reports/5_route_drc.rpt]
     dict set figures derate_pct [flow::derate_pct $work/results/$tail/6_1_fill.sdc]
     foreach corner {slow fast} {
         set slack [flow::corner_slack $reports/6_finish_$corner.rpt $corner]
@@ -124,8 +138,11 @@ proc flow::figures {work} {
     # the reports' 4 digits)
     foreach {type key} {setup timing__setup__ws hold timing__hold__ws} {
         set stock [flow::metric $logs/6_report.json finish__$key]
-        set worst [expr {min([dict get $figures ${type}_slack_slow_ns], [dict get $figures ${type}_slack_fast_ns])}]
-        if {abs($stock - $worst) > 0.0006} { error "$type slack: corners give $worst, the stock report $stock" }
+        set worst [tcl::mathfunc::min [dict get $figures ${type}_slack_slow_ns] \
+                       [dict get $figures ${type}_slack_fast_ns]]
+        if {abs($stock - $worst) > 0.0006} {
+            error "$type slack: corners give $worst, the stock report $stock"
+        }
     }
     return $figures
 }

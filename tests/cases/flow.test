@@ -41,6 +41,18 @@ case flow_negative_slack_keeps_sign {
     same [dict get $slack hold] 0.6193
 }
 
+case flow_violation_below_report_digits_fails {
+    # a setup violation of less than 0.05 ps, printed as -0.0000: failing, not a slack of 0
+    set channel [open tests/cases/flow_violated.rpt r]
+    set text [string map {"-0.2345   slack" "-0.0000   slack"} [read $channel]]
+    close $channel
+    set file $::scratch/flow_violated_tiny.rpt
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    fails { flow::corner_slack $file slow } "*slack -0.0000 marked VIOLATED"
+}
+
 case flow_report_of_other_corner_fails {
     fails { flow::corner_slack tests/cases/flow_slow.rpt fast } "*corner 'slow', expected fast*"
 }
@@ -62,7 +74,8 @@ case flow_report_without_hold_path_fails {
 
 case flow_figures_slow_and_fast_not_swapped {
     set figures [flow::figures [flow_work]]
-    same [dict keys $figures] {route_violations derate_pct setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns}
+    same [dict keys $figures] [list route_violations derate_pct setup_slack_slow_ns \
+        hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns]
     same [dict get $figures route_violations] 0
     same [dict get $figures derate_pct] 5
     same [dict get $figures setup_slack_slow_ns] 0.9862
@@ -72,7 +85,8 @@ case flow_figures_slow_and_fast_not_swapped {
 }
 
 case flow_reports_swapped_fail {
-    set work [flow_work {6_finish_slow.rpt tests/cases/flow_fast.rpt 6_finish_fast.rpt tests/cases/flow_slow.rpt}]
+    set work [flow_work {6_finish_slow.rpt tests/cases/flow_fast.rpt
+                         6_finish_fast.rpt tests/cases/flow_slow.rpt}]
     fails { flow::figures $work } "*corner 'fast', expected slow*"
 }
 
@@ -82,7 +96,8 @@ case flow_missing_report_fails {
 
 case flow_missing_metrics_fail {
     fails { flow::figures [flow_work {6_report.json ""}] } "missing file */6_report.json"
-    fails { flow::figures [flow_work {6_report.json tests/cases/flow_route.json}] } "*has no metric finish__timing__setup__ws"
+    fails { flow::figures [flow_work {6_report.json tests/cases/flow_route.json}] } \
+        "*has no metric finish__timing__setup__ws"
 }
 
 case flow_stock_report_disagreeing_fails {
@@ -94,14 +109,18 @@ case flow_stock_report_disagreeing_fails {
     set channel [open $file w]
     puts -nonewline $channel $text
     close $channel
-    fails { flow::figures [flow_work [list 6_report.json $file]] } "setup slack: corners give 0.9862, the stock report 0.5"
+    fails { flow::figures [flow_work [list 6_report.json $file]] } \
+        "setup slack: corners give 0.9862, the stock report 0.5"
 }
 
 case flow_route_violations_counted {
-    same [flow::route_violations tests/cases/flow_route.json tests/cases/flow_route_clean.rpt] 0
-    same [flow::route_violations tests/cases/flow_route_two.json tests/cases/flow_route_two.rpt] 2
-    fails { flow::route_violations tests/cases/flow_route.json tests/cases/flow_route_two.rpt } "*lists 2 violations, the metric says 0"
-    fails { flow::route_violations tests/cases/flow_route.json tests/cases/no_such_drc.rpt } "missing file*"
+    set cases tests/cases
+    same [flow::route_violations $cases/flow_route.json $cases/flow_route_clean.rpt] 0
+    same [flow::route_violations $cases/flow_route_two.json $cases/flow_route_two.rpt] 2
+    fails { flow::route_violations $cases/flow_route.json $cases/flow_route_two.rpt } \
+        "*lists 2 violations, the metric says 0"
+    fails { flow::route_violations $cases/flow_route.json $cases/no_such_drc.rpt } \
+        "missing file*"
 }
 
 case flow_derate_read {

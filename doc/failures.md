@@ -507,3 +507,21 @@ one stage, CKEN dropped with EN, no drain state, a short count, the bias not hel
 not raised by PD, outputs at the rise, PD ignored in the wake count, synchroniser reset to 0)
 gave 7 to 753 failures each, and three in the model (accesses without EN, Q not cleared in
 power-down, BOK not holding itself) 1 to 2240.
+
+## Sequencer flow: delay cells as port buffers
+The first run of the stock OpenROAD flow on the sequencer (make finish with flow/config.mk)
+routed clean, but the port buffers that the flow inserted were delay cells (clkdlybuf4s15_1).
+Timed at the slow library (ss 100 C 1.60 V) on that run's routed layout and extracted SPEF
+(OpenSTA, the flow's SDC), CKEN left the block with a 0.77 ns edge into its 50 fF load, and PD
+reached BIAS_EN with 0.78 ns of slack against its 2 ns budget. The flow picks the port buffer
+itself unless told. flow/config.mk now names sky130_fd_sc_hd__buf_2 (BUFFER_PORTS_ARGS); the CKEN
+edge became 0.40 ns and the worst setup slack at the slow corner 0.99 ns
+(`signoff sim signoff/least.toml flow -j 1`, routed and extracted layout). Timed on that layout,
+the cold library at the same supply gave 0.93 ns: at 1.60 V it is the slower one for this block,
+so flow/config.mk now takes ss -40 C 1.60 V as the slow corner.
+
+## Sequencer flow: per-corner slack command
+The first per-corner report step called report_worst_slack -corner, which this OpenROAD lacks
+(STA-0562; its corners are scenes), so the flow's final report stopped. flow/corners.tcl now runs
+report_checks -scenes CORNER, max and min, and flow/run.tcl takes the worst slack of each type;
+the smaller of the two corners must equal the stock report's worst slack over both.
