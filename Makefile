@@ -7,7 +7,7 @@ JOBS      ?= 5
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ_PORTS := CLK RST_N PD BOK BIAS_EN CKEN EN RDY
 
-.PHONY: all seq netlists layout drc lvs pex column-png tt corners mc crossings flow measure-test model logic test clean
+.PHONY: all seq netlists layout drc lvs pex column-png tt corners mc crossings datasheet gnuplot psr-sweep flow measure-test model logic test clean
 
 STIMULI := macro power pd wake psr park startup pdphase ic_zero ic_checker ic_wake ic_narrow
 
@@ -75,6 +75,58 @@ crossings: seq netlists layout
 	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $$corner --samples 0 -j 2 \
 	    --out build/crossings/$$bench-$$corner > build/crossings-$$bench-$$corner.log 2>&1; \
 	  echo "$$bench $$corner exit $$?"; tail -3 build/crossings-$$bench-$$corner.log; done; done
+
+# the datasheet's plots (doc/*.png), each from a fresh run of the commit checked out, outside CI:
+# the model bench at every corner (tt's one-column read and the access time), psr and wake at tt,
+# the loop at every corner and the margin bench at its rows' corners and samples. A macro-scale
+# run holds about 4 GB, so SHEET_JOBS runs go at once, each with -j 1; the margin bench's 120
+# small runs follow with -j SHEET_JOBS. A run that exits non-zero fails the target after the plots.
+SHEET         := build/datasheet
+SHEET_JOBS    ?= 3
+SHEET_CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_85 sf_1v62_85 fs_1v62_m40
+SHEET_RUNS    := psr-tt_1v80_27 wake-tt_1v80_27 $(SHEET_CORNERS:%=model-%) $(SHEET_CORNERS:%=loop-%)
+SHEET_PLOT    := tclsh tools/plot_datasheet.tcl
+
+# gnuplot-nox from Debian's packages, where gnuplot is missing
+gnuplot:
+	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+
+datasheet: gnuplot layout
+	rm -rf $(SHEET)
+	mkdir -p $(SHEET)
+	git describe --always --dirty --abbrev=7 > $(SHEET)/commit
+	printf '%s\n' $(SHEET_RUNS) | xargs -P $(SHEET_JOBS) -I RUN sh -c \
+	  '$(SIGNOFF) sim $(CONFIG) $${0%%-*} --corner $${0#*-} -j 1 --out $(SHEET)/$$0 > $(SHEET)/$$0.log 2>&1; \
+	   echo $$? > $(SHEET)/$$0.exit; echo "$$0: exit $$(cat $(SHEET)/$$0.exit)"' RUN
+	$(SIGNOFF) sim $(CONFIG) margin -j $(SHEET_JOBS) --out $(SHEET)/margin > $(SHEET)/margin.log 2>&1; \
+	  echo $$? > $(SHEET)/margin.exit; echo "margin: exit $$(cat $(SHEET)/margin.exit)"
+	commit=$$(cat $(SHEET)/commit); \
+	$(SHEET_PLOT) read doc/read.png $$commit $(SHEET)/model-tt_1v80_27 && \
+	$(SHEET_PLOT) psr doc/psr.png $$commit $(SHEET)/psr-tt_1v80_27 && \
+	$(SHEET_PLOT) wake doc/wake.png $$commit $(SHEET)/wake-tt_1v80_27 && \
+	$(SHEET_PLOT) margin doc/margin.png $$commit $(SHEET)/margin && \
+	$(SHEET_PLOT) loop doc/loop.png $$commit $(SHEET_CORNERS:%=$(SHEET)/loop-%) && \
+	$(SHEET_PLOT) access doc/access.png $$commit $(SHEET_CORNERS:%=$(SHEET)/model-%)
+	@failed=$$(grep -L '^0$$' $(SHEET)/*.exit); \
+	if [ -n "$$failed" ]; then echo "runs that exited non-zero (see their .log): $$failed"; exit 1; fi
+
+# the long supply-ripple sweep on the extracted column, outside CI: 1, 10, 100 and 500 MHz at
+# 100 mV and 100 and 500 MHz at 200 mV, at tt_1v80_27 and ss_1v62_m40 (12 runs of the psr bench,
+# each a rippled and a quiet transient), with the deck's ripple parameters; the table for the
+# datasheet is build/psr-sweep/table.md. A point outside the limits makes signoff exit non-zero;
+# the table records it.
+SWEEP         := build/psr-sweep
+SWEEP_CORNERS := tt_1v80_27,ss_1v62_m40
+psr-sweep: layout
+	rm -rf $(SWEEP)
+	mkdir -p $(SWEEP)
+	git describe --always --dirty --abbrev=7 > $(SWEEP)/commit
+	$(SIGNOFF) sim $(CONFIG) psr --corner $(SWEEP_CORNERS) --at ripple_amp=0.1 --at ripple_period=1e-6,1e-7,1e-8,2e-9 \
+	  -j $(SHEET_JOBS) --out $(SWEEP)/100mv > $(SWEEP)/100mv.log 2>&1; echo "100 mV: exit $$?"
+	$(SIGNOFF) sim $(CONFIG) psr --corner $(SWEEP_CORNERS) --at ripple_amp=0.2 --at ripple_period=1e-8,2e-9 \
+	  -j $(SHEET_JOBS) --out $(SWEEP)/200mv > $(SWEEP)/200mv.log 2>&1; echo "200 mV: exit $$?"
+	tclsh tools/psr_sweep.tcl $(SWEEP)/100mv $(SWEEP)/200mv > $(SWEEP)/table.md
+	@echo "commit $$(cat $(SWEEP)/commit)"; cat $(SWEEP)/table.md
 
 # real-number model in Icarus: the demo bench wakes it, writes two words and reads them back
 model:

@@ -156,6 +156,8 @@ SIGNOFF OPEN means that everything that failed stands on the pending list.
 | `make column-png` | doc/column.png from the drawn GDS (KLayout) |
 | `make flow` | `tclsh flow/run.tcl`: the sequencer through the stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME, sky130hd, flow/config.mk and flow/constraint.sdc) to a routed block in build/flow, about a minute on two cores; prints its route violations, derate and slack at the kit's slow and fast libraries (the bench `flow`) |
 | `make crossings` | each block's shortest bench at the range crossings that the locked corners leave out (signoff/crossings.toml), once, outside CI |
+| `make datasheet` | the datasheet's plots (doc/read.png, psr.png, wake.png, margin.png, loop.png, access.png), each from a fresh `signoff sim` of its bench in build/datasheet, three runs at a time (`SHEET_JOBS`), drawn by tools/plot_datasheet.tcl with gnuplot (Debian's gnuplot-nox, which the target installs with apt-get when `gnuplot` is missing); outside CI, about an hour |
+| `make psr-sweep` | the long supply-ripple sweep of the psr bench (1 to 500 MHz, 100 and 200 mV, tt and ss, extracted column) through its deck parameters ripple_amp and ripple_period, with its table from tools/psr_sweep.tcl in build/psr-sweep/table.md; outside CI |
 | `python3 tools/results_table.py REPORT COMMIT 'COMMAND'` | the results table below, from a whole run's build/signoff/least/report.json |
 
 A macro-scale transient holds about 4 GB, so `make test` runs five simulations at a time
@@ -170,7 +172,7 @@ A macro-scale transient holds about 4 GB, so `make test` runs five simulations a
 | model/ | the real-number SystemVerilog model of the macro, which instantiates rtl/lst_seq.sv, and its demo bench |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, per-corner report step and the script that runs it and reads its figures |
 | tb/ | the benches, one plain ngspice deck each; tb/stim/ holds their generated stimuli; tb/blocks/ the block decks used while sizing; tb/logic/ the sequencer's Icarus benches and their command (run.tcl) |
-| tools/ | the generators of the typed-out netlists and stimuli, and the column plot |
+| tools/ | the generators of the typed-out netlists and stimuli, the column plot, the datasheet's plots (Tcl driving gnuplot) and the psr sweep's table |
 | layout/ | the Magic script that draws the column |
 | signoff/ | the configurations (least.toml for the macro, column.toml for the drawn column), the byte copy of the locked limits, and the pending list |
-| doc/ | datasheet, design failures (failures.md) and the review table (design_review.rst) |
+| doc/ | datasheet and its plots (PNG), design failures (failures.md) and the review table (design_review.rst) |
