@@ -36,6 +36,17 @@ proc data {folder bench file} {
     return $path
 }
 
+# the figures that the bench's measurement printed, name = number
+proc printed {folder bench} {
+    set channel [open [data $folder $bench post.log] r]
+    set values {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set values $name $value }
+    }
+    close $channel
+    return $values
+}
+
 proc header {path} {
     set channel [open $path r]
     set names [regexp -all -inline {\S+} [gets $channel]]
@@ -59,13 +70,15 @@ proc gnuplot {out script} {
     if {$failed || ![file exists $out] || [file size $out] == 0} { error "gnuplot wrote no $out: $message" }
 }
 
+set colours {#000000 #7b2fbe #1a9850 #1f5fb4 #d95f02 #b8860b}
+
 # logic signals stacked 1.25 apart, each as a fraction of the supply
 proc stacked {file signals supply} {
     set parts {}
     set tics {}
     set level 0
     foreach {name label} $signals {
-        lappend parts "'$file' using (\$1*1e9):(column('$name')/column('$supply')+$level*1.25) with lines lw 1.5 lc $level"
+        lappend parts "'$file' using (\$1*1e9):(column('$name')/column('$supply')+$level*1.25) with lines lw 1.5 lc rgb '[lindex $::colours $level]'"
         lappend tics "'$label' [expr {$level * 1.25 + 0.5}]"
         incr level
     }
@@ -88,35 +101,52 @@ switch -- $plot {
         set rbl v(xslice.xcol0.rbl)
         set title [caption "Read of word 0 (bit 1, 50 ns) and word 1 (bit 0, 70 ns), column 0, $corner" \
             "signoff sim signoff/least.toml model --corner $corner" $commit]
-        if {$rbl in $names} {
-            set bottom "set ylabel 'RBL (V)'\nset ytics auto\nset yrange \[*:*\]\nplot '$file' using (\$1*1e9):'$rbl' with lines lw 1.5 lc 7"
+        if {$rbl ni $names} {
+            # RBL is not among the vectors that this run wrote: one panel
+            gnuplot $out "set title \"$title\\nRBL is not among this run's vectors\"\nset xrange \[45:90\]\nset xlabel 'time (ns)'\n$axes\n$lines"
         } else {
-            set bottom "unset border\nunset tics\nunset grid\nset label 1 'RBL is not among this run''s vectors' at graph 0.5,0.5 center\nplot 2 lc rgb 'white'"
+            gnuplot $out "set multiplot title \"$title\"\nset xrange \[45:90\]\nset lmargin 10\nset size 1,0.6\nset origin 0,0.3\nset format x ''\n$axes\n$lines
+set size 1,0.33\nset origin 0,0\nset format x '%g'\nset xlabel 'time (ns)'\nset ylabel 'RBL (V)'\nset yrange \[*:*\]
+stats '$file' using (\$1 > 45e-9 && \$1 < 90e-9 ? column('$rbl') : NaN) nooutput\nstep = (STATS_max - STATS_min) / 3
+unit = 10 ** floor(log10(step))\ntic = (step / unit >= 5 ? 5 : step / unit >= 2 ? 2 : 1) * unit\nset ytics tic
+plot '$file' using (\$1*1e9):'$rbl' with lines lw 1.5 lc rgb '#d62728'\nunset multiplot"
         }
-        gnuplot $out "set multiplot title \"$title\"\nset xrange \[45:90\]\nset lmargin 10\nset size 1,0.62\nset origin 0,0.3\nset format x ''\n$axes\n$lines
-set size 1,0.33\nset origin 0,0\nset format x '%g'\nset xlabel 'time (ns)'\n$bottom\nunset multiplot"
     }
     psr {
         set corner [corner_of $first]
         set ripple [data $first psr psr_ripple.dat]
         set quiet [data $first psr psr_quiet.dat]
+        set figures [printed $first psr]
+        set words [format "VB %.2f mV peak-to-peak from 265 ns" [dict get $figures vb_pp_mv]]
+        if {[dict exists $figures access_slowdown_pct]} {
+            append words [format "; access %.2f %% slower than on the quiet supply" [dict get $figures access_slowdown_pct]]
+        }
         set title [caption "Supply ripple 100 mV at 100 MHz from 240 ns: VDD and VB of column 0, $corner" \
             "signoff sim signoff/least.toml psr --corner $corner" $commit]
-        gnuplot $out "set multiplot layout 2,1 title \"$title\"\nset xrange \[230:435\]\nset lmargin 10
+        gnuplot $out "set multiplot layout 2,1 title \"$title\"\nset xrange \[230:435\]\nset lmargin 10\nset offsets 0,0,graph 0.08,graph 0.08
 set ylabel 'VDD (V)'\nset format x ''\nplot '$ripple' using (\$1*1e9):'v(vdd)' with lines lc 1
-set ylabel 'VB (V)'\nset format x '%g'\nset xlabel 'time (ns)'\nset key top right
+set ylabel 'VB (V)'\nset format x '%g'\nset xlabel 'time (ns) ($words)'\nset key top left horizontal\nset offsets 0,0,graph 0.3,graph 0.05
 plot '$ripple' using (\$1*1e9):'v(xmacro.xcol0.vb)' with lines lc 7 title 'under ripple', '$quiet' using (\$1*1e9):'v(xmacro.xcol0.vb)' with lines lc 2 title 'quiet supply at the ripple''s mean'
 unset multiplot"
     }
     wake {
         set corner [corner_of $first]
         set file [data $first wake wake.dat]
+        set figures [printed $first wake]
         set signals {v(rdy) RDY v(xmacro.bok) BOK v(pd) PD}
         lassign [stacked $file $signals v(vio)] axes lines
+        # PD falls at 51 ns (tb/wake.sp); the bench holds RST_N low to 25 ns from its uic start
+        set marks ""
+        foreach {name words} {t_wake_ns "first correct read" t_vb_settle_ns "VB within 5 mV"} {
+            if {![dict exists $figures $name]} { error "the wake bench printed no $name" }
+            set at [expr {51 + [dict get $figures $name]}]
+            append marks "set arrow from $at, graph 0 to $at, graph 1 nohead dt 2 lc rgb 'gray40'\n"
+            append marks "set label '[format "%s: release + %.1f ns" $words [dict get $figures $name]]' at $at, graph [expr {$name eq "t_wake_ns" ? 0.6 : 0.3}] left offset 0.5,0\n"
+        }
         set title [caption "Wake-up: PD released at 51 ns, BOK, RDY and VB of column 0, $corner" \
             "signoff sim signoff/least.toml wake --corner $corner" $commit]
-        gnuplot $out "set multiplot title \"$title\"\nset xrange \[0:400\]\nset lmargin 10\nset size 1,0.48\nset origin 0,0.44\nset format x ''\n$axes\n$lines
-set size 1,0.45\nset origin 0,0\nset format x '%g'\nset xlabel 'time (ns)'\nset ylabel 'VB (V)'\nset ytics auto\nset yrange \[*:*\]
+        gnuplot $out "set multiplot title \"$title\"\nset xrange \[30:400\]\nset lmargin 10\nset size 1,0.48\nset origin 0,0.44\nset format x ''\n$axes\n$lines
+set size 1,0.45\nset origin 0,0\nset format x '%g'\nset xlabel 'time (ns)'\nset ylabel 'VB (V)'\nset ytics auto\nset yrange \[*:*\]\n$marks
 plot '$file' using (\$1*1e9):'v(xmacro.xcol0.vb)' with lines lw 1.5 lc 7\nunset multiplot"
     }
     margin {
