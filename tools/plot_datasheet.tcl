@@ -14,7 +14,7 @@ array set view {
     read   "extracted column, other blocks schematic"
     psr    "extracted column in the macro, other blocks schematic"
     wake   "extracted column in the macro, other blocks schematic"
-    margin "extracted column"
+    margin "extracted column, bias and replica schematic"
     loop   "schematic (the loop bench holds no drawn column)"
     access "model against transistors (extracted column, other blocks schematic)"
 }
@@ -22,6 +22,12 @@ array set view {
 proc corner_of {folder} {
     if {![regexp {^[a-z]+-(.+)$} [file tail $folder] -> corner]} { error "no corner in the name $folder" }
     return $corner
+}
+
+# the corner of one run folder, or C with the list of those of several
+proc corners {folders} {
+    set names [lmap folder $folders {corner_of $folder}]
+    return [expr {[llength $names] == 1 ? $names : "C, one run for each corner shown"}]
 }
 
 proc run_folder {folder bench} {
@@ -36,9 +42,10 @@ proc data {folder bench file} {
     return $path
 }
 
-# the figures that the bench's measurement printed, name = number
-proc printed {folder bench} {
-    set channel [open [data $folder $bench post.log] r]
+# the figures that a bench's measurement printed in a run's post.log, name = number
+proc printed {path} {
+    if {![file readable $path]} { error "no $path" }
+    set channel [open $path r]
     set values {}
     foreach line [split [read $channel] \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set values $name $value }
@@ -58,7 +65,7 @@ proc header {path} {
 # command in backquotes, so none may stand in it
 proc caption {what command commit} {
     global view plot
-    set text "$what\\nRun: $command; commit $commit\\nView: $view($plot)"
+    set text "$what\\nRun: $command\\nCommit: $commit\\nView: $view($plot)"
     if {[string first "`" $text] >= 0 || [string first "\"" $text] >= 0} { error "a quote or backquote in the title: $text" }
     return $text
 }
@@ -105,7 +112,7 @@ switch -- $plot {
             # RBL is not among the vectors that this run wrote: one panel
             gnuplot $out "set title \"$title\\nRBL is not among this run's vectors\"\nset xrange \[45:90\]\nset xlabel 'time (ns)'\n$axes\n$lines"
         } else {
-            gnuplot $out "set multiplot title \"$title\"\nset xrange \[45:90\]\nset lmargin 10\nset size 1,0.6\nset origin 0,0.3\nset format x ''\n$axes\n$lines
+            gnuplot $out "set multiplot title \"$title\"\nset xrange \[45:90\]\nset lmargin 10\nset size 1,0.55\nset origin 0,0.3\nset format x ''\n$axes\n$lines
 set size 1,0.33\nset origin 0,0\nset format x '%g'\nset xlabel 'time (ns)'\nset ylabel 'RBL (V)'\nset yrange \[*:*\]
 stats '$file' using (\$1 > 45e-9 && \$1 < 90e-9 ? column('$rbl') : NaN) nooutput\nstep = (STATS_max - STATS_min) / 3
 unit = 10 ** floor(log10(step))\ntic = (step / unit >= 5 ? 5 : step / unit >= 2 ? 2 : 1) * unit\nset ytics tic
@@ -116,7 +123,7 @@ plot '$file' using (\$1*1e9):'$rbl' with lines lw 1.5 lc rgb '#d62728'\nunset mu
         set corner [corner_of $first]
         set ripple [data $first psr psr_ripple.dat]
         set quiet [data $first psr psr_quiet.dat]
-        set figures [printed $first psr]
+        set figures [printed [data $first psr post.log]]
         set words [format "VB %.2f mV peak-to-peak from 265 ns" [dict get $figures vb_pp_mv]]
         if {[dict exists $figures access_slowdown_pct]} {
             append words [format "; access %.2f %% slower than on the quiet supply" [dict get $figures access_slowdown_pct]]
@@ -132,7 +139,7 @@ unset multiplot"
     wake {
         set corner [corner_of $first]
         set file [data $first wake wake.dat]
-        set figures [printed $first wake]
+        set figures [printed [data $first wake post.log]]
         set signals {v(rdy) RDY v(xmacro.bok) BOK v(pd) PD}
         lassign [stacked $file $signals v(vio)] axes lines
         # PD falls at 51 ns (tb/wake.sp); the bench holds RST_N low to 25 ns from its uic start
@@ -145,40 +152,43 @@ unset multiplot"
         }
         set title [caption "Wake-up: PD released at 51 ns, BOK, RDY and VB of column 0, $corner" \
             "signoff sim signoff/least.toml wake --corner $corner" $commit]
-        gnuplot $out "set multiplot title \"$title\"\nset xrange \[30:400\]\nset lmargin 10\nset size 1,0.48\nset origin 0,0.44\nset format x ''\n$axes\n$lines
+        gnuplot $out "set multiplot title \"$title\"\nset xrange \[30:400\]\nset lmargin 10\nset size 1,0.42\nset origin 0,0.43\nset format x ''\n$axes\n$lines
 set size 1,0.45\nset origin 0,0\nset format x '%g'\nset xlabel 'time (ns)'\nset ylabel 'VB (V)'\nset ytics auto\nset yrange \[*:*\]\n$marks
 plot '$file' using (\$1*1e9):'v(xmacro.xcol0.vb)' with lines lw 1.5 lc 7\nunset multiplot"
     }
     margin {
-        set path [file join $first spec values.csv]
-        if {![file readable $path]} { error "no $path" }
-        set channel [open $path r]
-        gets $channel
+        # each sample's figures are in its run's post.log; the rows judge read-1 at ss_1v62_m40
+        # (-40 and 85 C) and read-0 at ff_1v98_85
         array set values {}
-        while {[gets $channel line] >= 0} {
-            lassign [split $line ,] row where value
-            if {[regexp {^margin([01])_mean_ua$} $row -> bit]} { lappend values($bit,[regsub { sample \d+$} $where {}]) $value }
+        foreach run [glob -nocomplain -type d [file join $first spec margin *_sample_*]] {
+            set where [regsub {_sample_\d+$} [file tail $run] {}]
+            set figures [printed [file join $run post.log]]
+            foreach bit {1 0} corner {ss_1v62_m40 ff_1v98_85} {
+                if {[string match $corner* $where]} {
+                    if {![dict exists $figures read${bit}_margin_ua]} { error "no read${bit}_margin_ua in $run" }
+                    lappend values($bit|[regsub {_temp_(.*)$} $where {, \1 C}]) [dict get $figures read${bit}_margin_ua]
+                }
+            }
         }
-        close $channel
         set table [file join [file dirname $out] margin.tmp]
         set channel [open $table w]
         set parts {}
         set index 0
         foreach key [lsort [array names values]] {
             set numbers $values($key)
-            set mean [expr {([join $numbers +]) / double([llength $numbers])}]
-            set sigma [expr {sqrt(([join [lmap x $numbers {expr {($x - $mean) ** 2}}] +]) / ([llength $numbers] - 1))}]
-            lassign [split $key ,] bit where
+            set mean [expr {[tcl::mathop::+ {*}$numbers] / double([llength $numbers])}]
+            set sigma [expr {sqrt([tcl::mathop::+ {*}[lmap x $numbers {expr {($x - $mean) ** 2}}]] / ([llength $numbers] - 1))}]
+            lassign [split $key |] bit where
             puts $channel "value\n[join $numbers \n]\n\n"
-            lappend parts [format "'%s' index %d using 1 bins binwidth=0.25 with boxes fs transparent solid 0.45 lc %d title 'read %s at %s: %d samples, mean %.2f, sigma %.2f uA'" \
-                $table $index [expr {$index + 1}] $bit $where [llength $numbers] $mean $sigma]
+            lappend parts [format "'%s' index %d using 1 bins binwidth=0.25 with boxes fs transparent solid 0.45 lc rgb '%s' title 'read-%s at %s: %d samples, mean %.2f, sigma %.2f uA'" \
+                $table $index [lindex {#1f5fb4 #d62728 #2ca02c} $index] $bit $where [llength $numbers] $mean $sigma]
             incr index
         }
         close $channel
-        if {$index == 0} { error "no margin1_mean_ua or margin0_mean_ua values in $path" }
+        if {$index == 0} { error "no run of the margin bench in $first" }
         set title [caption "Sense margin over mismatch samples: read-1 current less the reference, reference less read-0 leakage" \
             "signoff sim signoff/least.toml margin (its rows' corners, 40 samples each)" $commit]
-        gnuplot $out "set title \"$title\"\nset xlabel 'margin (uA)'\nset ylabel 'samples'\nset key top right\nset xrange \[0:*\]\nset yrange \[0:*\]\nplot [join $parts {, }]"
+        gnuplot $out "set title \"$title\"\nset xlabel 'margin (uA)'\nset ylabel 'samples'\nset key top right\nset xrange \[0:*\]\nset yrange \[0:*\]\nset offsets 0,0,graph 0.3,0\nplot [join $parts {, }]"
         file delete $table
     }
     loop {
@@ -189,7 +199,7 @@ plot '$file' using (\$1*1e9):'v(xmacro.xcol0.vb)' with lines lw 1.5 lc 7\nunset 
             set corner [corner_of $folder]
             foreach state {read1 read0} dash {1 2} {
                 set file [data $folder loop loop_$state.dat]
-                set style "with lines dt $dash lw 1.2 lc rgb '[lindex {#1f5fb4 #d62728 #2ca02c #9467bd #ff7f0e} $index]'"
+                set style "with lines dt $dash lw 1 lc rgb '[lindex {#1f5fb4 #d62728 #2ca02c #9467bd #ff7f0e} $index]'"
                 lappend gains "'$file' using 1:'gain_db' $style title '$corner, [string map {read {read of }} $state]'"
                 # unwrapped past the jump from -180 to +180 near 2 GHz
                 lappend phases "'$file' using 1:(\$1 > 1e8 && column('phase_deg') > 0 ? column('phase_deg') - 360 : column('phase_deg')) $style"
@@ -197,7 +207,7 @@ plot '$file' using (\$1*1e9):'v(xmacro.xcol0.vb)' with lines lw 1.5 lc 7\nunset 
             incr index
         }
         set title [caption "FVF loop gain (Middlebrook, opened at node A), read of 1 solid, read of 0 dashed" \
-            "signoff sim signoff/least.toml loop --corner C, each corner" $commit]
+            "signoff sim signoff/least.toml loop --corner [corners $folders]" $commit]
         gnuplot $out "set multiplot layout 2,1 title \"$title\"\nset logscale x\nset xrange \[1e3:1e11\]\nset format x ''\nset lmargin 10
 set key bottom left maxrows 5 font ',8'\nset ylabel 'gain (dB)'\nplot [join $gains {, }]
 set key off\nset ylabel 'phase (deg)'\nset xtics ('1k' 1e3, '10k' 1e4, '100k' 1e5, '1M' 1e6, '10M' 1e7, '100M' 1e8, '1G' 1e9, '10G' 1e10, '100G' 1e11)
@@ -224,7 +234,7 @@ set label 'phase at unity gain for a 45 deg margin' at 2e3, -125 tc rgb 'red'\np
         }
         close $channel
         set title [caption "Read access, CLK rise to Q, rising and falling bit: transistor read bench and model" \
-            "signoff sim signoff/least.toml model --corner C" $commit]
+            "signoff sim signoff/least.toml model --corner [corners $folders]" $commit]
         gnuplot $out "set title \"$title\"\nset ylabel 'access (ns)'\nset yrange \[0:11\]\nset xrange \[-0.6:$index-0.4\]\nset key bottom right
 set arrow from graph 0, first 10 to graph 1, first 10 nohead lc rgb 'red' dt 2\nset label 'limit 10 ns' at graph 0.02, first 10.3 tc rgb 'red'
 plot '$table' using (\$1-0.15):'rise':xtic(2) with points pt 7 ps 1.5 lc 1 title 'transistors, Q rising', '' using (\$1-0.05):'fall' with points pt 5 ps 1.5 lc 2 title 'transistors, Q falling', \
