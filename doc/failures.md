@@ -525,3 +525,24 @@ The first per-corner report step called report_worst_slack -corner, which this O
 (STA-0562; its corners are scenes), so the flow's final report stopped. flow/corners.tcl now runs
 report_checks -scenes CORNER, max and min, and flow/run.tcl takes the worst slack of each type;
 the smaller of the two corners must equal the stock report's worst slack over both.
+
+## Datasheet plot title run as a command
+The first loop plot's title quoted the run's command in backquotes, and gnuplot ran it, as it
+runs any backquoted text in a string: `signoff sim signoff/least.toml loop --corner C, each
+corner` started and stopped on an unknown argument. tools/plot_datasheet.tcl now writes titles
+with neither backquotes nor double quotes and refuses a title that holds one.
+
+## Margin histogram without its samples
+The first margin histogram read the run's spec/values.csv, which holds each row's mean and
+sigma/mean alone, so it had three values to plot. The histogram now reads read1_margin_ua and
+read0_margin_ua from each sample's post.log in the run folder (`signoff sim
+signoff/least.toml margin -j 1 --out build/datasheet/margin`, commit 09f694f).
+
+## Model bench stopped at commit 09f694f
+`signoff sim signoff/least.toml model --corner tt_1v80_27 -j 1 --out
+build/datasheet/model-tt_1v80_27` on commit 09f694f ended with "model bench: model: time
+3.495e-7 outside the waveform (0 to 3.4e-07)": the model's read bench wrote 340 ns, and the
+measurement of its accesses, taken from the wake bench's stimulus, asks for 349.5 ns. The block
+runs before it (bias, slice) had ended, so the datasheet's read plot is from that run's slice.
+Open in tb/model; until it is mended the model runs of `make datasheet` print no access
+figures, so the target fails at the access plot, the last one it draws.
