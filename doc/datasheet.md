@@ -1,5 +1,10 @@
 # LEAST datasheet
 
+LEAST is a 16-word by 16-bit SRAM hard macro on SKY130 with one read/write port, 8T cells and a
+current-mode read. It runs from 1.62 to 1.98 V and from -40 to 85 C on nfet_01v8, pfet_01v8 and
+nfet_01v8_lvt, with a power-down that keeps the array powered and its data, and a power-mode
+sequencer (kit cells from sky130_fd_sc_hd) that raises RDY once the bias is back.
+
 LEAST stores 16 words of 16 bits in 8T cells and reads them in current mode. A read raises one
 read wordline; each cell storing 1 sinks its read current I_read from the read bitline RBL,
 which the column's FVF comparator holds at about 0.3 V. The replica reference sources I_read/2
@@ -13,19 +18,125 @@ filtered copy of PBIAS, so it goes as C V_DD / I_B and is longest at the fast, h
 corner where the columns' decisions spread most. Over 40 mismatch samples the least time from a
 column's read-1 decision to SE is 0.352 ns at ff_1v98_85, 0.469 ns at sf_1v62_85 and 0.697 ns
 at ss_1v62_m40 (strobe bench, extracted column, commits f574df4 and 4ba4ef7, the earlier VB
-bias; the README's table holds the current run's figure).
+bias); the whole run on commit a504caf gives 0.402, 0.383 and 0.582 ns (table below).
+
+A write drives the write bitlines WBL and WBLB of every column from the latched data through the
+write drivers and raises one write wordline. The comparator's bias node VB comes from a cascode
+of a diode-connected MB driving MB1 and MB2 in place of a resistor, so VB stays put while the
+supply moves (section "Cascode VB bias").
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | array and periphery |
+| VDDL | supply | the sequencer alone, so the power-down current of VDD excludes it |
+| CLK | in | 50 MHz nominal, about 50% duty; must run at least five cycles after PD rises, after which it may stop low, and must run while waking |
+| RST_N | in | asynchronous power-on reset of the sequencer: low until VDD and VDDL are up, and low again after any VDD dip; holds the bias off while low |
+| CE, WE, A[3:0], D[15:0] | in | taken while CLK is low and latched at CLK rise; held 1.0 ns after the rise |
+| Q[15:0] | out | changes once per read, t_acc after CLK rise, held until the next read's strobe; low in power-down |
+| PD | in | 1: power-down with data kept; entry and release pass the sequencer's synchroniser; either level at power-on |
+| RDY | out | 1: accesses are accepted; accesses with RDY = 0 are ignored |
+| IBIAS | in | 10 uA sunk from the pin; the pin is opened in power-down |
 
 ## Timing
+
+The figures are from the whole run on commit a504caf (`.ci/run`, which runs `make test`), the
+run of the README's results table. No cell, drawing, stimulus or measurement of the transistor
+benches has changed since, except the psr bench's ripple parameters, whose default source is the
+same to the last bit; the model, logic and flow benches were added. Access, wake-up and start-up
+are on the extracted column in the macro, the hold on the control block's schematic.
 
 | parameter | value | note |
 |---|---|---|
 | clock | 50 MHz nominal, about 50% duty | the access runs in the high phase |
 | setup of CE, WE, A, D to CLK rise | inputs taken while CLK is low | the benches change inputs 7 ns ahead of the rise |
-| hold after CLK rise | 1.0 ns | the hold bench (tb/hold.sp) changes every input 1.0 ns after the rise and finds no change taken at any corner; the latest input change still taken came 0.311 ns after the rise at ss_1v62_m40 (0.226 ns at tt), so 1.0 ns holds about 0.63 ns of margin at the worst corner (schematic, `signoff sim signoff/least.toml hold --corner C`, commit 9c378d4) |
-| read access, CLK rise to Q | see the results table in the README | |
+| hold after CLK rise | 1.0 ns | the hold bench (tb/hold.sp) changes every input 1.0 ns after the rise and no change is taken at any corner; the least margin to the stated 1.0 ns is 0.61 ns at sf_1v62_85, so the latest input change still taken comes 0.39 ns after the rise |
+| read access, CLK rise to Q | 6.69 ns at most, at fs_1v62_m40 | the specification's limit is 10 ns at every corner, its stretch 6 ns; each corner's figure is in the table below |
+| Q hold | until the next read's strobe | Q changes once per read |
+| wake-up, PD release to the first correct read | 185.5 ns at most, at fs_1v62_m40 | limit 200 ns; RDY rises after the release is synchronised, three counted cycles and BOK |
+| bias start-up, VB within 5 mV after PD release | 218.9 ns at sf_1v62_85, 198.9 ns or less at the other corners | limit 200 ns, missed at sf_1v62_85 and pending (Design failures, "VB start-up past 200 ns at sf_1v62_85"); reads after RDY are correct at every corner |
 | power-down entry | CLK must run at least five cycles after PD rises, then may stop low | bias and clock enable drop at the falling edge after the fourth rising edge |
-| wake-up | RDY rises after the PD release is synchronised, three counted cycles and BOK | |
 | power-on | RST_N low while VDD and VDDL come up and at least 5 ns after; PD at either level; a VDD dip needs a new reset, since the bias-good flag can set itself during a VDD ramp with the bias on (review finding A15, open) | reset holds the bias off, so the bias starts as in a wake-up once RST_N and PD allow; the start-up bench ramps the supplies over 20 ns and raises RST_N 5 ns later |
+
+## Power-mode sequence
+
+The sequencer (rtl/lst_seq.sv) takes PD and BOK through two-flop synchronisers, changes state
+at CLK rise and moves its outputs at the falling edge after it, so the control block's input
+latches, which close at the rise, see EN and CKEN steady. Counted in CLK rises, with PD first
+taken at rise k (high) or j (low):
+
+| event | outputs |
+|---|---|
+| PD entry from ready | EN and RDY fall after rise k+2; the access taken at rise k+2 completes; CKEN and BIAS_EN fall after rise k+3 |
+| PD entry during the wake count | CKEN and BIAS_EN fall after rise k+2; RDY never rose |
+| PD release | BIAS_EN rises at once; CKEN rises after rise j+2, and no sooner than one cycle after it fell |
+| ready | RDY rises after the rise N_WAKE + 1 = 4 rises after CKEN rose, and no sooner than two rises after the first rise that takes BOK high |
+| PD pulse that no CLK rise takes | ignored; BIAS_EN alone follows PD |
+| PD pulse that one CLK rise takes | the whole sequence: EN and RDY fall, CKEN is low for one cycle (the bias stays on), the wake count, RDY |
+| clock stopped low in power-down | nothing moves; a release while it is stopped raises BIAS_EN and BOK, and the count starts with the clock |
+| RST_N low | BIAS_EN, CKEN, EN and RDY low at once, Q low; after the release a whole wake-up |
+| pin current lost while ready | BOK holds itself and RDY stays high; the model answers X to reads until the bias has had T_BIAS_NS with the pin back |
+
+The logic bench (tb/logic/seq_tb.sv) checks these latencies exactly over 37 sequences: PD
+raised at 17 phases of the cycle (a write in flight at each) and released at as many, pulses
+shorter than the synchroniser at both levels, releases taken during the drain cycle, BOK late,
+absent and under 5 uA, the pin lost while ready, PD in the wake count, the clock parked five
+cycles after PD with the inputs toggling, RST_N at four phases and in the wake count and drain
+cycle, and 150 random PD and RST_N pulses, with an access every cycle and every word read back
+after each wake-up. Always on, it checks that RDY rises only with BOK taken at the last three
+rises and after the counted cycles, that RDY is EN, that EN implies CKEN and CKEN implies
+BIAS_EN, that EN and CKEN move only at a CLK fall or with RST_N low, that CKEN closes only after
+a rise with EN low, that Q is low with the clock gate closed and moves once a read at its
+access time, that accesses with RDY low change nothing (reads answer X in the model) and that
+no sequencer output is unknown out of reset. The reset test (tb/logic/reset_tb.sv) starts every
+input unknown, asserts RST_N, starts the clock from unknown, and counts each unknown on the
+sequencer's outputs and on RDY and Q on a 0.5 ns grid and at each change, through two resets
+and wake-ups; each run also checks that the test counts unknowns when PD is left unknown.
+
+| figure | value | run |
+|---|---|---|
+| logic bench failures | 0 | `signoff sim signoff/least.toml logic -j 1 --out build/logicsim`, commit fab5107; row at tt_1v80_27, Icarus on the RTL and the model (no corner bears on it) |
+| reset test unknowns | 0 | the same run |
+| logic bench failures with the planted fault seq_one_stage | 132 | the same command in a copy of commit fab5107 with tests/faults/seq_one_stage.patch applied |
+
+## Electrical characteristics
+
+Each figure below is from the whole run on commit a504caf, at each corner that its row of the
+specification names. "Extracted" means the bench holds the drawn column as extracted
+(capacitance only) with every other block as its schematic netlist; "schematic" means the bench
+holds no drawn block. Except the two model rows, which the model bench's run at each corner
+fills, no figure here is from the model. The README's results table lists every row with its
+limit, worst corner and status.
+
+| figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | sf_1v62_85 | fs_1v62_m40 | limit | source |
+|---|---|---|---|---|---|---|---|
+| read access, CLK rise to Q, worst bit and read (ns) | 5.77 | 6.48 | 5.41 | 6.14 | 6.69 | at most 10 (stretch 6) | extracted |
+| bit errors, checkerboard and its inverse | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
+| last read-1 decision to SE (ns) | 0.99 | 0.89 | 0.73 | 1.15 | 1.11 | at least 0 | extracted |
+| least decision to SE over 40 mismatch samples (ns) | | 0.582 | 0.402 | 0.383 | | at least 0 | extracted |
+| wake-up, PD release to the first correct read (ns) | 164.8 | 185.4 | 164.7 | 165.0 | 185.5 | at most 200 | extracted |
+| VB within 5 mV after PD release (ns) | 198.9 | 198.9 | 178.9 | 218.9, missed | 198.9 | at most 200 | extracted |
+| data read back after power-down (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
+| IBIAS pin current in power-down (nA) | 0.19 | 0.27 | 0.16 | 0.32 | 0.20 | at most 10 | extracted |
+| FVF loop phase margin (degrees) | 68.7 | 65.8 | 72.5 | 70.4 | 66.6 | at least 45 | schematic |
+| input hold margin to the stated 1.0 ns (ns) | 0.70 | 0.63 | 0.79 | 0.61 | 0.70 | at least 0.3 | schematic |
+| bit errors under 100 mV of ripple at 100 MHz | 0 | 0 | | | | 0 | extracted |
+| access under that ripple against a quiet supply (% slower) | 3.78 | 7.80 | | | | at most 15 | extracted |
+| VB under that ripple, peak-to-peak (mV) | 9.15 | 9.48 | | | | at most 10 | extracted |
+| read-1 margin, mean of 40 samples (uA) | | 7.31 at -40 C, 3.14 at 85 C | | | | above 0 | extracted |
+| read-1 margin, sigma/mean | | 0.091 at -40 C, 0.157 at 85 C | | | | at most 0.2 | extracted |
+| read-0 margin, mean of 40 samples (uA) | | | 5.42 | | | above 0 | extracted |
+| read-0 margin, sigma/mean | | | 0.077 | | | at most 0.2 | extracted |
+| power-down current, data kept, sequencer excluded (uA) | | | 0.467 | | | at most 2 (stretch 1) | extracted |
+| power-down current 1 ms after the clock stops (uA) | | | 0.098 | | | at most 2 | extracted |
+| active power, read and write alternating at 50 MHz (mW) | 1.98 | | | | | at most 3 | extracted |
+| read access, model (ns) | see the model bench run | | | | | | model |
+| model against transistors on read access (%) | see the model bench run | | | | | at most 10 | model and extracted |
+
+The read-1 margin is the read-1 current less the reference, and the read-0 margin the reference
+less the leakage of the 15 unselected cells. A margin whose mean is above zero with a
+sigma/mean of at most 0.2 exceeds 5 sigma of its spread, as the specification asks.
 
 ## Operating point
 
@@ -54,6 +165,135 @@ M1 carries I_B - I_net, so I_B stays above I_read/2 at every corner with margin 
 voltage of 0.14 V, measured before the cascode devices were body-tied, which lowered VB by
 about 0.1 V and so widened M5's margin.
 
+## Plots
+
+`make datasheet` draws these from fresh runs of their benches with tools/plot_datasheet.tcl and
+gnuplot, each run as `signoff sim signoff/least.toml BENCH --corner C -j 1 --out
+build/datasheet/BENCH-C`. Except the access plot, the images below are from runs on commit
+09f694f, whose circuits are those of commit a504caf. Each image's title names its run.
+
+![Read path](read.png)
+
+A read of word 0 (column 0 holds 1) at the rise at 50 ns and of word 1 (holds 0) at 70 ns, from
+the model bench's one-column copy of the read path (tb/model/slice.sp) at tt_1v80_27,
+`signoff sim signoff/least.toml model --corner tt_1v80_27 -j 1`, extracted column. The bench
+printed 0.41 ns from CLK to the read wordline, 4.04 ns from the wordline to the comparator's
+decision, 1.30 ns from the decision to SE and 0.28 ns from SE to a rising Q. At commit 09f694f
+the deck writes no RBL vector, so the plot shows none. The model step of the same run stopped
+with an error (Design failures, "Model bench stopped at commit 09f694f"); the slice run before
+it had ended.
+
+![Supply ripple at 100 MHz](psr.png)
+
+VDD and VB of column 0 under the specification's ripple (100 mV peak-to-peak at 100 MHz, 200 ps
+edges) and VB on a quiet supply at the ripple's mean, `signoff sim signoff/least.toml psr
+--corner tt_1v80_27 -j 1`, extracted column. VB moves 9.15 mV peak-to-peak from 265 ns on, and
+the access is 3.78 % slower than on the quiet supply, the same figures as the whole run on
+commit a504caf.
+
+![Wake-up](wake.png)
+
+PD released at 51 ns, BOK at 135 ns, RDY at 200 ns, and VB of column 0, `signoff sim
+signoff/least.toml wake --corner tt_1v80_27 -j 1`, extracted column. The first correct read
+comes 164.8 ns after the release and VB is within 5 mV of its final value 198.9 ns after it.
+
+![Sense margin](margin.png)
+
+The sense margins of 40 mismatch samples at each of the rows' conditions (read-1 at
+ss_1v62_m40 at -40 and 85 C, read-0 at ff_1v98_85), `signoff sim signoff/least.toml margin -j 1
+--out build/datasheet/margin`, extracted column. Read-1 at ss_1v62_m40, 85 C has the smallest
+mean, 3.14 uA with a sigma of 0.49 uA.
+
+![FVF loop gain](loop.png)
+
+The FVF loop's gain and phase, opened at node A, in a read of 1 and of 0 at each corner,
+`signoff sim signoff/least.toml loop --corner C -j 1`, schematic (the loop bench holds no drawn
+column and carries an estimated 7.2 fF on RBL; with the drawn wiring lumped on RBL, node A and
+node Y the margin falls by 12 to 13 degrees, section "FVF loop with the drawn wiring").
+
+![Read access, transistors and model](access.png)
+
+Read access of the transistor read bench and of the model at the same corner. The image is from
+one corner's run of the model bench, `signoff sim signoff/least.toml model --corner tt_1v80_27`
+in the main checkout on commit b75bc79 with changes to the model bench that were not yet
+committed; `make datasheet` draws it from all five corners. The table above carries the model's
+figures once the model bench's run at every corner is recorded.
+
+## Supply-ripple sweep
+
+`make psr-sweep` runs the psr bench (tb/psr.sp) with the extracted column in the macro at
+tt_1v80_27 and ss_1v62_m40, outside CI, with the ripple set through the deck's parameters
+ripple_amp and ripple_period:
+
+    signoff sim signoff/least.toml psr --corner tt_1v80_27,ss_1v62_m40 --at ripple_amp=0.1 --at ripple_period=1e-6,1e-7,1e-8,2e-9 -j 3 --out build/psr-sweep/100mv
+    signoff sim signoff/least.toml psr --corner tt_1v80_27,ss_1v62_m40 --at ripple_amp=0.2 --at ripple_period=1e-8,2e-9 -j 3 --out build/psr-sweep/200mv
+
+Each run is a pair of transients. In the first the supply source steps between vdd and vdd +
+ripple_amp from 240.3 ns on, with 200 ps edges, while column 0 is read eight times (CLK rises
+from 258 ns to 428 ns, 21.25 ns apart); in the second the supply sits at vdd + ripple_amp/2.
+The bench prints the bit errors, VB's peak-to-peak movement from 265 to 435 ns and the access
+time under ripple against the quiet run. The defaults (100 mV, 10 ns) give the same source as
+before the parameters, to the last bit at every corner's supply (known-answer case
+psr_default_source_unchanged), and the 100 MHz, 100 mV runs below repeat the whole run's figures
+of commit a504caf exactly.
+
+The specification binds the three limits (no bit error, VB within 10 mV peak-to-peak, access at
+most 15 % slower) at 100 MHz and 100 mV alone. The other points are held to the same limits
+here to show where they stop holding, and a point outside them is marked, not a missed row.
+
+Commit 592122a (tb/psr.sp as at 09f694f), `make psr-sweep`: 12 runs, three at a time, 59 minutes
+of wall time and 139 CPU-minutes, 10 to 13 minutes a run. Table from tools/psr_sweep.tcl:
+
+| corner | ripple (MHz) | amplitude (mV) | bit errors | VB pk-pk (mV) | access slowdown (%) | access under ripple (ns) | access quiet (ns) | against the limits |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 1 | 100 | 0 | 6.24 | -4.94 | 6.047 | 6.361 | within |
+| tt_1v80_27 | 10 | 100 | 0 | 15.74 | 5.04 | 6.682 | 6.361 | misses: VB over 10 mV |
+| tt_1v80_27 | 100 | 100 | 0 | 9.15 | 3.78 | 6.602 | 6.361 | within |
+| tt_1v80_27 | 500 | 100 | 0 | 6.73 | -1.34 | 6.276 | 6.361 | within |
+| tt_1v80_27 | 100 | 200 | 0 | 23.05 | 13.68 | 7.121 | 6.265 | misses: VB over 10 mV |
+| tt_1v80_27 | 500 | 200 | 0 | 19.29 | 1.45 | 6.355 | 6.265 | misses: VB over 10 mV |
+| ss_1v62_m40 | 1 | 100 | 0 | 5.60 | -4.83 | 6.204 | 6.519 | within |
+| ss_1v62_m40 | 10 | 100 | 0 | 16.19 | 5.00 | 6.845 | 6.519 | misses: VB over 10 mV |
+| ss_1v62_m40 | 100 | 100 | 0 | 9.48 | 7.80 | 7.027 | 6.519 | within |
+| ss_1v62_m40 | 500 | 100 | 0 | 6.65 | -0.46 | 6.489 | 6.519 | within |
+| ss_1v62_m40 | 100 | 200 | 0 | 23.43 | 16.82 | 7.324 | 6.269 | misses: VB over 10 mV; access over 15 % slower |
+| ss_1v62_m40 | 500 | 200 | 0 | 20.01 | 3.06 | 6.461 | 6.269 | misses: VB over 10 mV |
+
+The 500 MHz wave has a 2 ns period with the same 200 ps edges, so it is a trapezoid with flats
+of 0.8 ns. At 1 MHz the supply steps up at 240.3 ns and stays high for the rest of the run, so
+the eight reads see a supply step of ripple_amp and no ripple. Their access is faster than the
+quiet run's because the supply stays ripple_amp/2 above it, and VB's figure is the end of its
+settling after the step. At 10 MHz the reads span 1.7 periods, so each read sees a supply that
+has been steady for tens of nanoseconds at vdd or at vdd + ripple_amp.
+
+VB follows slow supply changes. In the 1 MHz runs it rises 13 mV within 25 ns of the 100 mV
+step and is still 9 mV above its earlier level at 435 ns, at both corners, and under a 10 MHz
+ripple of 100 mV it moves 15.7 mV (tt) and 16.2 mV (ss) peak-to-peak. Its decoupling to VSS
+(96 um2 of gate) holds it within 10 mV under 100 mV at 100 and 500 MHz. The bench's VB figure
+also holds the drift of VB's mean after the ripple starts, since the ripple's mean lies
+ripple_amp/2 above the supply before it. Over the last 20 ns of each rippled run (415 to 435 ns,
+read from the runs' waveforms) VB moves 7.7 mV (tt) and 8.5 mV (ss) at 100 MHz and 100 mV, 14.4
+and 15.6 mV at 100 MHz and 200 mV, and 8.2 and 8.6 mV at 500 MHz and 200 mV,
+so most of the 19 to 20 mV printed at 500 MHz and 200 mV is that drift. No point gave a bit
+error. The access slowdown exceeds 15 % only at ss_1v62_m40 under 200 mV at 100 MHz (16.8 %).
+
+## Cascode VB bias
+
+VB is the source of MB1, whose gate VG comes from the diode MB. MB2, the matching cascode on the
+node-Y side, takes its gate VG2 from a twin diode MB_2 with its own source and triode nfet, so the
+swing of node Y in a read never reaches MB1's gate. The swing limits of Y are followers from the
+twin branch: Y stays between about 0.3 V and 0.18 to 0.22 V under VC, and M7 trips midway. VB is
+decoupled to VSS only (96 um2 of gate). MB, MB_2, MB1 and MB2 are pfets, each in its own n-well
+tied to its source; with the wells at VDD the body effect carried about 0.2 of every supply step
+into VB.
+
+Under 100 mV of ripple at 100 MHz while column 0 reads 1 and 0 in turn, VB moves 7.18 mV
+peak-to-peak at tt_1v80_27 and 7.94 mV at ss_1v62_m40 in the psr bench (`signoff sim
+signoff/least.toml psr --corner tt_1v80_27 -j 2` and the same at ss_1v62_m40, schematic, commit
+fb759e3), against 94.6 mV in the first cut. The read access under ripple is 2.8 % (tt) and 4.3 %
+(ss) slower than on a quiet supply at the ripple's mean. With the drawn column extracted the
+whole run on commit a504caf gives 9.15 and 9.48 mV, and 3.78 and 7.80 %.
+
 ## Range crossings
 
 The locked corners leave out three crossings of the specification's ranges. Each block's
@@ -79,21 +319,12 @@ narrow to find either decision. The strobe still has 1.09 ns of slack there. Thi
 not yet mended: the margin bench's ramp and the I_B to I_read ratio at that crossing are open
 (review finding R13's rule, I_B > I_read(ff)/2 with margin, is shown only at the locked corners).
 
-## Cascode VB bias
+## Area
 
-VB is the source of MB1, whose gate VG comes from the diode MB. MB2, the matching cascode on the
-node-Y side, takes its gate VG2 from a twin diode MB_2 with its own source and triode nfet, so the
-swing of node Y in a read never reaches MB1's gate. The swing limits of Y are followers from the
-twin branch: Y stays between about 0.3 V and 0.18 to 0.22 V under VC, and M7 trips midway. VB is
-decoupled to VSS only (96 um2 of gate). MB, MB_2, MB1 and MB2 are pfets, each in its own n-well
-tied to its source; with the wells at VDD the body effect carried about 0.2 of every supply step
-into VB.
-
-Under 100 mV of ripple at 100 MHz while column 0 reads 1 and 0 in turn, VB moves 7.18 mV
-peak-to-peak at tt_1v80_27 and 7.94 mV at ss_1v62_m40 in the psr bench (`signoff sim
-signoff/least.toml psr --corner tt_1v80_27 -j 2` and the same at ss_1v62_m40, schematic, commit
-fb759e3), against 94.6 mV in the first cut. The read access under ripple is 2.8 % (tt) and 4.3 %
-(ss) slower than on a quiet supply at the ripple's mean.
+Only the sense column is drawn so far. Its bounding box is 4618.7 um2 (column_area_um2, drawn
+layout, the whole run on commit a504caf), at a pitch of 14.0 um and 334.69 um tall. The row
+decoder, control, timing, bias, replica, data-out and sequencer blocks are not drawn, so the
+macro's area is not known yet.
 
 ## Column layout
 
@@ -210,47 +441,6 @@ extracted wiring, an estimate).
 | sf_1v62_85 | 70.2 | 57.6 |
 | fs_1v62_m40 | 66.7 | 54.3 |
 
-## Power-mode sequence
-
-The sequencer (rtl/lst_seq.sv) takes PD and BOK through two-flop synchronisers, changes state
-at CLK rise and moves its outputs at the falling edge after it, so the control block's input
-latches, which close at the rise, see EN and CKEN steady. Counted in CLK rises, with PD first
-taken at rise k (high) or j (low):
-
-| event | outputs |
-|---|---|
-| PD entry from ready | EN and RDY fall after rise k+2; the access taken at rise k+2 completes; CKEN and BIAS_EN fall after rise k+3 |
-| PD entry during the wake count | CKEN and BIAS_EN fall after rise k+2; RDY never rose |
-| PD release | BIAS_EN rises at once; CKEN rises after rise j+2, and no sooner than one cycle after it fell |
-| ready | RDY rises after the rise N_WAKE + 1 = 4 rises after CKEN rose, and no sooner than two rises after the first rise that takes BOK high |
-| PD pulse that no CLK rise takes | ignored; BIAS_EN alone follows PD |
-| PD pulse that one CLK rise takes | the whole sequence: EN and RDY fall, CKEN is low for one cycle (the bias stays on), the wake count, RDY |
-| clock stopped low in power-down | nothing moves; a release while it is stopped raises BIAS_EN and BOK, and the count starts with the clock |
-| RST_N low | BIAS_EN, CKEN, EN and RDY low at once, Q low; after the release a whole wake-up |
-| pin current lost while ready | BOK holds itself and RDY stays high; the model answers X to reads until the bias has had T_BIAS_NS with the pin back |
-
-The logic bench (tb/logic/seq_tb.sv) checks these latencies exactly over 37 sequences: PD
-raised at 17 phases of the cycle (a write in flight at each) and released at as many, pulses
-shorter than the synchroniser at both levels, releases taken during the drain cycle, BOK late,
-absent and under 5 uA, the pin lost while ready, PD in the wake count, the clock parked five
-cycles after PD with the inputs toggling, RST_N at four phases and in the wake count and drain
-cycle, and 150 random PD and RST_N pulses, with an access every cycle and every word read back
-after each wake-up. Always on, it checks that RDY rises only with BOK taken at the last three
-rises and after the counted cycles, that RDY is EN, that EN implies CKEN and CKEN implies
-BIAS_EN, that EN and CKEN move only at a CLK fall or with RST_N low, that CKEN closes only after
-a rise with EN low, that Q is low with the clock gate closed and moves once a read at its
-access time, that accesses with RDY low change nothing (reads answer X in the model) and that
-no sequencer output is unknown out of reset. The reset test (tb/logic/reset_tb.sv) starts every
-input unknown, asserts RST_N, starts the clock from unknown, and counts each unknown on the
-sequencer's outputs and on RDY and Q on a 0.5 ns grid and at each change, through two resets
-and wake-ups; each run also checks that the test counts unknowns when PD is left unknown.
-
-| figure | value | run |
-|---|---|---|
-| logic bench failures | 0 | `signoff sim signoff/least.toml logic -j 1 --out build/logicsim`, commit fab5107; row at tt_1v80_27, Icarus on the RTL and the model (no corner bears on it) |
-| reset test unknowns | 0 | the same run |
-| logic bench failures with the planted fault seq_one_stage | 132 | the same command in a copy of commit fab5107 with tests/faults/seq_one_stage.patch applied |
-
 ## Real-number model
 
 model/lst_macro.sv has the macro's pins (supplies in volts and IBIAS in amperes as real inputs)
@@ -278,3 +468,4 @@ corner through top-level parameters of the same names.
 |---|---|---|
 | read access, default parameters | 4.90 ns, both polarities | `make model` (model/demo_tb.sv), commit fab5107; model, not transistors |
 | wake-up, PD release to Q of the first read, default parameters | 179.9 ns | the same run |
+| read access against the transistors at each corner | see the model bench run | `signoff sim signoff/least.toml model --corner C` |

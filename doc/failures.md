@@ -546,3 +546,12 @@ measurement of its accesses, taken from the wake bench's stimulus, asks for 349.
 runs before it (bias, slice) had ended, so the datasheet's read plot is from that run's slice.
 Open in tb/model; until it is mended the model runs of `make datasheet` print no access
 figures, so the target fails at the access plot, the last one it draws.
+
+## VB past 10 mV under slow or large supply ripple
+The long ripple sweep (`make psr-sweep`, commit 592122a, extracted column) holds VB within
+10 mV only under 100 mV at 100 and 500 MHz. Under 100 mV at 10 MHz VB moves 15.7 mV (tt) and
+16.2 mV (ss), since it follows the supply once the ripple is slower than its decoupling (a
+100 mV step lifts it 13 mV); under 200 mV it moves 19 to 23 mV, part of it the drift of its mean
+after the ripple starts, and at ss_1v62_m40 and 100 MHz the access is 16.8 % slower. The
+specification binds these limits at 100 MHz and 100 mV alone, where they hold (9.15 and
+9.48 mV). Not mended; the points stand in the datasheet's sweep table.
