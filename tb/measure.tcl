@@ -727,7 +727,9 @@ proc measure::access_error {model transistors} {
 }
 
 # the model's read parameters from the one-column read path: a read of 1 at cycle 2 and of 0 at
-# cycle 3; a parameter whose edge is missing is left empty
+# cycle 3; a parameter whose edge is missing is left empty. The sense delay is the data column's,
+# the strobe margin the dummy column's, so a data path that stops tracking the dummy shows as a
+# model that no longer agrees with the macro.
 proc measure::read_parameters {wave {first_rise 10e-9} {period 20e-9}} {
     set half [measure::half $wave]
     set times [wave::column $wave time]
@@ -744,11 +746,11 @@ proc measure::read_parameters {wave {first_rise 10e-9} {period 20e-9}} {
     if {$line(2) ne ""} {
         dict set result t_wl [expr {$line(2) - $rise(2)}]
         set decision [wave::cross $times [wave::column $wave v(xslice.out0)] $half rise $line(2) $end(2)]
-        if {$decision ne ""} {
-            dict set result t_sense [expr {$decision - $line(2)}]
-            if {$strobe(2) ne ""} { dict set result t_strobe [expr {$strobe(2) - $decision}] }
-        }
+        if {$decision ne ""} { dict set result t_sense [expr {$decision - $line(2)}] }
     }
+    # the strobe margin is the timing block's own: SE after the dummy column's decision
+    set dummy [wave::cross $times [wave::column $wave v(xslice.xtiming.dout)] $half rise $rise(2) $end(2)]
+    if {$dummy ne "" && $strobe(2) ne ""} { dict set result t_strobe [expr {$strobe(2) - $dummy}] }
     set q [wave::column $wave v(q0)]
     if {$strobe(2) ne ""} {
         set edge [wave::cross $times $q $half rise $strobe(2) $end(2)]

@@ -64,7 +64,11 @@ proc simulate {name data} {
 
 proc ns {seconds} { format %.4f [expr {$seconds * 1e9}] }
 
-set expectation [measure::expected tb/stim/wake.exp]
+# the wake bench's accesses, up to the last read that the short run holds (cycle 15)
+lassign [measure::expected tb/stim/wake.exp] timing accesses
+set held {}
+foreach access $accesses { if {[lindex $access 1] <= 15} { lappend held $access } }
+set expectation [list $timing $held]
 
 # bias settling, from power-down
 set t_bias [measure::bias_settling [simulate bias bias.dat]]
@@ -119,4 +123,5 @@ puts "model_access_rise_ns = [ns [dict get $model rise]]"
 puts "model_access_fall_ns = [ns [dict get $model fall]]"
 puts "access_rise_ns = [ns [dict get $transistors rise]]"
 puts "access_fall_ns = [ns [dict get $transistors fall]]"
+puts "access_ns = [ns [expr {max([dict get $transistors rise], [dict get $transistors fall])}]]"
 puts "access_error_pct = [format %.3f [measure::access_error $model $transistors]]"

@@ -87,12 +87,12 @@ cload q0 0 10f
 .ic v(xslice.xcol0.xcell14_q)=0 v(xslice.xcol0.xcell14_qb)={vdd}
 .ic v(xslice.xcol0.xcell15_q)=0 v(xslice.xcol0.xcell15_qb)={vdd}
 
-.save v(vio) v(clk) v(xslice.rwl0) v(xslice.rwl1) v(xslice.out0) v(xslice.se) v(q0)
+.save v(vio) v(clk) v(xslice.rwl0) v(xslice.rwl1) v(xslice.xcol0.rbl) v(xslice.out0) v(xslice.xtiming.dout) v(xslice.se) v(q0)
 
 .control
 tran 50p 90n
 set wr_singlescale
 set wr_vecnames
-wrdata slice.dat v(vio) v(clk) v(xslice.rwl0) v(xslice.rwl1) v(xslice.out0) v(xslice.se) v(q0)
+wrdata slice.dat v(vio) v(clk) v(xslice.rwl0) v(xslice.rwl1) v(xslice.xcol0.rbl) v(xslice.out0) v(xslice.xtiming.dout) v(xslice.se) v(q0)
 .endc
 .end

@@ -86,12 +86,13 @@ case access_error_missing_fails {
 }
 
 # the one-column read path: a read of 1 at 50 ns and of 0 at 70 ns
-proc path_wave {out_flips {strobe_delay 4e-9}} {
+proc path_wave {out_flips {strobe_delay 4e-9} {dummy_at 53e-9}} {
     set signals [dict create v(vio) {{0 1.8}} \
         v(clk) [logic 0 {50e-9 60e-9 70e-9 80e-9}] \
         v(xslice.rwl0) [logic 0 {50.5e-9 60.5e-9}] \
         v(xslice.rwl1) [logic 0 {70.6e-9 80.5e-9}] \
         v(xslice.out0) [logic 0 $out_flips] \
+        v(xslice.xtiming.dout) [logic 0 [list $dummy_at 60.5e-9]] \
         v(xslice.se) [logic 0 [list [expr {50e-9 + $strobe_delay}] 60e-9 [expr {70e-9 + $strobe_delay}] 80e-9]] \
         v(q0) [logic 0 [list [expr {50.3e-9 + $strobe_delay}] [expr {70.2e-9 + $strobe_delay}]]]]
     return [synthetic 95e-9 10e-12 $signals]
@@ -106,17 +107,22 @@ case read_parameters_known {
     near [dict get $result t_q_fall] 0.2e-9 2e-12
 }
 
-case read_parameters_strobe_first {
-    # the decision 1 ns after SE: a strobe margin of -1 ns, kept negative
-    set result [measure::read_parameters [path_wave {55e-9 60.5e-9}]]
+case read_parameters_strobe_from_dummy {
+    # the data column decides 1 ns after the dummy: its sense delay grows, the strobe margin,
+    # counted from the dummy's decision, does not
+    set result [measure::read_parameters [path_wave {54e-9 60.5e-9}]]
+    near [dict get $result t_sense] 3.5e-9 2e-12
+    near [dict get $result t_strobe] 1.0e-9 2e-12
+    # the dummy deciding 1 ns after SE: a strobe margin of -1 ns, kept negative
+    set result [measure::read_parameters [path_wave {53e-9 60.5e-9} 4e-9 55e-9]]
     near [dict get $result t_strobe] -1.0e-9 2e-12
 }
 
 case read_parameters_no_decision {
-    # OUT never rises: the sense and strobe parameters stay empty
+    # OUT never rises: the sense delay stays empty
     set result [measure::read_parameters [path_wave {}]]
     same [llength [dict get $result t_sense]] 0
-    same [llength [dict get $result t_strobe]] 0
+    near [dict get $result t_strobe] 1.0e-9 2e-12
     near [dict get $result t_wl] 0.5e-9 2e-12
 }
 
