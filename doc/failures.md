@@ -525,3 +525,17 @@ The first per-corner report step called report_worst_slack -corner, which this O
 (STA-0562; its corners are scenes), so the flow's final report stopped. flow/corners.tcl now runs
 report_checks -scenes CORNER, max and min, and flow/run.tcl takes the worst slack of each type;
 the smaller of the two corners must equal the stock report's worst slack over both.
+
+## Macro benches read the access short at 0.5 ns steps
+The model bench's first transistor read ran at the macro benches' 0.5 ns step limit and gave
+5.84 ns (Q rising) and 5.65 ns (Q falling) at tt_1v80_27, against 6.14 and 6.12 ns from the
+model, whose parameters come from a one-column run at 50 ps steps: 8.3 % apart. The transistor
+waveform showed why: the points around each Q edge lay 0.3 to 0.45 ns apart, Q went from 0 to
+1.33 V in one step and rang to 1.89 V (values printed from 255 to 258 ns), so the 50 % crossing
+was interpolated across the edge. The same deck at 0.1 ns steps gave 6.19 and 6.18 ns, and with
+`.option trtol=1` 6.13 and 6.11 ns (3833 and 2778 points against 1521; each run about 1.6 times
+as long). The model bench's read now runs at 0.1 ns steps and its worst access is judged as the
+project row read_access_fine_ns (at most 10 ns) at every corner. The macro bench (row
+read_access_ns) keeps its 0.5 ns steps, so its figures are about 0.35 ns short at tt; the model
+bench's figure is the one to quote. At 0.1 ns steps the macro bench would take about 35 minutes a
+corner, which CI's time does not allow.
