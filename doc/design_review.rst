@@ -28,7 +28,7 @@ The plan's review
    * - R2 data out transparent while CLK is high
      - high
      - dummy column fires SE; data-out latches capture at SE; Q held through writes
-     - macro bench counts every Q edge against one per changed bit, row q_single_edge; met: no extra Q edge at any corner. Whole run on commit a504caf (`.ci/run`, extracted column in every macro bench): no extra Q edge at the five corners.
+     - macro bench counts every Q edge against one per changed bit, row q_single_edge; met: no extra Q edge at any corner. Whole run on commit a504caf (`.ci/run`, extracted column in every macro bench): no extra Q edge at the five corners. The model bench compares both polarities with the real-number model (row model_access_error_pct, `signoff sim signoff/least.toml model --corner C -j 1` at each corner, commit a4a7d01, extracted column): 0.49 % (ss) to 2.58 % (ff) on the worse polarity.
    * - R3 precharge before the written row's WWL falls
      - high
      - precharge, write-driver release and latch opening wait for the dummy wordline's fall; core beta 1.52
