@@ -534,8 +534,9 @@ waveform showed why: the points around each Q edge lay 0.3 to 0.45 ns apart, Q w
 1.33 V in one step and rang to 1.89 V (values printed from 255 to 258 ns), so the 50 % crossing
 was interpolated across the edge. The same deck at 0.1 ns steps gave 6.19 and 6.18 ns, and with
 `.option trtol=1` 6.13 and 6.11 ns (3833 and 2778 points against 1521; each run about 1.6 times
-as long). The model bench's read now runs at 0.1 ns steps and its worst access is judged as the
-project row read_access_fine_ns (at most 10 ns) at every corner. The macro bench (row
+as long). At 0.2 ns steps it gave 6.26 and 6.24 ns (2357 points, 297 s against about 500 s at
+0.1 ns). The model bench's read now runs at 0.2 ns steps, a compromise with CI's time, and its
+worst access is judged as the project row read_access_fine_ns (at most 10 ns) at every corner. The macro bench (row
 read_access_ns) keeps its 0.5 ns steps, so its figures are about 0.35 ns short at tt; the model
 bench's figure is the one to quote. At 0.1 ns steps the macro bench would take about 35 minutes a
 corner, which CI's time does not allow.
