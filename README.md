@@ -148,6 +148,7 @@ SIGNOFF OPEN means that everything that failed stands on the pending list.
 | `make mc SEEDS=40` | the sense-margin mismatch run at its rows' corners |
 | `make seq` | the sequencer's kit-cell netlist from rtl/lst_seq.sv (Yosys) |
 | `make model` | the real-number model in Icarus: a demo bench wakes it, writes two words, reads them back before and after a power-down, prints the access and wake-up times and PASS or FAIL |
+| `signoff sim signoff/least.toml model --corner C` | the model bench at one corner (tb/model/run.tcl): the one-column read path and the bias block simulated at that corner give the model's parameters, the model runs in Icarus with them, and a short transistor read of the macro (wake-up, then six reads) gives the reference; prints the parameters, the access of each polarity from both and access_error_pct |
 | `make logic` | the sequencer's self-checking bench and reset test around the model in Icarus (the logic bench), printing failures and reset_unknowns |
 | `make netlists` | the typed-out netlists (row decoder, macro top level) and bench stimuli |
 | `make layout` | the column's GDS from layout/column.tcl (Magic), in build/layout |
@@ -169,7 +170,7 @@ A macro-scale transient holds about 4 GB, so `make test` runs five simulations a
 | rtl/ | the sequencer and its synthesis script |
 | model/ | the real-number SystemVerilog model of the macro, which instantiates rtl/lst_seq.sv, and its demo bench |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, per-corner report step and the script that runs it and reads its figures |
-| tb/ | the benches, one plain ngspice deck each; tb/stim/ holds their generated stimuli; tb/blocks/ the block decks used while sizing; tb/logic/ the sequencer's Icarus benches and their command (run.tcl) |
+| tb/ | the benches, one plain ngspice deck each; tb/stim/ holds their generated stimuli; tb/blocks/ the block decks used while sizing; tb/logic/ the sequencer's Icarus benches and their command (run.tcl); tb/model/ the model bench's decks, the model's read bench and its command (run.tcl) |
 | tools/ | the generators of the typed-out netlists and stimuli, and the column plot |
 | layout/ | the Magic script that draws the column |
 | signoff/ | the configurations (least.toml for the macro, column.toml for the drawn column), the byte copy of the locked limits, and the pending list |
