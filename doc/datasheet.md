@@ -42,17 +42,21 @@ supply moves (section "Cascode VB bias").
 ## Timing
 
 The figures are from the whole run on commit a504caf (`.ci/run`, which runs `make test`), the
-run of the README's results table. No cell, drawing, stimulus or measurement of the transistor
-benches has changed since, except the psr bench's ripple parameters, whose default source is the
-same to the last bit; the model, logic and flow benches were added. Access, wake-up and start-up
-are on the extracted column in the macro, the hold on the control block's schematic.
+run of the README's results table. No cell, drawing or stimulus has changed since. The psr
+bench's ripple became parameters whose default source is the same to the last bit, the strobe
+bench now runs at steps of at most 0.1 ns (commit 2765837), and the model, logic and flow
+benches were added. Access, wake-up and start-up are on the extracted column in the macro, the
+hold on the control block's schematic. The macro bench runs at steps of at most 0.5 ns, between
+which Q's edges fall, so its access figures read about 0.35 ns short at tt (Design failures,
+"Macro benches read the access short at 0.5 ns steps"); the model bench's transistor read at
+0.2 ns steps (row read_access_fine_ns) gives the figure to quote.
 
 | parameter | value | note |
 |---|---|---|
 | clock | 50 MHz nominal, about 50% duty | the access runs in the high phase |
 | setup of CE, WE, A, D to CLK rise | inputs taken while CLK is low | the benches change inputs 7 ns ahead of the rise |
 | hold after CLK rise | 1.0 ns | the hold bench (tb/hold.sp) changes every input 1.0 ns after the rise and no change is taken at any corner; the least margin to the stated 1.0 ns is 0.61 ns at sf_1v62_85, so the latest input change still taken comes 0.39 ns after the rise |
-| read access, CLK rise to Q | 6.69 ns at most, at fs_1v62_m40 | the specification's limit is 10 ns at every corner, its stretch 6 ns; each corner's figure is in the table below |
+| read access, CLK rise to Q | 6.69 ns at most, at fs_1v62_m40, in the macro bench | the specification's limit is 10 ns at every corner, its stretch 6 ns; each corner's figure is in the table below, with the model bench's finer figure |
 | Q hold | until the next read's strobe | Q changes once per read |
 | wake-up, PD release to the first correct read | 185.5 ns at most, at fs_1v62_m40 | limit 200 ns; RDY rises after the release is synchronised, three counted cycles and BOK |
 | bias start-up, VB within 5 mV after PD release | 218.9 ns at sf_1v62_85, 198.9 ns or less at the other corners | limit 200 ns, missed at sf_1v62_85 and pending (Design failures, "VB start-up past 200 ns at sf_1v62_85"); reads after RDY are correct at every corner |
@@ -111,10 +115,11 @@ limit, worst corner and status.
 
 | figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | sf_1v62_85 | fs_1v62_m40 | limit | source |
 |---|---|---|---|---|---|---|---|
-| read access, CLK rise to Q, worst bit and read (ns) | 5.77 | 6.48 | 5.41 | 6.14 | 6.69 | at most 10 (stretch 6) | extracted |
+| read access, CLK rise to Q, worst bit and read, macro bench at 0.5 ns steps (ns) | 5.77 | 6.48 | 5.41 | 6.14 | 6.69 | at most 10 (stretch 6) | extracted |
+| read access, worst polarity over six reads, model bench's transistor read at 0.2 ns steps (ns) | see the model bench run | | | | | at most 10 | extracted |
 | bit errors, checkerboard and its inverse | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | last read-1 decision to SE (ns) | 0.99 | 0.89 | 0.73 | 1.15 | 1.11 | at least 0 | extracted |
-| least decision to SE over 40 mismatch samples (ns) | | 0.582 | 0.402 | 0.383 | | at least 0 | extracted |
+| least decision to SE over 40 mismatch samples, at 50 ps steps (ns) | | 0.582 | 0.402 | 0.383 | | at least 0 | extracted |
 | wake-up, PD release to the first correct read (ns) | 164.8 | 185.4 | 164.7 | 165.0 | 185.5 | at most 200 | extracted |
 | VB within 5 mV after PD release (ns) | 198.9 | 198.9 | 178.9 | 218.9, missed | 198.9 | at most 200 | extracted |
 | data read back after power-down (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
@@ -169,8 +174,9 @@ about 0.1 V and so widened M5's margin.
 
 `make datasheet` draws these from fresh runs of their benches with tools/plot_datasheet.tcl and
 gnuplot, each run as `signoff sim signoff/least.toml BENCH --corner C -j 1 --out
-build/datasheet/BENCH-C`. Except the access plot, the images below are from runs on commit
-09f694f, whose circuits are those of commit a504caf. Each image's title names its run.
+build/datasheet/BENCH-C`. The read and access plots below are from one run on commit b2c68f6,
+the others from runs on commit 09f694f; the circuits of both are those of commit a504caf. Each
+image's title names its run.
 
 ![Read path](read.png)
 
@@ -178,10 +184,9 @@ A read of word 0 (column 0 holds 1) at the rise at 50 ns and of word 1 (holds 0)
 the model bench's one-column copy of the read path (tb/model/slice.sp) at tt_1v80_27,
 `signoff sim signoff/least.toml model --corner tt_1v80_27 -j 1`, extracted column. The bench
 printed 0.41 ns from CLK to the read wordline, 4.04 ns from the wordline to the comparator's
-decision, 1.30 ns from the decision to SE and 0.28 ns from SE to a rising Q. At commit 09f694f
-the deck writes no RBL vector, so the plot shows none. The model step of the same run stopped
-with an error (Design failures, "Model bench stopped at commit 09f694f"); the slice run before
-it had ended.
+decision, 1.40 ns from the dummy column's decision to SE and 0.28 ns from SE to a rising Q.
+The FVF holds RBL at 0.31 V; the read of 1 pulls it down 35 mV for about 2 ns, and the wordline
+edges couple into it.
 
 ![Supply ripple at 100 MHz](psr.png)
 
@@ -213,11 +218,11 @@ node Y the margin falls by 12 to 13 degrees, section "FVF loop with the drawn wi
 
 ![Read access, transistors and model](access.png)
 
-Read access of the transistor read bench and of the model at the same corner. The image is from
-one corner's run of the model bench, `signoff sim signoff/least.toml model --corner tt_1v80_27`
-in the main checkout on commit b75bc79 with changes to the model bench that were not yet
-committed; `make datasheet` draws it from all five corners. The table above carries the model's
-figures once the model bench's run at every corner is recorded.
+Read access of the model bench's transistor read (0.2 ns steps) and of the model with the
+parameters of the same run, from the same run as the read plot at tt_1v80_27 alone (6.26 and
+6.24 ns against 6.14 and 6.12 ns, 1.99 % apart); `make datasheet` draws it from all five corners.
+The table above carries the model's figures once the model bench's run at every corner is
+recorded.
 
 ## Supply-ripple sweep
 

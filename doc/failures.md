@@ -559,8 +559,9 @@ build/datasheet/model-tt_1v80_27` on commit 09f694f ended with "model bench: mod
 3.495e-7 outside the waveform (0 to 3.4e-07)": the model's read bench wrote 340 ns, and the
 measurement of its accesses, taken from the wake bench's stimulus, asks for 349.5 ns. The block
 runs before it (bias, slice) had ended, so the datasheet's read plot is from that run's slice.
-Open in tb/model; until it is mended the model runs of `make datasheet` print no access
-figures, so the target fails at the access plot, the last one it draws.
+Mended by commit a4a7d01, whose model bench measures the wake bench's accesses only up to
+cycle 15, the last read that the short runs hold; the same command on commit b2c68f6 ran
+through (access_error_pct 1.99 at tt_1v80_27).
 
 ## VB past 10 mV under slow or large supply ripple
 The long ripple sweep (`make psr-sweep`, commit 592122a, extracted column) holds VB within
