@@ -5,7 +5,7 @@
 #   read    FOLDER of the model bench at one corner: slice/slice.dat, the one-column read path
 #   psr     FOLDER of the psr bench: VDD and VB under ripple, VB on the quiet supply
 #   wake    FOLDER of the wake bench: PD, BOK, RDY and VB
-#   margin  FOLDER of the margin bench at its rows' corners and samples: spec/values.csv
+#   margin  FOLDER of the margin bench at its rows' corners and samples: each sample's post.log
 #   loop    FOLDERs of the loop bench, one per corner: gain and phase, read of 1 and of 0
 #   access  FOLDERs of the model bench, one per corner: access time, transistors and model
 
@@ -73,6 +73,7 @@ proc caption {what command commit} {
 proc gnuplot {out script} {
     set text "set terminal pngcairo size 720,440 font 'Sans,9'\nset output '$out'\n"
     append text "set termoption noenhanced\nset datafile columnheaders\nset grid lc rgb '#e0e0e0' lw 0.5\nset key noautotitle\n$script\n"
+    file delete $out
     set failed [catch {exec gnuplot << $text} message]
     if {$failed || ![file exists $out] || [file size $out] == 0} { error "gnuplot wrote no $out: $message" }
 }
