@@ -107,7 +107,10 @@ and wake-ups; each run also checks that the test counts unknowns when PD is left
 ## Electrical characteristics
 
 Each figure below is from the whole run on commit a504caf, at each corner that its row of the
-specification names. "Extracted" means the bench holds the drawn column as extracted
+specification names, except the model bench's three rows: those are from `signoff sim
+signoff/least.toml model --corner C -j 1` at each corner on commit a4a7d01, whose transistor
+read ran at steps of at most 0.1 ns (the bench now runs it at 0.2 ns, which at tt_1v80_27 gives
+6.26 and 6.24 ns and 1.99 %, commit 2765837). "Extracted" means the bench holds the drawn column as extracted
 (capacitance only) with every other block as its schematic netlist; "schematic" means the bench
 holds no drawn block. Except the two model rows, which the model bench's run at each corner
 fills, no figure here is from the model. The README's results table lists every row with its
@@ -116,7 +119,7 @@ limit, worst corner and status.
 | figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | sf_1v62_85 | fs_1v62_m40 | limit | source |
 |---|---|---|---|---|---|---|---|
 | read access, CLK rise to Q, worst bit and read, macro bench at 0.5 ns steps (ns) | 5.77 | 6.48 | 5.41 | 6.14 | 6.69 | at most 10 (stretch 6) | extracted |
-| read access, worst polarity over six reads, model bench's transistor read at 0.2 ns steps (ns) | see the model bench run | | | | | at most 10 | extracted |
+| read access, worst polarity over six reads, model bench's transistor read at 0.1 ns steps (ns) | 6.19 | 6.49 | 5.92 | 6.40 | 6.74 | at most 10 | extracted |
 | bit errors, checkerboard and its inverse | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | last read-1 decision to SE (ns) | 0.99 | 0.89 | 0.73 | 1.15 | 1.11 | at least 0 | extracted |
 | least decision to SE over 40 mismatch samples, at 50 ps steps (ns) | | 0.582 | 0.402 | 0.383 | | at least 0 | extracted |
@@ -136,8 +139,8 @@ limit, worst corner and status.
 | power-down current, data kept, sequencer excluded (uA) | | | 0.467 | | | at most 2 (stretch 1) | extracted |
 | power-down current 1 ms after the clock stops (uA) | | | 0.098 | | | at most 2 | extracted |
 | active power, read and write alternating at 50 MHz (mW) | 1.98 | | | | | at most 3 | extracted |
-| read access, model (ns) | see the model bench run | | | | | | model |
-| model against transistors on read access (%) | see the model bench run | | | | | at most 10 | model and extracted |
+| read access, model, Q rising / falling (ns) | 6.14 / 6.12 | 6.46 / 6.40 | 5.77 / 5.76 | 6.27 / 6.24 | 6.71 / 6.66 | | model |
+| model against transistors on read access, worse polarity (%) | 0.93 | 0.49 | 2.58 | 2.09 | 0.60 | at most 10 | model and extracted |
 
 The read-1 margin is the read-1 current less the reference, and the read-0 margin the reference
 less the leakage of the 15 unselected cells. A margin whose mean is above zero with a
@@ -473,4 +476,23 @@ corner through top-level parameters of the same names.
 |---|---|---|
 | read access, default parameters | 4.90 ns, both polarities | `make model` (model/demo_tb.sv), commit fab5107; model, not transistors |
 | wake-up, PD release to Q of the first read, default parameters | 179.9 ns | the same run |
-| read access against the transistors at each corner | see the model bench run | `signoff sim signoff/least.toml model --corner C` |
+| read access against the transistors, worse polarity | 0.49 % (ss_1v62_m40) to 2.58 % (ff_1v98_85) | `signoff sim signoff/least.toml model --corner C -j 1` at each corner, commit a4a7d01 (transistor read at 0.1 ns steps, extracted column) |
+| the planted fault dummy_wordline (dummy wordline pull-up at w=0.6 instead of 6) | 11.96 % at ff_1v98_85, against 2.58 % without it | the same command at ff_1v98_85 in a copy of commit a4a7d01 with tests/faults/dummy_wordline.patch applied |
+
+The parameters that the model bench took at each corner (ns), from the one-column read path
+(tb/model/slice.sp, 50 ps steps) and the bias block (tb/model/bias.sp), with the access of each
+polarity from the model and from the macro's transistors (commit a4a7d01, as above):
+
+| corner | T_WL | T_SENSE | T_STROBE | T_Q_RISE | T_Q_FALL | T_BIAS | model rise / fall | transistors rise / fall | error (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 0.412 | 4.039 | 1.402 | 0.284 | 0.263 | 77.1 | 6.14 / 6.12 | 6.19 / 6.18 | 0.93 |
+| ss_1v62_m40 | 0.607 | 3.817 | 1.550 | 0.478 | 0.419 | 97.0 | 6.46 / 6.40 | 6.49 / 6.43 | 0.49 |
+| ff_1v98_85 | 0.321 | 3.897 | 1.346 | 0.199 | 0.193 | 62.9 | 5.77 / 5.76 | 5.92 / 5.91 | 2.58 |
+| sf_1v62_85 | 0.527 | 3.937 | 1.446 | 0.355 | 0.322 | 83.3 | 6.27 / 6.24 | 6.40 / 6.36 | 2.09 |
+| fs_1v62_m40 | 0.493 | 4.375 | 1.451 | 0.384 | 0.340 | 90.2 | 6.71 / 6.66 | 6.74 / 6.70 | 0.60 |
+
+T_SENSE is the data column's own decision after its wordline, T_STROBE the timing block's delay
+from the dummy column's decision to SE. The macro itself times Q from the dummy column, so the
+model agrees with it only while the data column and the dummy track each other; a slip that
+breaks the tracking, such as the planted weak dummy wordline driver, shows as a model that no
+longer agrees.
