@@ -7,7 +7,8 @@ commit that run was made on. Each row of the specification gets its figure and w
 as signoff printed them, its status, and the view of the sense column its bench simulated:
 "extracted" where the bench's deck holds the drawn column (directly or through the macro,
 the timing block's dummy column or the strobe copy), "schematic" where it holds only
-schematic blocks, "none" for a row whose bench is not built yet. Stretch rows come from the
+schematic blocks, "none" for a row whose bench is not built yet. A command bench is judged by
+the cells that it lists; one that lists none simulates no circuit (the logic and flow benches). Stretch rows come from the
 spec check's notes, where signoff prints them. Standard library only.
 A report without a spec check, or a row missing from it, is an error, never a blank.
 """
@@ -35,6 +36,17 @@ def deck_text(path, seen=None):
     return text
 
 
+def view_of_command(bench):
+    """A command bench: the cells that it lists, or no circuit at all."""
+    cells = bench.get("cell", [])
+    cells = [cells] if isinstance(cells, str) else cells
+    if "lst_column" in cells:
+        return "extracted"
+    if cells:
+        return "schematic"
+    return "no circuit (Icarus or OpenROAD)"
+
+
 def view_of(deck):
     text = deck_text(deck)
     if not text:
@@ -51,6 +63,7 @@ def main(argv):
     config = tomllib.loads(Path("signoff/least.toml").read_text())
     limits = tomllib.loads(Path("signoff/least.limits.toml").read_text())
     decks = {bench["name"]: bench.get("deck", "") for bench in config.get("bench", [])}
+    commands = {bench["name"]: bench for bench in config.get("bench", []) if "command" in bench}
     rows = limits.get("spec", []) + config.get("spec", [])
     spec = report.get("checks", {}).get("spec")
     if spec is None:
@@ -73,7 +86,10 @@ def main(argv):
         if item is None:
             sys.exit(f"row {name} is not in the report")
         bench = row["figure"].split(".")[0]
-        view = view_of(decks[bench]) if bench in decks and decks[bench] else "none"
+        if bench in commands:
+            view = view_of_command(commands[bench])
+        else:
+            view = view_of(decks[bench]) if bench in decks and decks[bench] else "none"
         run = f"`signoff sim signoff/least.toml {bench}` at {commit}"
         if bench.startswith("$"):
             # a figure of a drawn cell: the layout itself, measured by signoff
