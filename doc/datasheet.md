@@ -222,10 +222,11 @@ node Y the margin falls by 12 to 13 degrees, section "FVF loop with the drawn wi
 ![Read access, transistors and model](access.png)
 
 Read access of the model bench's transistor read (0.2 ns steps) and of the model with the
-parameters of the same run, from the same run as the read plot at tt_1v80_27 alone (6.26 and
-6.24 ns against 6.14 and 6.12 ns, 1.99 % apart); `make datasheet` draws it from all five corners.
-The table above carries the model's figures once the model bench's run at every corner is
-recorded.
+parameters of the same run, at each corner: the model bench's five runs inside the whole run on
+commit fed6c5c (`.ci/run`, the same runs that `signoff sim signoff/least.toml model --corner C`
+makes), drawn with `tclsh tools/plot_datasheet.tcl access` from that run's folders. Model and
+transistors lie 1.24 % (fs_1v62_m40) to 3.05 % (sf_1v62_85) apart; the transistors' worst access
+is 6.79 ns at fs_1v62_m40.
 
 ## Supply-ripple sweep
 
