@@ -571,3 +571,18 @@ The long ripple sweep (`make psr-sweep`, commit 592122a, extracted column) holds
 after the ripple starts, and at ss_1v62_m40 and 100 MHz the access is 16.8 % slower. The
 specification binds these limits at 100 MHz and 100 mV alone, where they hold (9.15 and
 9.48 mV). Not mended; the points stand in the datasheet's sweep table.
+
+## Strobe copy with the absent latches as capacitance, withdrawn
+To shorten the strobe mismatch run, the twelve data-out latches of tb/strobe.sp that see no
+column were replaced by 52 fF on SE (their strobe gate area at about 8.5 fF/um2). Two samples at
+ss_1v62_m40 (`signoff sim signoff/least.toml strobe --corner ss_1v62_m40 --samples 2 -j 2`)
+gave 1.4401 and 1.4898 ns against 1.4085 and 1.4577 ns with the latches: SE came 30 ps later, so
+the capacitor overstates their load and the bench reads the slack long. The latches were put
+back; the run was cut instead by steps of at most 0.1 ns, which read the slack shorter.
+
+## Model read bench: every access took the file's last line
+The model's first read run (tb/model/read_tb.sv) returned a wrong bit at the first accepted read.
+Each line of the stimulus file was applied in a process forked with join_none, whose arguments
+are read only when the parent waits, so every process took the last line's access. The bench
+now applies the accesses in order from the one process that reads the file, waiting until each
+one's time (`iverilog` and `vvp` by hand on tb/stim/wake.exp: reads of words 10 to 15 correct).
