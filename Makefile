@@ -76,7 +76,8 @@ crossings: seq netlists layout
 	    --out build/crossings/$$bench-$$corner > build/crossings-$$bench-$$corner.log 2>&1; \
 	  echo "$$bench $$corner exit $$?"; tail -3 build/crossings-$$bench-$$corner.log; done; done
 
-# the datasheet's plots (doc/*.png), each from a fresh run of the commit checked out, outside CI:
+# the datasheet's plots (doc/*.png), each from a fresh run of the commit checked out, outside CI
+# (the drawn column from make column-png):
 # the model bench at every corner (tt's one-column read and the access time), psr and wake at tt,
 # the loop at every corner and the margin bench at its rows' corners and samples. A macro-scale
 # run holds about 4 GB, so SHEET_JOBS runs go at once, each with -j 1; the margin bench's 120
@@ -91,7 +92,7 @@ SHEET_PLOT    := tclsh tools/plot_datasheet.tcl
 gnuplot:
 	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
 
-datasheet: gnuplot layout
+datasheet: gnuplot layout column-png
 	rm -rf $(SHEET)
 	mkdir -p $(SHEET)
 	git describe --always --dirty --abbrev=7 > $(SHEET)/commit

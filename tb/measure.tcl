@@ -789,6 +789,18 @@ proc measure::column {wave} {
     return [dict create read1 [expr {max($idle, $again)}] idle $idle again $again release $release read0_high $zero_high]
 }
 
+# the figures that a bench printed in a log, one "name = value" line each
+proc measure::printed {log} {
+    if {![file readable $log]} { error "no log $log" }
+    set channel [open $log r]
+    set values {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set values $name $value }
+    }
+    close $channel
+    return $values
+}
+
 # benches
 
 # the refused-access figures of a bench, from measure::refused

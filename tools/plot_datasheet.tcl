@@ -9,6 +9,8 @@
 #   loop    FOLDERs of the loop bench, one per corner: gain and phase, read of 1 and of 0
 #   access  FOLDERs of the model bench, one per corner: access time, transistors and model
 
+source tb/measure.tcl
+
 # the source of each bench's column and blocks, as its deck holds them
 array set view {
     read   "extracted column, other blocks schematic"
@@ -40,18 +42,6 @@ proc data {folder bench file} {
     set path [file join [run_folder $folder $bench] $file]
     if {![file readable $path]} { error "no $path" }
     return $path
-}
-
-# the figures that a bench's measurement printed in a run's post.log, name = number
-proc printed {path} {
-    if {![file readable $path]} { error "no $path" }
-    set channel [open $path r]
-    set values {}
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set values $name $value }
-    }
-    close $channel
-    return $values
 }
 
 proc header {path} {
@@ -124,7 +114,7 @@ plot '$file' using (\$1*1e9):'$rbl' with lines lw 1.5 lc rgb '#d62728'\nunset mu
         set corner [corner_of $first]
         set ripple [data $first psr psr_ripple.dat]
         set quiet [data $first psr psr_quiet.dat]
-        set figures [printed [data $first psr post.log]]
+        set figures [measure::printed [data $first psr post.log]]
         set words [format "VB %.2f mV peak-to-peak from 265 ns" [dict get $figures vb_pp_mv]]
         if {[dict exists $figures access_slowdown_pct]} {
             append words [format "; access %.2f %% slower than on the quiet supply" [dict get $figures access_slowdown_pct]]
@@ -140,7 +130,7 @@ unset multiplot"
     wake {
         set corner [corner_of $first]
         set file [data $first wake wake.dat]
-        set figures [printed [data $first wake post.log]]
+        set figures [measure::printed [data $first wake post.log]]
         set signals {v(rdy) RDY v(xmacro.bok) BOK v(pd) PD}
         lassign [stacked $file $signals v(vio)] axes lines
         # PD falls at 51 ns (tb/wake.sp); the bench holds RST_N low to 25 ns from its uic start
@@ -163,7 +153,7 @@ plot '$file' using (\$1*1e9):'v(xmacro.xcol0.vb)' with lines lw 1.5 lc 7\nunset 
         array set values {}
         foreach run [glob -nocomplain -type d [file join $first spec margin *_sample_*]] {
             set where [regsub {_sample_\d+$} [file tail $run] {}]
-            set figures [printed [file join $run post.log]]
+            set figures [measure::printed [file join $run post.log]]
             foreach bit {1 0} corner {ss_1v62_m40 ff_1v98_85} {
                 if {[string match $corner* $where]} {
                     if {![dict exists $figures read${bit}_margin_ua]} { error "no read${bit}_margin_ua in $run" }
@@ -222,13 +212,11 @@ set label 'phase at unity gain for a 45 deg margin' at 2e3, -125 tc rgb 'red'\np
         set index 0
         foreach folder $folders {
             set log [file join [run_folder $folder model] command.log]
-            if {![file readable $log]} { error "no $log" }
-            set text [read [set source [open $log r]]]
-            close $source
+            if {[catch {measure::printed $log} figures]} { close $channel ; error $figures }
             set row [list $index [corner_of $folder]]
             foreach name {access_rise_ns access_fall_ns model_access_rise_ns model_access_fall_ns} {
-                if {![regexp -line "^$name = (\\S+)" $text -> value]} { close $channel ; error "no $name in $log" }
-                lappend row $value
+                if {![dict exists $figures $name]} { close $channel ; error "no $name in $log" }
+                lappend row [dict get $figures $name]
             }
             puts $channel $row
             incr index

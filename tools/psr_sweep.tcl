@@ -12,15 +12,10 @@ source tb/measure.tcl
 set vb_limit_mv 10.0
 set slowdown_limit_pct 15.0
 
+# a point whose run left no log is recorded as failed, not stopped on
 proc figures {log} {
-    set values {}
-    if {![file readable $log]} { return $values }
-    set channel [open $log r]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set values $name $value }
-    }
-    close $channel
-    return $values
+    if {![file readable $log]} { return {} }
+    return [measure::printed $log]
 }
 
 proc number {text} {

@@ -586,3 +586,16 @@ Each line of the stimulus file was applied in a process forked with join_none, w
 are read only when the parent waits, so every process took the last line's access. The bench
 now applies the accesses in order from the one process that reads the file, waiting until each
 one's time (`iverilog` and `vvp` by hand on tb/stim/wake.exp: reads of words 10 to 15 correct).
+
+## CI over 120 minutes: the planted faults one core each
+The whole run on commit fed6c5c took 128.4 minutes, 24.5 of them in the planted faults. Each
+fault reruns every point of its row in a copy of the project, and with three faults at five
+simulations at a time each rerun gets one core: dummy_wordline ran the model bench at its five
+corners one after another (about 5 minutes each at tt_1v80_27 alone) and replica_ratio the 80
+margin runs of both temperatures. Fix: each fault is aimed at a project row that is the part of
+its locked row where the slip shows most, with runs that the locked row already makes. With the
+patches applied to copies of commit a7f67dd, `signoff sim signoff/least.toml model --corner
+ss_1v62_m40` gave access_error_pct 27.9 % (19.8 % at sf_1v62_85), so dummy_wordline now fails
+model_access_error_slow_pct (the model row at ss_1v62_m40), and `signoff sim signoff/least.toml
+margin --corner ss_1v62_m40 --samples 40 --at temp=85` gave a read-1 sigma/mean of 0.54, so
+replica_ratio now fails margin1_hot_sigma_over_mean (the read-1 margin row at 85 C).
