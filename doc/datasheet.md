@@ -177,9 +177,10 @@ about 0.1 V and so widened M5's margin.
 
 `make datasheet` draws these from fresh runs of their benches with tools/plot_datasheet.tcl and
 gnuplot, each run as `signoff sim signoff/least.toml BENCH --corner C -j 1 --out
-build/datasheet/BENCH-C`. The read and access plots below are from one run on commit b2c68f6,
-the others from runs on commit 09f694f; the circuits of both are those of commit a504caf. Each
-image's title names its run.
+build/datasheet/BENCH-C`, and the drawn column with `make column-png`. The plots below are from
+one `make datasheet` on a clean clone of commit 2ff5d0e (13 runs, each exited 0, about 25
+minutes at three runs at a time), whose cells, drawing and stimuli are those of commit a504caf.
+Each image's title names its run.
 
 ![Read path](read.png)
 
@@ -222,11 +223,10 @@ node Y the margin falls by 12 to 13 degrees, section "FVF loop with the drawn wi
 ![Read access, transistors and model](access.png)
 
 Read access of the model bench's transistor read (0.2 ns steps) and of the model with the
-parameters of the same run, at each corner: the model bench's five runs inside the whole run on
-commit fed6c5c (`.ci/run`, the same runs that `signoff sim signoff/least.toml model --corner C`
-makes), drawn with `tclsh tools/plot_datasheet.tcl access` from that run's folders. Model and
-transistors lie 1.24 % (fs_1v62_m40) to 3.05 % (sf_1v62_85) apart; the transistors' worst access
-is 6.79 ns at fs_1v62_m40.
+parameters of the same run, at each corner, `signoff sim signoff/least.toml model --corner C -j
+1`, extracted column in the macro. Model and transistors lie 1.24 % (fs_1v62_m40) to 3.05 %
+(sf_1v62_85) apart; the transistors' worst access is 6.79 ns at fs_1v62_m40, the same figures as
+the model bench's five runs in the whole run on commit fed6c5c.
 
 ## Supply-ripple sweep
 
@@ -340,9 +340,10 @@ macro's area is not known yet.
 ![Drawn column](column.png)
 
 The column (lst_column) is drawn by layout/column.tcl in Magic from the kit's nfet_01v8 and
-pfet_01v8 generators under the kit's ordinary logic rules. The figure
-shows the whole column on its side, bitcells on the left, and below it the sense strip at twice
-the scale. Each row of devices has its gate tracks below it and its source and drain tracks
+pfet_01v8 generators under the kit's ordinary logic rules. The figure (`make column-png`, part
+of `make datasheet`, on the clean clone of commit 2ff5d0e; the same image as before, byte for
+byte) shows the whole column on its side, bitcells on the left, and below it the sense strip at
+twice the scale. Each row of devices has its gate tracks below it and its source and drain tracks
 above it on the third metal, and the nets that join rows run on fourth-metal lanes. VSS, WBL,
 WBLB and VDD run through the whole column on the fourth metal, and RBL runs beside the read
 stacks from the top cell down to M1. Every port is labelled on metal in the top cell. The
