@@ -598,4 +598,6 @@ patches applied to copies of commit a7f67dd, `signoff sim signoff/least.toml mod
 ss_1v62_m40` gave access_error_pct 27.9 % (19.8 % at sf_1v62_85), so dummy_wordline now fails
 model_access_error_slow_pct (the model row at ss_1v62_m40), and `signoff sim signoff/least.toml
 margin --corner ss_1v62_m40 --samples 40 --at temp=85` gave a read-1 sigma/mean of 0.54, so
-replica_ratio now fails margin1_hot_sigma_over_mean (the read-1 margin row at 85 C).
+replica_ratio now fails margin1_hot_sigma_over_mean (the read-1 margin row at 85 C). The whole
+run on a clean clone of commit abb5fd0 (`.ci/run`) caught all three faults in 343 s, each rerun
+at -j 1 as its run.log.cmd shows, with the same two figures, and took 95.2 minutes in all.
