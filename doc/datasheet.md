@@ -251,7 +251,9 @@ most 15 % slower) at 100 MHz and 100 mV alone. The other points are held to the 
 here to show where they stop holding, and a point outside them is marked, not a missed row.
 
 Commit 592122a (tb/psr.sp as at 09f694f), `make psr-sweep`: 12 runs, three at a time, 59 minutes
-of wall time and 139 CPU-minutes, 10 to 13 minutes a run. Table from tools/psr_sweep.tcl:
+of wall time and 139 CPU-minutes, 10 to 13 minutes a run. The same target on a clean clone of
+commit c386b2d gave the same table, figure for figure, in 58 minutes. Table from
+tools/psr_sweep.tcl:
 
 | corner | ripple (MHz) | amplitude (mV) | bit errors | VB pk-pk (mV) | access slowdown (%) | access under ripple (ns) | access quiet (ns) | against the limits |
 |---|---|---|---|---|---|---|---|---|
