@@ -76,12 +76,12 @@ crossings: seq netlists layout
 	    --out build/crossings/$$bench-$$corner > build/crossings-$$bench-$$corner.log 2>&1; \
 	  echo "$$bench $$corner exit $$?"; tail -3 build/crossings-$$bench-$$corner.log; done; done
 
-# the datasheet's plots (doc/*.png), each from a fresh run of the commit checked out, outside CI
-# (the drawn column from make column-png):
-# the model bench at every corner (tt's one-column read and the access time), psr and wake at tt,
-# the loop at every corner and the margin bench at its rows' corners and samples. A macro-scale
-# run holds about 4 GB, so SHEET_JOBS runs go at once, each with -j 1; the margin bench's 120
-# small runs follow with -j SHEET_JOBS. A run that exits non-zero fails the target after the plots.
+# the datasheet's plots (doc/*.png), each from a fresh run of the commit checked out, outside CI:
+# the drawn column (make column-png), the model bench at every corner (tt's one-column read and
+# the access time), psr and wake at tt, the loop at every corner and the margin bench at its rows'
+# corners and samples. A macro-scale run holds about 4 GB, so SHEET_JOBS runs go at once, each
+# with -j 1; the margin bench's 120 small runs follow with -j SHEET_JOBS. A run that exits non-zero
+# fails the target after the plots.
 SHEET         := build/datasheet
 SHEET_JOBS    ?= 3
 SHEET_CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_85 sf_1v62_85 fs_1v62_m40
