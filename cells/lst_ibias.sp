@@ -6,13 +6,22 @@ xbe_p BE_N BE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58
 xbe_n BE_N BE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pin diode, the columns' m5 with its switch; the pin opens in power-down
+* 40 uA in four of the earlier 10 uA diode: the line settles through 1/gm0 plus the isolation,
+* and at 10 uA that was a 150 ns tail at sf, 85 C, here about 50 ns; repeated, not widened, so
+* pbias and every column current stay as they were
+* switches at the columns' current per width, so their drop matches m5's
 xsw_0 SWITCHED BE_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm0 IBIAS IBIAS SWITCHED VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw_1 SWITCHED BE_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw_2 SWITCHED BE_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw_3 SWITCHED BE_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm0_0 IBIAS IBIAS SWITCHED VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm0_1 IBIAS IBIAS SWITCHED VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm0_2 IBIAS IBIAS SWITCHED VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm0_3 IBIAS IBIAS SWITCHED VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pin isolation
-* pbias rests on about 5 pF of gate load to vdd; about 4 kohm from the pin still filters the pin's
-* ripple about 12 times at 100 MHz, with a time constant near 20 ns; at 30 kohm the wake bench
-* saw vb settle 259 ns after release at ff and ss, at this size 179 ns
+* pbias rests on 7.8 pF of gate load to vdd, about 9.4 pF with the drawn wiring; about 3 kohm
+* keeps the pin's 0.5 pF to vss, which lags the supply, off the line under ripple
 * on from bok only: while pbias is still high it would feed the pin and hide the pin current
 xisolate IBIAS BOK PBIAS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * bypass, closed between start-up and bok so the pin diode settles pbias
@@ -38,7 +47,7 @@ xhold_pull PULL_DIODE BE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 
 * current detectors
 xsw_detect DETECT BE_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pin current copy, half of m0: 5 uA keeps the flags' lag near 1 ns
+* pin current copy, an eighth of m0: 5 uA keeps the flags' lag near 1 ns
 xcopy REFN IBIAS DETECT VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrefn REFN REFN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.72 as=0.72 pd=5.58 ps=5.58
 * pin flag: sink of twice the copy against a weak pull-up, low while the pin current flows
@@ -60,10 +69,11 @@ xlow_n LINE_LOW LINE_FLAG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 
 xlineok_p LINE_OK LINE_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlineok_n LINE_OK LINE_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pin settled: about 12 ns after the pin current appears, the copy discharges a small node
-* the pull-down must not chase the pin while the pin itself is still rising
+* pin settled: about 10 ns after the pin current appears, the copy discharges a small node
+* the pull-down must not chase the pin while the pin itself is still rising; at 40 uA the pin
+* settles in about 8 ns, and at w 0.42 the wait took 25 ns
 xwait_p WAIT BE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwait_n WAIT REFN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwait_n WAIT REFN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwait_cap VSS WAIT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.6 ad=0.43 as=0.43 pd=3.58 ps=3.58
 xsettled_p SETTLED WAIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsettled_n SETTLED WAIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

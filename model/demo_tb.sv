@@ -14,7 +14,7 @@ module demo_tb #(
 
   localparam real T = 20.0;
 
-  real         VDD = 1.8, VSS = 0.0, VDDL = 1.8, IBIAS = 10e-6;
+  real         VDD = 1.8, VSS = 0.0, VDDL = 1.8, IBIAS = 40e-6;
   logic        CLK = 1'b0, RST_N = 1'bx, CE = 1'b0, WE = 1'b0, PD = 1'b0;
   logic [3:0]  A = '0;
   logic [15:0] D = '0;

@@ -14,7 +14,7 @@ module lst_macro #(
   parameter real T_Q_RISE_NS = 0.6,   // se to q rising at 50 %, latch and q driver
   parameter real T_Q_FALL_NS = 0.6,   // se to q falling at 50 %
   parameter real T_BIAS_NS   = 90.0,  // bias enable to bok, pin current present
-  parameter real IBIAS_MIN_A = 5e-6,  // half the nominal 10 ua
+  parameter real IBIAS_MIN_A = 20e-6, // half the nominal 40 ua
   parameter real V_MIN_V     = 1.62,  // supply range of the specification
   parameter real V_MAX_V     = 1.98,
   parameter int  N_WAKE      = 3

@@ -35,10 +35,10 @@ xdrv_d13 d13_n 0 0 vio vio d13 sky130_fd_sc_hd__inv_2
 xdrv_d14 d14_n 0 0 vio vio d14 sky130_fd_sc_hd__inv_2
 xdrv_d15 d15_n 0 0 vio vio d15 sky130_fd_sc_hd__inv_2
 
-* bias current: 10 uA mirrored by an nfet, 0.5 pF of pin capacitance
-iref vio bias_gate 10u
-xbias_ref bias_gate bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xbias_out ibias_bench bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* bias current: 40 uA mirrored by an nfet, 0.5 pF of pin capacitance
+iref vio bias_gate 40u
+xbias_ref bias_gate bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbias_out ibias_bench bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cpin ibias_bench 0 0.5p
 vpin_meter ibias_bench ibias 0
 

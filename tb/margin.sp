@@ -5,11 +5,11 @@ sense margin: added read-bitline current that flips the decision, one column per
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
-* bias current: nfet mirror sinking 10 uA, 0.5 pF of pin
+* bias current: nfet mirror sinking 40 uA, 0.5 pF of pin
 vbench bench 0 {vdd}
-iref bench mirror_in 10u
-xmirror_in mirror_in mirror_in 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirror_out ibias mirror_in 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iref bench mirror_in 40u
+xmirror_in mirror_in mirror_in 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmirror_out ibias mirror_in 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cpin ibias 0 0.5p
 vbe be 0 {vdd}
 xibias ibias be be_n pbias bok vdd 0 lst_ibias

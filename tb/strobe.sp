@@ -52,9 +52,9 @@ xdout15 VSS SE VDD Q15 VDD VSS lst_dout
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
 vio vio 0 {vdd}
-iref vio bias_gate 10u
-xbias_ref bias_gate bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xbias_out ibias bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+iref vio bias_gate 40u
+xbias_ref bias_gate bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbias_out ibias bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cpin ibias 0 0.5p
 
 * bias enabled from the start, so the operating point is the awake state; reads of word 0 at the

@@ -5,12 +5,12 @@ sense path: bias start-up from power-down, then a read 1, a read 0 and a read 1 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
-* bias current: nfet mirror sinking 10 uA, 0.5 pF of pin
+* bias current: nfet mirror sinking 40 uA, 0.5 pF of pin
 vbench bench 0 {vdd}
-iref bench mirror_in 10u
-xmirror_in mirror_in mirror_in 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iref bench mirror_in 40u
+xmirror_in mirror_in mirror_in 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 vpin ibias pin_sense 0
-xmirror_out pin_sense mirror_in 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror_out pin_sense mirror_in 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cpin ibias 0 0.5p
 
 * bias enable from a kit inverter: power-down until 50 ns

@@ -8,7 +8,7 @@ module reset_tb;
 
   localparam real T = 20.0;
 
-  real         VDD = 1.8, VSS = 0.0, VDDL = 1.8, IBIAS = 10e-6;
+  real         VDD = 1.8, VSS = 0.0, VDDL = 1.8, IBIAS = 40e-6;
   logic        CLK = 1'bx, RST_N = 1'bx, CE = 1'bx, WE = 1'bx, PD = 1'bx;
   logic [3:0]  A = 'x;
   logic [15:0] D = 'x;

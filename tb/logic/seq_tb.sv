@@ -20,7 +20,7 @@ module seq_tb;
   localparam int  N_WAKE = 3;
 
   // pins
-  real         VDD = 1.8, VSS = 0.0, VDDL = 1.8, IBIAS = 10e-6;
+  real         VDD = 1.8, VSS = 0.0, VDDL = 1.8, IBIAS = 40e-6;
   logic        CLK = 1'b0, RST_N = 1'bx, CE = 1'b0, WE = 1'b0, PD = 1'b0;
   logic [3:0]  A = '0;
   logic [15:0] D = '0;
@@ -241,14 +241,14 @@ module seq_tb;
 
   // BOK: T_BIAS after BIAS_EN with the pin current present
   real t_pin_on = 0.0;
-  always @(IBIAS) if (IBIAS >= 5e-6) t_pin_on = $realtime;
+  always @(IBIAS) if (IBIAS >= 20e-6) t_pin_on = $realtime;
   always @(posedge BOK) if (armed) begin
     checks++;
     if (BIAS_EN !== 1'b1) fail("BOK rose with BIAS_EN low");
     else if ($realtime - bias_rise_t < t_bias - 0.002 || $realtime - t_pin_on < t_bias - 0.002)
       fail($sformatf("BOK rose %0.3f ns after BIAS_EN and %0.3f ns after the pin current",
                      $realtime - bias_rise_t, $realtime - t_pin_on));
-    if (IBIAS < 5e-6) fail("BOK rose without the pin current");
+    if (IBIAS < 20e-6) fail("BOK rose without the pin current");
   end
 
   // Q low with the clock gate closed (power-down)
@@ -467,12 +467,12 @@ module seq_tb;
     checks++;
     if (rdy_rise_t > t || BOK !== 1'b0) fail("RDY or BOK rose with the pin absent");
     // a pin current under half the nominal is absent too
-    IBIAS = 4e-6;
+    IBIAS = 16e-6;
     wait_rise(nrise + 50);
     checks++;
-    if (rdy_rise_t > t || BOK !== 1'b0) fail("RDY or BOK rose with 4 uA at the pin");
+    if (rdy_rise_t > t || BOK !== 1'b0) fail("RDY or BOK rose with 16 uA at the pin");
     // the pin current arrives: BOK T_BIAS later, RDY two rises after the rise that takes it
-    #3.7 IBIAS = 10e-6;
+    #3.7 IBIAS = 40e-6;
     t2 = $realtime;
     while (!(RDY === 1'b1 && rdy_rise_t > t) && nrise < j + 200) @(posedge CLK);
     #(T / 2 + 0.01);
@@ -489,7 +489,7 @@ module seq_tb;
     checks++;
     if (RDY !== 1'b1 || BOK !== 1'b1) fail("pin lost while ready: RDY or BOK fell");
     mode = M_IDLE;
-    IBIAS = 10e-6;
+    IBIAS = 40e-6;
     #(t_bias + 2 * T);
     bias_lost = 0;
     mode = M_TRAFFIC;
@@ -508,7 +508,7 @@ module seq_tb;
     expect_eq("PD in the wake count: BIAS_EN fell", bias_fall_t > t2 ? bias_fall_n : -1, k + 2);
     checks++;
     if (rdy_rise_t > t) fail("RDY rose with the pin absent");
-    IBIAS = 10e-6;
+    IBIAS = 40e-6;
     release_pd(2.0, j, t);
     check_wake("release after the absent pin", j, t, 40);
     n_seq++;

@@ -32,7 +32,7 @@ module read_tb #(
     .T_Q_RISE_NS(T_Q_RISE_NS), .T_Q_FALL_NS(T_Q_FALL_NS), .T_BIAS_NS(T_BIAS_NS)
   ) dut (
     .VDD(VDD), .VSS(0.0), .VDDL(VDD), .CLK(clk), .RST_N(rst_n), .CE(ce), .WE(we), .A(a), .D(d),
-    .Q(q), .PD(pd), .RDY(rdy), .IBIAS(10e-6)
+    .Q(q), .PD(pd), .RDY(rdy), .IBIAS(40e-6)
   );
 
   // clock, reset and PD as the deck's sources give them
