@@ -49,7 +49,7 @@ sky130_fd_sc_hd and simulated as kit cells inside the transistor benches.
 | Q[15:0] | out | changes once per read, t_acc after CLK rise, held until the next read's strobe; low in power-down |
 | PD | in | 1: power-down with data kept; entry and release pass the sequencer's synchroniser; either level at power-on |
 | RDY | out | 1: accesses are accepted; accesses with RDY = 0 are ignored |
-| IBIAS | in | 10 uA sunk from the pin; the pin is opened in power-down |
+| IBIAS | in | 40 uA sunk from the pin; the pin is opened in power-down |
 
 ## Results
 

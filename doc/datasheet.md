@@ -37,7 +37,7 @@ supply moves (section "Cascode VB bias").
 | Q[15:0] | out | changes once per read, t_acc after CLK rise, held until the next read's strobe; low in power-down |
 | PD | in | 1: power-down with data kept; entry and release pass the sequencer's synchroniser; either level at power-on |
 | RDY | out | 1: accesses are accepted; accesses with RDY = 0 are ignored |
-| IBIAS | in | 10 uA sunk from the pin; the pin is opened in power-down |
+| IBIAS | in | 40 uA sunk from the pin; the pin is opened in power-down |
 
 ## Timing
 
@@ -85,7 +85,7 @@ taken at rise k (high) or j (low):
 The logic bench (tb/logic/seq_tb.sv) checks these latencies exactly over 37 sequences: PD
 raised at 17 phases of the cycle (a write in flight at each) and released at as many, pulses
 shorter than the synchroniser at both levels, releases taken during the drain cycle, BOK late,
-absent and under 5 uA, the pin lost while ready, PD in the wake count, the clock parked five
+absent and under 20 uA (half the nominal, the model's threshold), the pin lost while ready, PD in the wake count, the clock parked five
 cycles after PD with the inputs toggling, RST_N at four phases and in the wake count and drain
 cycle, and 150 random PD and RST_N pulses, with an access every cycle and every word read back
 after each wake-up. Always on, it checks that RDY rises only with BOK taken at the last three
@@ -463,7 +463,7 @@ and instantiates the sequencer's RTL. Read access is
 per bit: CLK rise to the read wordline, wordline to the comparator's read-1 decision, decision
 to SE, SE to Q for a rising or falling bit. Q changes once per read and holds until the next
 one; it is low while CKEN is low, and the data-out latch is cleared then. BOK rises T_BIAS_NS
-after BIAS_EN with at least 5 uA at IBIAS, holds itself and falls with BIAS_EN; the wake-up
+after BIAS_EN with at least 20 uA at IBIAS, holds itself and falls with BIAS_EN; the wake-up
 follows from the sequencer's own synchroniser and count. The model is pessimistic where the
 transistors give no defined answer: a read with RDY low and the clock gate open, a read with A,
 CE or WE unknown at the rise, a read without the bias current, or any supply outside 1.62 to
