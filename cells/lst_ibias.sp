@@ -32,11 +32,13 @@ xcap VDD PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 * power-down: pbias to vdd
 xpull_pbias PBIAS BE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* start-up pull-down, proportional to the line's shortfall against 90 % of the pin copy
-* gain 67: up to 0.33 mA while far off, fading to nothing as the line nears the pin, so no overshoot
+* start-up pull-down, proportional to the line's shortfall against 95 % of the pin copy
+* gain 67: up to 0.33 mA while far off, fading to nothing as the line nears the pin
 * sized to the line's load, 90 um2 of gate a column: at gain 40 bok came 50 ns later at ss
+* at 90 % the line was left 9 mV high at sf, 85 C, for the pin's 50 ns tail to close; at 98 %
+* with the 10 uA pin it overshot
 xshort_p SHORT PBIAS DETECT VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xshort_n SHORT REFN VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=1 ad=0.65 as=0.65 pd=5.08 ps=5.08
+xshort_n SHORT REFN VSS VSS sky130_fd_pr__nfet_01v8 w=2.375 l=1 ad=0.69 as=0.69 pd=5.33 ps=5.33
 xshort_diode SHORT SHORT DETECT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshort_mirror PULL_DIODE SHORT DETECT VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpull_diode PULL_DIODE PULL_DIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
