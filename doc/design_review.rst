@@ -523,3 +523,64 @@ attempt (Design failures, "VB start-up past 200 ns at sf_1v62_85").
      - a section here and updated rows, if the change is kept
      - reading: the change is withdrawn; R8's row and the comments describe the design in the
        tree
+
+Review of the bias distribution change (B1 to B5)
+-------------------------------------------------
+
+The PBIAS line carries the gates of M5, M6 and both MS devices in sixteen columns, the dummy
+column and the replica, about 9.4 pF with the drawn wiring. It settled through the 10 uA pin
+diode M0 and the pin isolation, about 9.4 pF times (13 + 3) kohm, a 150 ns tail at sf_1v62_85
+(finding E2). The change scales the pin current and M0 together by four: IBIAS is 40 uA, M0 is
+four repeated instances of the earlier W 10 L 1 diode and its switch four of the earlier
+W 4 L 0.25, so PBIAS and every column current are those of the earlier design, and the tail
+becomes about 9.4 pF times (3.3 + 3) kohm. Distributing currents to a local pfet diode in each
+column was not chosen: each column's current would pass two mirrors, adding their mismatch to
+the read-1 margin's spread (sigma/mean 0.157 at ss_1v62_m40, 85 C, against 0.2), and the 14 um
+strip would need redrawing. In a block deck of lst_ibias, the replica and seventeen lst_vbias and
+lst_fvfcc loads with the bench's pin mirror (scratch deck, not committed; ripple from power-on,
+VB taken over 300 to 500 ns, no reads), VB moved 2.6 mV pk-pk at tt_1v80_27 and 3.5 mV at
+ss_1v62_m40 with the 40 uA pin, against 5.6 and 6.9 mV with the 10 uA pin.
+
+One reviewer with no part in the change read the proposal, the specification, the plan, its
+review, the cells, the bench drivers and the earlier attempts' failure note, by reading only
+(and three waveforms of the scratch block deck, printed with awk), before the change was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covering run
+   * - B1 the pin-settled wait was timed by the copy's extra current while the 10 uA pin rose
+       slowly; with the faster 40 uA pin the pull-down starts 9.7 ns later and BOK 11.4 ns later
+       at sf_1v62_85, so the wake-up can lose a clock cycle (ss_1v62_m40 at 185.4 ns today would
+       pass 200)
+     - high
+     - the wait's discharge device widened from W 0.42 to W 1, so the wait is about 10 ns; the
+       pull-down aims at 95 % of the pin copy in place of 90 %
+     - wake bench (`signoff sim signoff/least.toml wake --corner C -j 1`, extracted column):
+       see the E2 row for the figures at every corner
+   * - B2 the model, the logic benches and the documents still assume 10 uA; a user supplying
+       10 uA would get I_B of about 3.75 uA while BOK still rises
+     - medium
+     - the pin tables say 40 uA; the model's pin threshold is 20 uA (half the nominal) and the
+       logic benches drive 40 uA and test 16 uA as too low
+     - `make logic` (failures 0, reset_unknowns 0) and `make model` (PASS) on commit 3aa55b2
+   * - B3 a single W 40 M0 and W 16 switch shift PBIAS by 2.8 mV and every I_B by about 3 %
+       against the W 10 device at sf_1v62_85
+     - low
+     - M0 and its switch as four repeated instances of the earlier devices
+     - block deck at sf_1v62_85: PBIAS 0.4687 V and VB 1.1034 V after 1 us, as with the 10 uA
+       design (0.4687 V, 1.1035 V)
+   * - B4 a wider isolation (1.5 kohm) gives back the ripple gain for little start-up gain
+     - low
+     - the isolation is kept at about 3 kohm
+     - psr bench at tt and ss: see the E3 row
+   * - B5 the working tree held the change before the review, with the switch's junction
+       values of the narrower device and stale comments
+     - low
+     - junction values and comments restated (four repeated instances, so the junction values
+       are the earlier ones)
+     - reading of cells/lst_ibias.sp
