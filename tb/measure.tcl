@@ -328,28 +328,155 @@ proc measure::valid_after {wave rise limit {bits 16}} {
     return $valid
 }
 
-# settling of a bias node after release, sampled at the given instants (the start of each access,
-# where reads have not yet moved it): its awake value is the mean of the last count samples; the
-# figure is the first instant after release from which every sample is within tolerance of it;
-# empty when the node was not below half its awake value at release, or never settles
-proc measure::settle {times values release instants tolerance count} {
-    set samples {}
-    foreach t $instants {
-        if {$t > $release} { lappend samples [list $t [wave::at $times $values $t]] }
-    }
-    if {[llength $samples] <= $count} { error "[llength $samples] samples after release, too few for an awake value" }
+# mean of the quiet levels (each {time value}) from from to to; two at least
+proc measure::level_mean {levels from to} {
     set sum 0.0
-    foreach sample [lrange $samples end-[expr {$count - 1}] end] { set sum [expr {$sum + [lindex $sample 1]}] }
-    set awake [expr {$sum / $count}]
-    if {[wave::at $times $values $release] >= $awake / 2} { return [list "" $awake] }
-    set settled ""
-    foreach sample [lreverse $samples] {
-        lassign $sample t v
-        if {abs($v - $awake) > $tolerance} break
-        set settled $t
+    set count 0
+    foreach level $levels {
+        lassign $level t v
+        if {$t >= $from && $t < $to} {
+            set sum [expr {$sum + $v}]
+            incr count
+        }
     }
-    if {$settled eq ""} { return [list "" $awake] }
-    return [list [expr {$settled - $release}] $awake]
+    if {$count < 2} {
+        error "$count quiet levels from [format %.2f [expr {$from * 1e9}]] to [format %.2f [expr {$to * 1e9}]] ns, too few for a mean"
+    }
+    return [list [expr {$sum / $count}] $count]
+}
+
+# scatter of the quiet levels from from to to about their straight line
+proc measure::level_scatter {levels from to} {
+    set points {}
+    foreach level $levels {
+        lassign $level t v
+        if {$t >= $from && $t < $to} { lappend points $t $v }
+    }
+    set n [expr {[llength $points] / 2}]
+    if {$n < 4} { return 0.0 }
+    set st 0.0
+    set sv 0.0
+    foreach {t v} $points { set st [expr {$st + $t}] ; set sv [expr {$sv + $v}] }
+    set mt [expr {$st / $n}]
+    set mv [expr {$sv / $n}]
+    set stt 0.0
+    set stv 0.0
+    foreach {t v} $points {
+        set stt [expr {$stt + ($t - $mt) ** 2}]
+        set stv [expr {$stv + ($t - $mt) * ($v - $mv)}]
+    }
+    set slope [expr {$stv / $stt}]
+    set residue 0.0
+    foreach {t v} $points { set residue [expr {$residue + ($v - $mv - $slope * ($t - $mt)) ** 2}] }
+    return [expr {sqrt($residue / ($n - 2))}]
+}
+
+# the final value of a node after release and its tail, from quiet levels: the mean level of
+# each quiet span (a stretch where no read acts) at the span's middle. The run after release
+# is cut into quarters; the last quarter gives the final value, and the drift is the move from
+# its first half to its second. The tail's time constant comes from the means of the last three
+# quarters (a geometric decay of their steps), when the first step exceeds both the drift limit
+# and twice the levels' scatter; a second step lost in the scatter counts as twice the scatter.
+# Empty tau: no tail seen.
+proc measure::tail {times values release level_spans drift_limit} {
+    set levels {}
+    foreach span $level_spans {
+        lassign $span from to
+        if {$from < $release} continue
+        lappend levels [list [expr {($from + $to) / 2}] [wave::average $times $values $from $to]]
+    }
+    set end [lindex $level_spans end 1]
+    set quarter [expr {($end - $release) / 4}]
+    for {set k 1} {$k <= 3} {incr k} {
+        lassign [measure::level_mean $levels [expr {$end - (4 - $k) * $quarter}] [expr {$end - (3 - $k) * $quarter}]] mean($k) count($k)
+    }
+    lassign [measure::level_mean $levels [expr {$end - $quarter}] [expr {$end - $quarter / 2}]] early
+    lassign [measure::level_mean $levels [expr {$end - $quarter / 2}] $end] late
+    set scatter [measure::level_scatter $levels [expr {$end - $quarter}] $end]
+    set step1 [expr {$mean(2) - $mean(1)}]
+    set step2 [expr {$mean(3) - $mean(2)}]
+    set noise1 [expr {2 * $scatter * sqrt(1.0 / $count(1) + 1.0 / $count(2))}]
+    set noise2 [expr {2 * $scatter * sqrt(1.0 / $count(2) + 1.0 / $count(3))}]
+    set tau ""
+    if {abs($step1) > max($noise1, $drift_limit)} {
+        set ratio [expr {$step2 / $step1}]
+        if {$ratio <= 0 || abs($step2) <= $noise2} { set ratio [expr {$noise2 / abs($step1)}] }
+        if {$ratio >= 1} {
+            set tau Inf
+        } elseif {$ratio > 0} {
+            set tau [expr {$quarter / log(1 / $ratio)}]
+        } else {
+            set tau 0.0
+        }
+    }
+    return [dict create final $mean(3) drift [expr {$late - $early}] tau $tau scatter $scatter \
+                quarter $quarter end $end]
+}
+
+# settling of a bias node after release, from its power-down state to within tolerance of its
+# final value (measure::tail), judged on every waveform point of the quiet spans: the first
+# instant from which every such point is within tolerance, interpolated between two points of
+# one span. No figure (an empty settle, with the reason) while the last quarter drifts by more
+# than drift_limit, when the run after release is shorter than five tail time constants, when
+# the node was not below half its final value at release, or when it never settles.
+proc measure::settle {times values release spans level_spans tolerance drift_limit} {
+    set result [measure::tail $times $values $release $level_spans $drift_limit]
+    dict set result settle ""
+    dict set result reason ""
+    set final [dict get $result final]
+    set drift [dict get $result drift]
+    set tau [dict get $result tau]
+    set length [expr {[dict get $result end] - $release}]
+    set reasons {}
+    if {abs($drift) > $drift_limit} {
+        lappend reasons [format "the node still drifts %.3f mV over the last %.1f ns (limit %.3f mV)" \
+            [expr {$drift * 1e3}] [expr {[dict get $result quarter] * 1e9}] [expr {$drift_limit * 1e3}]]
+    }
+    if {$tau ne "" && 5 * $tau > $length} {
+        lappend reasons [format "the run lasts %.1f ns after release, under five tail time constants (tail %s)" \
+            [expr {$length * 1e9}] [expr {$tau eq "Inf" ? "not decaying" : [format "%.1f ns" [expr {$tau * 1e9}]]}]]
+    }
+    if {[wave::at $times $values $release] >= $final / 2} {
+        lappend reasons "the node was not below half its final value at release"
+    }
+    if {[llength $reasons] > 0} {
+        dict set result reason [join $reasons "; "]
+        return $result
+    }
+
+    # quiet points in time order, each with its span
+    set points {}
+    set index 0
+    foreach span $spans {
+        lassign $span from to
+        set from [expr {max($from, $release)}]
+        if {$to <= $from} { incr index ; continue }
+        lappend points [list $from [wave::at $times $values $from] $index]
+        foreach t $times v $values {
+            if {$t > $from && $t < $to} { lappend points [list $t $v $index] }
+        }
+        lappend points [list $to [wave::at $times $values $to] $index]
+        incr index
+    }
+    if {[llength $points] == 0} { error "no quiet point after release" }
+    set last_out ""
+    for {set i [expr {[llength $points] - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $points $i 1] - $final) > $tolerance} { set last_out $i ; break }
+    }
+    if {$last_out eq ""} { error "the node is within tolerance of its final value from release on" }
+    if {$last_out == [llength $points] - 1} {
+        dict set result reason "the node is not within tolerance at the run's end"
+        return $result
+    }
+    lassign [lindex $points $last_out] t0 v0 span0
+    lassign [lindex $points $last_out+1] t1 v1 span1
+    set settled $t1
+    if {$span0 == $span1 && $v1 != $v0} {
+        set edge [expr {$v0 > $final ? $final + $tolerance : $final - $tolerance}]
+        set settled [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+    }
+    dict set result settle [expr {$settled - $release}]
+    return $result
 }
 
 # every access of the expectation as the macro met it: RDY and the clock gate CKEN at its CLK
@@ -789,6 +916,35 @@ proc measure::column {wave} {
     return [dict create read1 [expr {max($idle, $again)}] idle $idle again $again release $release read0_high $zero_high]
 }
 
+# whole ripple periods between from and to, bounded by the supply's rises through the middle of
+# its swing there; a swing under least is no ripple. Each period must lie within 1 % of their
+# median, and the periods must hold at least one of the instants (read rises)
+proc measure::ripple_window {times supply from to instants least} {
+    set high [wave::extreme $times $supply $from $to max]
+    set low [wave::extreme $times $supply $from $to min]
+    if {$high - $low < $least} {
+        error "the supply swings [format %.1f [expr {($high - $low) * 1e3}]] mV from [format %.2f [expr {$from * 1e9}]] to [format %.2f [expr {$to * 1e9}]] ns: no ripple period there"
+    }
+    set edges [measure::crossings $times $supply [expr {($high + $low) / 2}] rise $from $to]
+    if {[llength $edges] < 2} {
+        error "[llength $edges] supply rise from [format %.2f [expr {$from * 1e9}]] to [format %.2f [expr {$to * 1e9}]] ns: no whole ripple period there"
+    }
+    set gaps {}
+    foreach previous [lrange $edges 0 end-1] next [lrange $edges 1 end] { lappend gaps [expr {$next - $previous}] }
+    set period [lindex [lsort -real $gaps] [expr {[llength $gaps] / 2}]]
+    foreach previous [lrange $edges 0 end-1] next [lrange $edges 1 end] {
+        if {abs($next - $previous - $period) > 0.01 * $period} {
+            error "supply rises at [format %.2f [expr {$previous * 1e9}]] and [format %.2f [expr {$next * 1e9}]] ns, not one period of [format %.2f [expr {$period * 1e9}]] ns apart"
+        }
+    }
+    set first [lindex $edges 0]
+    set last [lindex $edges end]
+    set count 0
+    foreach t $instants { if {$t >= $first && $t < $last} { incr count } }
+    if {$count == 0} { error "no read rise in the ripple periods from [format %.2f [expr {$first * 1e9}]] to [format %.2f [expr {$last * 1e9}]] ns" }
+    return [list $first $last [expr {[llength $edges] - 1}] $count]
+}
+
 # the figures that a bench printed in a log, one "name = value" line each
 proc measure::printed {log} {
     if {![file readable $log]} { error "no log $log" }
@@ -845,11 +1001,7 @@ proc bench::psr {folder} {
         set wave($run) [wave::load [file join $folder psr_$run.dat]]
         set reads($run) [measure::reads $wave($run) $expectation]
     }
-    set times [wave::column $wave(ripple) time]
-    set vb [wave::column $wave(ripple) v(xmacro.xcol0.vb)]
-    set vb_pp [expr {[wave::extreme $times $vb 265e-9 435e-9 max] - [wave::extreme $times $vb 265e-9 435e-9 min]}]
     puts "bit_errors = [dict get $reads(ripple) bit_errors]"
-    puts "vb_pp_mv = [expr {$vb_pp * 1e3}]"
     set rippled [dict get $reads(ripple) access]
     set quiet [dict get $reads(quiet) access]
     if {[dict get $reads(ripple) edges_missing] == 0 && [dict get $reads(quiet) edges_missing] == 0
@@ -858,6 +1010,32 @@ proc bench::psr {folder} {
         puts "t_quiet_ns = [expr {$quiet * 1e9}]"
         puts "access_slowdown_pct = [expr {($rippled / $quiet - 1) * 100}]"
     }
+
+    # VB over whole ripple periods holding the reads, from the row limit of bias start-up on
+    lassign $expectation timing accesses
+    set period [dict get $timing period]
+    set rises {}
+    foreach access $accesses {
+        lassign $access op cycle
+        if {$op eq "R"} { lappend rises [expr {[dict get $timing first_rise] + $cycle * $period}] }
+    }
+    set times [wave::column $wave(ripple) time]
+    set half [measure::half $wave(ripple)]
+    set release [wave::cross $times [wave::column $wave(ripple) v(pd)] $half fall 40e-9 60e-9]
+    if {$release eq ""} { error "no PD release near 51 ns" }
+    set end [expr {min([lindex $rises end] + $period, [lindex $times end])}]
+    lassign [measure::ripple_window $times [wave::column $wave(ripple) v(vdd)] \
+                 [expr {$release + 200e-9}] $end $rises 0.02] from to periods inside
+    foreach run {ripple quiet} {
+        set t [wave::column $wave($run) time]
+        set vb [wave::column $wave($run) v(xmacro.xcol0.vb)]
+        set pp($run) [expr {[wave::extreme $t $vb $from $to max] - [wave::extreme $t $vb $from $to min]}]
+    }
+    puts "vb_pp_mv = [expr {$pp(ripple) * 1e3}]"
+    puts "vb_quiet_pp_mv = [expr {$pp(quiet) * 1e3}]"
+    puts "vb_window_from_ns = [expr {$from * 1e9}]"
+    puts "vb_window_to_ns = [expr {$to * 1e9}]"
+    puts "VB taken over $periods whole ripple periods holding $inside read rises, PD released at [format %.2f [expr {$release * 1e9}]] ns"
 }
 
 proc bench::park {folder} {
@@ -1007,16 +1185,40 @@ proc bench::wake {folder} {
     set wake [measure::wake $wave $expectation $release 10e-9]
     puts "wrong_reads = [dict get $wake wrong]"
     if {[dict get $wake time] ne ""} { puts "t_wake_ns = [expr {[dict get $wake time] * 1e9}]" }
-    # VB of column 0, which holds 0 in every word, just ahead of each CLK rise; read by read VB
-    # still moves by about 5 mV, so a continuous figure would only show the reads
-    lassign $expectation timing
-    set instants {}
-    for {set cycle 2} {$cycle < 24} {incr cycle} {
-        lappend instants [expr {[dict get $timing first_rise] + $cycle * [dict get $timing period] - 0.05e-9}]
+    # VB of column 0, which holds 0 in every word: every point from release to the first read
+    # accepted, then the last 2 ns of each cycle, where a read's kick on VB has died away
+    lassign $expectation timing accesses
+    set period [dict get $timing period]
+    set first_rise [dict get $timing first_rise]
+    set quiet 2e-9
+    set end [lindex $times end]
+    set ready [wave::column $wave v(rdy)]
+    set first_read ""
+    foreach access $accesses {
+        lassign $access op cycle
+        set rise [expr {$first_rise + $cycle * $period}]
+        if {$op eq "R" && [wave::at $times $ready $rise] > $half} { set first_read $rise ; break }
     }
-    lassign [measure::settle $times [wave::column $wave v(xmacro.xcol0.vb)] $release $instants 5e-3 3] settle awake
-    puts "vb_awake_v = $awake"
-    if {$settle ne ""} { puts "t_vb_settle_ns = [expr {$settle * 1e9}]" }
+    if {$first_read eq ""} { error "no read accepted with RDY high" }
+    set spans [list [list $release $first_read]]
+    set levels {}
+    for {set cycle 0} {$first_rise + $cycle * $period <= $end + 1e-12} {incr cycle} {
+        set rise [expr {min($first_rise + $cycle * $period, $end)}]
+        if {$rise - $quiet < $release} continue
+        lappend levels [list [expr {$rise - $quiet}] $rise]
+        if {$rise > $first_read} { lappend spans [list [expr {$rise - $quiet}] $rise] }
+    }
+    set vb [measure::settle $times [wave::column $wave v(xmacro.xcol0.vb)] $release $spans $levels 5e-3 0.2e-3]
+    puts "vb_final_v = [dict get $vb final]"
+    puts "vb_drift_mv = [expr {[dict get $vb drift] * 1e3}]"
+    if {[string is double -strict [dict get $vb tau]] && [dict get $vb tau] ne "Inf"} {
+        puts "vb_tail_ns = [expr {[dict get $vb tau] * 1e9}]"
+    }
+    if {[dict get $vb settle] ne ""} {
+        puts "t_vb_settle_ns = [expr {[dict get $vb settle] * 1e9}]"
+    } else {
+        puts "no t_vb_settle_ns: [dict get $vb reason]"
+    }
     set refused [measure::refused [measure::accesses $wave $expectation 10e-9] 16]
     if {[dict get $refused open_cycles] == 0} { error "no refused access with the clock gate open" }
     measure::print_refused $refused

@@ -115,15 +115,22 @@ plot '$file' using (\$1*1e9):'$rbl' with lines lw 1.5 lc rgb '#d62728'\nunset mu
         set ripple [data $first psr psr_ripple.dat]
         set quiet [data $first psr psr_quiet.dat]
         set figures [measure::printed [data $first psr post.log]]
-        set words [format "VB %.2f mV peak-to-peak from 265 ns" [dict get $figures vb_pp_mv]]
+        foreach name {vb_pp_mv vb_window_from_ns vb_window_to_ns} {
+            if {![dict exists $figures $name]} { error "the psr bench printed no $name" }
+        }
+        set from [dict get $figures vb_window_from_ns]
+        set to [dict get $figures vb_window_to_ns]
+        set words [format "VB %.2f mV peak-to-peak over the ripple periods from %.1f to %.1f ns" [dict get $figures vb_pp_mv] $from $to]
         if {[dict exists $figures access_slowdown_pct]} {
             append words [format "; access %.2f %% slower than on the quiet supply" [dict get $figures access_slowdown_pct]]
         }
-        set title [caption "Supply ripple 100 mV at 100 MHz from 240 ns: VDD and VB of column 0, $corner" \
+        set marks ""
+        foreach at [list $from $to] { append marks "set arrow from $at, graph 0 to $at, graph 1 nohead dt 2 lc rgb 'gray40'\n" }
+        set title [caption "Supply ripple 100 mV at 100 MHz from power-on, PD released at 51 ns: VDD and VB of column 0, $corner" \
             "signoff sim signoff/least.toml psr --corner $corner" $commit]
-        gnuplot $out "set multiplot layout 2,1 title \"$title\"\nset xrange \[230:435\]\nset lmargin 10\nset offsets 0,0,graph 0.08,graph 0.08
+        gnuplot $out "set multiplot layout 2,1 title \"$title\"\nset xrange \[240:435\]\nset lmargin 10\nset offsets 0,0,graph 0.08,graph 0.08
 set ylabel 'VDD (V)'\nset format x ''\nplot '$ripple' using (\$1*1e9):'v(vdd)' with lines lc 1
-set ylabel 'VB (V)'\nset format x '%g'\nset xlabel 'time (ns) ($words)'\nset key top left horizontal\nset offsets 0,0,graph 0.3,graph 0.05
+set ylabel 'VB (V)'\nset format x '%g'\nset xlabel 'time (ns) ($words)'\nset key top left horizontal\nset offsets 0,0,graph 0.3,graph 0.05\n$marks
 plot '$ripple' using (\$1*1e9):'v(xmacro.xcol0.vb)' with lines lc 7 title 'under ripple', '$quiet' using (\$1*1e9):'v(xmacro.xcol0.vb)' with lines lc 2 title 'quiet supply at the ripple''s mean'
 unset multiplot"
     }

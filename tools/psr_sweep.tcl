@@ -40,6 +40,15 @@ proc parameters {deck} {
     return $values
 }
 
+# the reason that the bench's measurement stopped with, from its log
+proc stopped {log} {
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^measure psr: (.*)$} $text -> reason]} { return $reason }
+    return "see $log"
+}
+
 proc lost_edges {folder} {
     set expectation [measure::expected tb/stim/psr.exp]
     set lost {}
@@ -68,9 +77,14 @@ foreach top $argv {
             continue
         }
         set errors [dict get $f bit_errors]
-        set vb [format %.2f [dict get $f vb_pp_mv]]
         if {$errors > 0} { lappend misses "$errors bit errors" }
-        if {$vb > $vb_limit_mv} { lappend misses "VB over 10 mV" }
+        if {[dict exists $f vb_pp_mv]} {
+            set vb [format %.2f [dict get $f vb_pp_mv]]
+            if {$vb > $vb_limit_mv} { lappend misses "VB over 10 mV" }
+        } else {
+            set vb "none: [stopped [file join $folder post.log]]"
+            lappend misses "no VB figure"
+        }
         if {[dict exists $f access_slowdown_pct]} {
             set slowdown [format %.2f [dict get $f access_slowdown_pct]]
             set t_ripple [format %.3f [dict get $f t_ripple_ns]]

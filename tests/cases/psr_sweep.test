@@ -1,8 +1,8 @@
 # the psr bench's ripple parameters and the sweep's table (tools/psr_sweep.tcl)
 
-# ngspice evaluates the deck's ripple source beside the source as it stood before the parameters
-# (pulse({vdd} {vdd+0.1} 240.3n 0.2n 0.2n 4.8n 10n), the specification's 100 mV at 100 MHz with
-# 200 ps edges); each value and the quiet run's level must be the same to the last bit
+# ngspice evaluates the deck's ripple source beside the specification's ripple typed out
+# (pulse({vdd} {vdd+0.1} 0.3n 0.2n 0.2n 4.8n 10n), 100 mV at 100 MHz with 200 ps edges from
+# power-on); each value and the quiet run's level must be the same to the last bit
 proc psr_source_difference {vdd overrides} {
     set channel [open tb/psr.sp r]
     set deck [read $channel]
@@ -13,7 +13,7 @@ proc psr_source_difference {vdd overrides} {
     file mkdir $folder
     set out [open [file join $folder source.sp] w]
     puts $out "psr ripple source against the literal one"
-    puts $out "vliteral literal 0 pulse({vdd} {vdd+0.1} 240.3n 0.2n 0.2n 4.8n 10n)"
+    puts $out "vliteral literal 0 pulse({vdd} {vdd+0.1} 0.3n 0.2n 0.2n 4.8n 10n)"
     puts $out [join $lines \n]
     puts $out "rliteral literal 0 1k\nrsource vdd_source 0 1k"
     puts $out ".control\nop\nlet d = @vliteral\[pulse\] - @vsupply\[pulse\]\nlet q = ($vdd + 0.05) - ($vdd + ripple_amp / 2)"
@@ -77,4 +77,15 @@ case psr_sweep_no_runs_fails {
     set top [file join $::scratch psr_sweep_empty]
     file mkdir $top
     fails { exec tclsh tools/psr_sweep.tcl $top } {*no run of the psr bench*}
+}
+
+case psr_sweep_row_without_vb {
+    # a 1 MHz point: the reads and access are measured, VB's window is refused with its reason
+    set top [file join $::scratch psr_sweep_novb]
+    file delete -force $top
+    sweep_run $top ss_1v62_m40_ripple_amp_0.1_ripple_period_1e-06 0.1 1e-06 \
+        "bit_errors = 0\nt_ripple_ns = 6.2\nt_quiet_ns = 6.5\naccess_slowdown_pct = -4.6\nmeasure psr: the supply swings 1.2 mV from 251.08 to 435.00 ns: no ripple period there"
+    set rows [lrange [split [string trim [exec tclsh tools/psr_sweep.tcl $top]] \n] 2 end]
+    same [llength $rows] 1
+    same [lindex $rows 0] "| ss_1v62_m40 | 1 | 100 | 0 | none: the supply swings 1.2 mV from 251.08 to 435.00 ns: no ripple period there | -4.60 | 6.200 | 6.500 | misses: no VB figure |"
 }
