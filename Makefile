@@ -115,7 +115,9 @@ datasheet: gnuplot layout column-png
 # 100 mV and 100 and 500 MHz at 200 mV, at tt_1v80_27 and ss_1v62_m40 (12 runs of the psr bench,
 # each a rippled and a quiet transient), with the deck's ripple parameters; the table for the
 # datasheet is build/psr-sweep/table.md. A point outside the limits makes signoff exit non-zero;
-# the table records it.
+# the table records it. VB is taken over whole ripple periods from 200 ns after the PD release to
+# the end of the reads, so at 1 MHz there is none: the bench stops with that reason, which the
+# table gives in place of VB's figure.
 SWEEP         := build/psr-sweep
 SWEEP_CORNERS := tt_1v80_27,ss_1v62_m40
 psr-sweep: layout
