@@ -120,9 +120,9 @@ plot '$file' using (\$1*1e9):'$rbl' with lines lw 1.5 lc rgb '#d62728'\nunset mu
         }
         set from [dict get $figures vb_window_from_ns]
         set to [dict get $figures vb_window_to_ns]
-        set words [format "VB %.2f mV peak-to-peak over the ripple periods from %.1f to %.1f ns" [dict get $figures vb_pp_mv] $from $to]
+        set words [format "VB %.2f mV pk-pk from %.1f to %.1f ns" [dict get $figures vb_pp_mv] $from $to]
         if {[dict exists $figures access_slowdown_pct]} {
-            append words [format "; access %.2f %% slower than on the quiet supply" [dict get $figures access_slowdown_pct]]
+            append words [format "; access %.2f %% slower than quiet" [dict get $figures access_slowdown_pct]]
         }
         set marks ""
         foreach at [list $from $to] { append marks "set arrow from $at, graph 0 to $at, graph 1 nohead dt 2 lc rgb 'gray40'\n" }
