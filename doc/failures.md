@@ -483,6 +483,24 @@ A review by reading of the line-driver versions (findings A18 to A23 in the revi
 to the same points from the other side (the filter's charge at start, the copies' drain-voltage
 error, the onset under ripple).
 
+A later review of the built macro (findings E1 to E3) showed both halves of this entry wrong.
+The wake bench took VB's final value at 430 to 470 ns while VB was still rising, so against its
+flat final value the row was about 260 ns at sf and about 220 ns at tt, not 218.9 and 198.9 ns
+(Design failures, "VB start-up judged against a final value still rising"). And the attempts
+above seemed to cost ripple because the psr bench's window held the wake tail and a 50 mV
+supply step (Design failures, "Ripple bench measured the wake tail and a supply step"). The
+line's tail is C_line (1/gm0 + R_iso), about 9.4 pF times (13 + 3) kohm at sf. Fix: the pin
+current and M0 scaled together by four (IBIAS 40 uA, M0 four repeated instances of the W 10
+diode), so PBIAS and every column current stay as they were and the tail falls to about 50 ns;
+the pin-settled wait shortened to the faster pin; the pull-down aimed at 95 % of the pin copy.
+Wake bench on the extracted column with the flat-final-value measurement (`signoff sim
+signoff/least.toml wake --corner C -j 1`, post-processed by the measurement of commit 3965c45):
+bias start-up 129.9 ns at sf_1v62_85, 107.5 ns at tt_1v80_27 and 92.5 ns at ff_1v98_85, tail
+55, 53 and 70 ns, the last quarter drifting under 0.01 mV, wake 165.0, 164.3 and 164.3 ns (cells
+of commit 380724b); with the pull-down still at 90 % (commit 3aa55b2) 152.7 ns at sf, 133.0 ns
+at ss_1v62_m40 and 124.7 ns at fs_1v62_m40, wake 165.4 ns at ss and 165.5 ns at fs (185.5 ns
+before). The whole run's figures are in the README.
+
 ## Logic bench: unknowns counted on known outputs
 The first run of the logic bench (tb/logic/seq_tb.sv) counted 3588 failures, most of them
 unknown sequencer outputs while every value it printed was 0 or 1. Icarus Verilog 13's $isunknown returns 1 for a
@@ -601,3 +619,32 @@ margin --corner ss_1v62_m40 --samples 40 --at temp=85` gave a read-1 sigma/mean 
 replica_ratio now fails margin1_hot_sigma_over_mean (the read-1 margin row at 85 C). The whole
 run on a clean clone of commit abb5fd0 (`.ci/run`) caught all three faults in 343 s, each rerun
 at -j 1 as its run.log.cmd shows, with the same two figures, and took 95.2 minutes in all.
+
+## VB start-up judged against a final value still rising
+The wake bench took VB's awake value as the mean of its samples at 430 to 470 ns, while VB
+still rose to the end of the 650 ns run. At sf_1v62_85 (`signoff sim signoff/least.toml wake
+--corner sf_1v62_85 -j 1`, commit 58a2d25) it printed t_vb_settle_ns = 218.9 ns against
+1.0996 V, while VB read 1.1011 V at 650 ns. The bias line's tail had a time constant of about
+145 ns, so the run held only four of them after release, and its last 150 ns still rose by
+0.49 mV. Fix: the final value is the mean of VB's level in the last 2 ns of each cycle over the
+last quarter of the run after release. The bench prints no settling figure while that quarter
+drifts by more than 0.2 mV, or while the run is shorter than five time constants of the tail
+estimated from the last three quarters. It judges every point before the first accepted read
+and each cycle's last 2 ns, so the figure is resolved within a cycle. On the same waveform it
+then printed no figure (drift 0.489 mV, tail 144.6 ns; commit bc2b1a2); against the final value
+extrapolated from that tail, VB was within 5 mV about 260 ns after release. The bias line was
+then shortened (Design failures, "VB start-up past 200 ns at sf_1v62_85").
+
+## Ripple bench measured the wake tail and a supply step
+The psr bench started its ripple 189 ns after the PD release and ran it from vdd to vdd + 0.1 V,
+so the supply's mean stepped by 50 mV inside VB's window (265 to 435 ns), which also held the
+end of the bias start-up. Fix: the ripple runs from power-on, so the bias wakes under it, and
+VB's peak-to-peak is taken over whole ripple periods from 200 ns after release to the end of
+the reads; the quiet run prints VB's movement over the same window (vb_quiet_pp_mv). With the
+10 uA bias (`signoff sim signoff/least.toml psr --corner ss_1v62_m40 -j 1`, commit 6b4cde5,
+extracted column) VB moved 13.81 mV from 260.4 to 430.4 ns against 10 mV, each period alone
+6.0 to 7.2 mV: VB's mean still rose 6.1 mV over the window (2.7 mV on the quiet supply), the
+bias line still settling 200 ns after release. At tt_1v80_27 the same bench gave 9.99 mV. The
+shortened bias line (40 uA pin) is the fix of the circuit. The sweep's 1 MHz point has no whole
+period in the run after the bias has settled, so it gives no VB figure, and the sweep's table
+says so.
