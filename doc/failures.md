@@ -497,8 +497,8 @@ Wake bench on the extracted column with the flat-final-value measurement (`signo
 signoff/least.toml wake --corner C -j 1`, post-processed by the measurement of commit 3965c45):
 bias start-up 107.5 ns at tt_1v80_27, 127.2 ns at ss_1v62_m40, 92.5 ns at ff_1v98_85, 129.9 ns
 at sf_1v62_85 and 118.3 ns at fs_1v62_m40, tail 44 to 70 ns, the last quarter drifting under
-0.01 mV, wake 164.3 to 165.5 ns (185.5 ns at fs before; cells of commit 380724b, the ss and fs
-runs on commit 9b93d06's merge with the measurement); with the pull-down still at 90 % (commit
+0.01 mV, wake 164.3 to 165.5 ns (185.5 ns at fs before; cells of commit 380724b, unchanged up to the
+merge 3965c45 on which ss and fs ran); with the pull-down still at 90 % (commit
 3aa55b2) sf gave 152.7 ns. The psr bench with ripple from power-on (commit 3965c45): VB 8.43 mV
 pk-pk at tt and 8.92 mV at ss against 10, each ripple period 6.8 to 8.5 mV with its read at ss,
 met but short of the plan's 5 mV design figure. The whole run's figures are in the README.
