@@ -47,8 +47,12 @@ xbias pbias be be_n vb a y vdd 0 lst_vbias
 xcomparator rbl vb a feedback y pbias be be_n out vdd 0 lst_fvfcc
 xsw_ref sr be_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xref rbl refp sr vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* estimated wire: 16 cells at 3 um pitch, 0.15 fF/um
-cwire_rbl rbl 0 7.2f
+* wiring of the drawn column, each net's total from its extraction (signoff extract
+* signoff/column.toml lst_column), lumped to ground
+cwire_rbl rbl 0 56.3f
+cwire_a a 0 23.4f
+cwire_y y 0 17.0f
+cwire_vb vb 0 52.1f
 * next stage: latch input and strobe gate
 cout out 0 5f
 
