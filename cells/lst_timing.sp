@@ -27,8 +27,9 @@ xrow11 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
 xrow12 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
 xrow13 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
 xrow14 dwl VDD VSS VDD VSS VDD VSS lst_bitcell
-* estimated wire: 16 segments of 5 um
-cwire_dwl dwl VSS 12f
+* wire: 15 segments as a data row's, each the drawn column's extracted read wordline (2.72 fF);
+* the 16th is the dummy column's own
+cwire_dwl dwl VSS 40.8f
 
 * dummy column: the data column itself, drawn and extracted with the data columns, so that
 * its bitline, comparator nodes A and Y and its wiring are theirs and the strobe tracks them.
@@ -56,7 +57,7 @@ xse_nr se_n RCLK se_s VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 
 xse_nd se_s d3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xse_pr se_n RCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xse_pd se_n d3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* 16 data-out strobe inputs and 80 um of line, about 55 fF
+* 16 data-out strobe inputs and 224 um of line, about 77 fF
 xse_p SE se_n VDD VDD sky130_fd_pr__pfet_01v8 w=6.3 l=0.2 ad=1.83 as=1.83 pd=13.18 ps=13.18
 xse_n SE se_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 

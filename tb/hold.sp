@@ -50,10 +50,11 @@ xctrl clk cken en ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d1
 crclk rclk 0 49f
 cwclk wclk 0 49f
 cwlclk wlclk 0 20f
-* estimated: 16 write-driver enables (1.5 fF) and 80 um of line
-cwde wde 0 36f
-* estimated: 16 precharges (3 pfet gates, 3.5 fF) and 80 um of line
-cpch pch_n 0 68f
+* estimated: 16 write-driver enables (1.5 fF) and 224 um of line (34 fF)
+cwde wde 0 58f
+* 16 drawn columns' precharge gates and wiring (3.3 fF each, tb/blocks/line_loads.sp) and
+* 224 um of line (34 fF)
+cpch pch_n 0 87f
 * estimated: predecoder inputs on each address, a write driver's data input on each data bit
 cal0 al0 0 4f
 cal1 al1 0 4f

@@ -3,7 +3,7 @@ sense strobe under mismatch: four columns reading 1 and the dummy column that fi
 
 * a copy of the macro's read path with four of its sixteen columns: bias, replica, timing, control,
 * row decoder and all sixteen data-out latches as in lst_macro; the other twelve columns appear as
-* their gate loads on the lines they share (estimated from their gate areas at about 8.5 fF/um2)
+* their loads on the lines they share
 .subckt lst_strobe_copy VDD VSS CLK CE WE IBIAS BE
 xbias IBIAS BE BE_N PBIAS BOK VDD VSS lst_ibias
 xreplica PBIAS BE BE_N REFP VDD VSS lst_replica
@@ -11,20 +11,20 @@ xtiming WLCLK RCLK BE BE_N PBIAS REFP DWLF SE VDD VSS lst_timing
 * awake: clock gate and enable held open, address 0, no data
 xctrl CLK VDD VDD CE WE VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS DWLF AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 RCLK WCLK WLCLK WDE PCH_N VDD VSS lst_ctrl
 xrowdec AL0 AL1 AL2 AL3 RCLK WCLK RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS lst_rowdec
-* global wires across 16 columns, 80 um at 0.15 fF/um, as in lst_macro
-cw_se SE VSS 12f
-cw_pch_n PCH_N VSS 12f
-cw_be BE VSS 12f
-cw_be_n BE_N VSS 12f
-cw_pbias PBIAS VSS 12f
-cw_refp REFP VSS 12f
-* twelve absent columns: read stack gate and 5 um of wire on the selected wordline (4.3 fF each),
-* precharge gates (3.3 fF), reference output gate (34 fF), bias and comparator gates on PBIAS
-* (37.5 um2, about 320 fF, to VDD)
-cabsent_rwl0 RWL0 VSS 52f
+* global wires across 16 columns at the drawn 14 um pitch, 224 um at 0.15 fF/um, as in lst_macro
+cw_se SE VSS 34f
+cw_pch_n PCH_N VSS 34f
+cw_be BE VSS 34f
+cw_be_n BE_N VSS 34f
+cw_pbias PBIAS VSS 34f
+cw_refp REFP VSS 34f
+* twelve absent columns: each one's load on a line, from tb/blocks/line_loads.sp (extracted
+* column, awake, 1 MHz): selected read wordline 6.2 fF, precharge gates 3.3 fF, reference
+* output 21 fF and bias gates on PBIAS 0.47 to 0.50 pF over the five corners
+cabsent_rwl0 RWL0 VSS 74f
 cabsent_pch_n PCH_N VSS 40f
-cabsent_refp REFP VDD 408f
-cabsent_pbias PBIAS VDD 3.8p
+cabsent_refp REFP VDD 258f
+cabsent_pbias PBIAS VDD 5.9p
 
 xcol0 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL0 WBLB0 PCH_N BE BE_N PBIAS REFP OUT0 VDD VSS lst_column
 xcol1 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL1 WBLB1 PCH_N BE BE_N PBIAS REFP OUT1 VDD VSS lst_column
