@@ -57,20 +57,34 @@ build/seq/lst_seq.v: rtl/lst_seq.sv rtl/synth.tcl
 cells/lst_seq.sp: build/seq/lst_seq.v tools/netlist2spice.tcl
 	tclsh tools/netlist2spice.tcl $< $(KIT_CELLS) $@ "$(SEQ_PORTS)"
 
-tt: seq
-	$(SIGNOFF) sim $(CONFIG) macro --corner tt_1v80_27
+# what every simulating target builds first: the sequencer's netlist, the typed-out netlists and
+# stimuli (both committed, so a clean clone regenerates them unchanged) and the drawn column
+SIM_NEEDS := seq netlists layout
 
-corners: seq
-	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER)
+# the macro bench: one macro-scale transient on one core, about 4 GB
+tt: $(SIM_NEEDS)
+	@echo "tt: macro bench at tt_1v80_27, extracted column, one core and about 4 GB;"
+	@echo "tt: about 20 to 40 minutes, silent until it ends; run folder build/tt"
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt_1v80_27 -j 1 --out build/tt
 
-mc:
-	$(SIGNOFF) sim $(CONFIG) margin --samples $(SEEDS)
+corners: $(SIM_NEEDS)
+	@echo "corners: macro bench at $(CORNER), extracted column, one core and about 4 GB;"
+	@echo "corners: about 20 to 40 minutes, silent until it ends; run folder build/corners/$(CORNER)"
+	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER) -j 1 --out build/corners/$(CORNER)
+
+mc: $(SIM_NEEDS)
+	@echo "mc: margin bench, $(SEEDS) mismatch samples at each margin row's corners, $(JOBS) at once;"
+	@echo "mc: about 10 to 20 minutes, silent until it ends; run folder build/mc"
+	$(SIGNOFF) sim $(CONFIG) margin --samples $(SEEDS) -j $(JOBS) --out build/mc
 
 # each block's shortest bench at the crossings of the specification's ranges that the locked
 # corners leave out (signoff/crossings.toml), once, outside CI; the datasheet records the table
 CROSSINGS       := ss_1v62_m40_rclow ff_1v62_85_rchigh ff_1v98_m40_rchigh
 CROSSING_BENCHES := margin loop hold strobe
-crossings: seq netlists layout
+crossings: $(SIM_NEEDS)
+	@echo "crossings: $(CROSSING_BENCHES) at $(CROSSINGS), one after another, two cores each;"
+	@echo "crossings: about 15 to 30 minutes; run folders build/crossings/BENCH-CORNER, logs build/crossings-BENCH-CORNER.log"
+	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $$corner --samples 0 -j 2 \
 	    --out build/crossings/$$bench-$$corner > build/crossings-$$bench-$$corner.log 2>&1; \
@@ -92,7 +106,10 @@ SHEET_PLOT    := tclsh tools/plot_datasheet.tcl
 gnuplot:
 	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
 
-datasheet: gnuplot layout column-png
+datasheet: gnuplot $(SIM_NEEDS) column-png
+	@echo "datasheet: psr and wake at tt, the model bench and the loop at five corners, $(SHEET_JOBS) at once,"
+	@echo "datasheet: then the margin bench's 120 runs; seven macro-scale runs of 20 to 40 minutes each,"
+	@echo "datasheet: about two hours in all; run folders and logs in $(SHEET), each run's exit as it ends"
 	rm -rf $(SHEET)
 	mkdir -p $(SHEET)
 	git describe --always --dirty --abbrev=7 > $(SHEET)/commit
@@ -118,7 +135,9 @@ datasheet: gnuplot layout column-png
 # the table records it.
 SWEEP         := build/psr-sweep
 SWEEP_CORNERS := tt_1v80_27,ss_1v62_m40
-psr-sweep: layout
+psr-sweep: $(SIM_NEEDS)
+	@echo "psr-sweep: twelve macro-scale psr runs, $(SHEET_JOBS) at once, 20 to 40 minutes each:"
+	@echo "psr-sweep: about two to three hours; run folders and logs in $(SWEEP)"
 	rm -rf $(SWEEP)
 	mkdir -p $(SWEEP)
 	git describe --always --dirty --abbrev=7 > $(SWEEP)/commit
@@ -131,6 +150,7 @@ psr-sweep: layout
 
 # real-number model in Icarus: the demo bench wakes it, writes two words and reads them back
 model:
+	@echo "model: the model's demo bench in Icarus, seconds"
 	mkdir -p build/model
 	iverilog -g2012 -o build/model/demo.vvp rtl/lst_seq.sv model/lst_macro.sv model/demo_tb.sv
 	vvp -n build/model/demo.vvp
