@@ -9,7 +9,7 @@ xbias0 PBIAS BE BE_N VB A Y VDD VSS lst_vbias
 xbias1 PBIAS BE BE_N VB A Y VDD VSS lst_vbias
 xclamp0 RBL VB A A Y PBIAS BE BE_N OUT0 VDD VSS lst_fvfcc
 xclamp1 RBL VB A A Y PBIAS BE BE_N OUT1 VDD VSS lst_fvfcc
-* estimated wire: as a column's read bitline
+* estimated wire, a dc node: at a drawn column's 56 fF refp woke no later (tb/blocks/replica_wake.sp)
 cwire_rbl RBL VSS 7.2f
 
 * read current out of node y

@@ -1,4 +1,5 @@
-lst_rowdec, one column of lst_bitcell, lst_precharge and lst_wdrv: writes and wordline timing
+lst_rowdec, the drawn column (extracted, sense powered down) and lst_wdrv: writes, precharge and wordline timing
+.include cells/lst_column.sp
 
 .subckt rowload RWL WWL VDD VSS
 * gate load of the other 15 cells of a row, storing 1
@@ -33,35 +34,19 @@ xiwde wde_n vss vss vdd vdd wde sky130_fd_sc_hd__inv_2
 xipch pch vss vss vdd vdd pch_n sky130_fd_sc_hd__inv_2
 xid d_n vss vss vdd vdd d sky130_fd_sc_hd__inv_2
 
-* read bitline held near the clamp level, through about the clamp's input resistance
-vrbl clamp 0 0.35
-rrbl clamp rbl 2k
-vpark park 0 0
+* sense powered down: rbl parked, bias lines at vdd
+vbe be 0 0
 
 xdec a0 a1 a2 a3 rclk wclk
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + vdd vss lst_rowdec
-xpch pch_n park wbl wblb rbl vdd vss lst_precharge
 xwdrv wde d wbl wblb vdd vss lst_wdrv
 
 * column under test
-xc0 rwl0 wwl0 wbl wblb rbl vdd vss lst_bitcell
-xc1 rwl1 wwl1 wbl wblb rbl vdd vss lst_bitcell
-xc2 rwl2 wwl2 wbl wblb rbl vdd vss lst_bitcell
-xc3 rwl3 wwl3 wbl wblb rbl vdd vss lst_bitcell
-xc4 rwl4 wwl4 wbl wblb rbl vdd vss lst_bitcell
-xc5 rwl5 wwl5 wbl wblb rbl vdd vss lst_bitcell
-xc6 rwl6 wwl6 wbl wblb rbl vdd vss lst_bitcell
-xc7 rwl7 wwl7 wbl wblb rbl vdd vss lst_bitcell
-xc8 rwl8 wwl8 wbl wblb rbl vdd vss lst_bitcell
-xc9 rwl9 wwl9 wbl wblb rbl vdd vss lst_bitcell
-xc10 rwl10 wwl10 wbl wblb rbl vdd vss lst_bitcell
-xc11 rwl11 wwl11 wbl wblb rbl vdd vss lst_bitcell
-xc12 rwl12 wwl12 wbl wblb rbl vdd vss lst_bitcell
-xc13 rwl13 wwl13 wbl wblb rbl vdd vss lst_bitcell
-xc14 rwl14 wwl14 wbl wblb rbl vdd vss lst_bitcell
-xc15 rwl15 wwl15 wbl wblb rbl vdd vss lst_bitcell
+xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ wbl wblb pch_n be vdd vdd vdd out vdd vss lst_column
 
 * the rest of each row
 xr0 rwl0 wwl0 vdd vss rowload
@@ -81,62 +66,58 @@ xr13 rwl13 wwl13 vdd vss rowload
 xr14 rwl14 wwl14 vdd vss rowload
 xr15 rwl15 wwl15 vdd vss rowload
 
-* estimated wire: 16 cells at 0.45 fF on each bitline
-cwbl wbl vss 7.2f
-cwblb wblb vss 7.2f
-crbl rbl vss 7.2f
-* estimated wire: 16 segments at 0.75 fF on each wordline
-crwl0 rwl0 vss 12f
-crwl1 rwl1 vss 12f
-crwl2 rwl2 vss 12f
-crwl3 rwl3 vss 12f
-crwl4 rwl4 vss 12f
-crwl5 rwl5 vss 12f
-crwl6 rwl6 vss 12f
-crwl7 rwl7 vss 12f
-crwl8 rwl8 vss 12f
-crwl9 rwl9 vss 12f
-crwl10 rwl10 vss 12f
-crwl11 rwl11 vss 12f
-crwl12 rwl12 vss 12f
-crwl13 rwl13 vss 12f
-crwl14 rwl14 vss 12f
-crwl15 rwl15 vss 12f
-cwwl0 wwl0 vss 12f
-cwwl1 wwl1 vss 12f
-cwwl2 wwl2 vss 12f
-cwwl3 wwl3 vss 12f
-cwwl4 wwl4 vss 12f
-cwwl5 wwl5 vss 12f
-cwwl6 wwl6 vss 12f
-cwwl7 wwl7 vss 12f
-cwwl8 wwl8 vss 12f
-cwwl9 wwl9 vss 12f
-cwwl10 wwl10 vss 12f
-cwwl11 wwl11 vss 12f
-cwwl12 wwl12 vss 12f
-cwwl13 wwl13 vss 12f
-cwwl14 wwl14 vss 12f
-cwwl15 wwl15 vss 12f
+* the other 15 columns' wordline segments, each as the drawn column's extracted one (2.72 and 2.94 fF)
+crwl0 rwl0 vss 40.8f
+crwl1 rwl1 vss 40.8f
+crwl2 rwl2 vss 40.8f
+crwl3 rwl3 vss 40.8f
+crwl4 rwl4 vss 40.8f
+crwl5 rwl5 vss 40.8f
+crwl6 rwl6 vss 40.8f
+crwl7 rwl7 vss 40.8f
+crwl8 rwl8 vss 40.8f
+crwl9 rwl9 vss 40.8f
+crwl10 rwl10 vss 40.8f
+crwl11 rwl11 vss 40.8f
+crwl12 rwl12 vss 40.8f
+crwl13 rwl13 vss 40.8f
+crwl14 rwl14 vss 40.8f
+crwl15 rwl15 vss 40.8f
+cwwl0 wwl0 vss 44.1f
+cwwl1 wwl1 vss 44.1f
+cwwl2 wwl2 vss 44.1f
+cwwl3 wwl3 vss 44.1f
+cwwl4 wwl4 vss 44.1f
+cwwl5 wwl5 vss 44.1f
+cwwl6 wwl6 vss 44.1f
+cwwl7 wwl7 vss 44.1f
+cwwl8 wwl8 vss 44.1f
+cwwl9 wwl9 vss 44.1f
+cwwl10 wwl10 vss 44.1f
+cwwl11 wwl11 vss 44.1f
+cwwl12 wwl12 vss 44.1f
+cwwl13 wwl13 vss 44.1f
+cwwl14 wwl14 vss 44.1f
+cwwl15 wwl15 vss 44.1f
 
 * initial data: even words 1, odd words 0
-.ic v(xc0.q)={vdd} v(xc0.qb)=0 v(xc1.q)=0 v(xc1.qb)={vdd} v(xc2.q)={vdd} v(xc2.qb)=0 v(xc3.q)=0 v(xc3.qb)={vdd}
-.ic v(xc4.q)={vdd} v(xc4.qb)=0 v(xc5.q)=0 v(xc5.qb)={vdd} v(xc6.q)={vdd} v(xc6.qb)=0 v(xc7.q)=0 v(xc7.qb)={vdd}
-.ic v(xc8.q)={vdd} v(xc8.qb)=0 v(xc9.q)=0 v(xc9.qb)={vdd} v(xc10.q)={vdd} v(xc10.qb)=0 v(xc11.q)=0 v(xc11.qb)={vdd}
-.ic v(xc12.q)={vdd} v(xc12.qb)=0 v(xc13.q)=0 v(xc13.qb)={vdd} v(xc14.q)={vdd} v(xc14.qb)=0 v(xc15.q)=0 v(xc15.qb)={vdd}
+.ic v(xcol.xcell0_q)={vdd} v(xcol.xcell0_qb)=0 v(xcol.xcell1_q)=0 v(xcol.xcell1_qb)={vdd} v(xcol.xcell2_q)={vdd} v(xcol.xcell2_qb)=0 v(xcol.xcell3_q)=0 v(xcol.xcell3_qb)={vdd}
+.ic v(xcol.xcell4_q)={vdd} v(xcol.xcell4_qb)=0 v(xcol.xcell5_q)=0 v(xcol.xcell5_qb)={vdd} v(xcol.xcell6_q)={vdd} v(xcol.xcell6_qb)=0 v(xcol.xcell7_q)=0 v(xcol.xcell7_qb)={vdd}
+.ic v(xcol.xcell8_q)={vdd} v(xcol.xcell8_qb)=0 v(xcol.xcell9_q)=0 v(xcol.xcell9_qb)={vdd} v(xcol.xcell10_q)={vdd} v(xcol.xcell10_qb)=0 v(xcol.xcell11_q)=0 v(xcol.xcell11_qb)={vdd}
+.ic v(xcol.xcell12_q)={vdd} v(xcol.xcell12_qb)=0 v(xcol.xcell13_q)=0 v(xcol.xcell13_qb)={vdd} v(xcol.xcell14_q)={vdd} v(xcol.xcell14_qb)=0 v(xcol.xcell15_q)=0 v(xcol.xcell15_qb)={vdd}
 
 .control
 save v(vdd) v(wclk) v(rclk) v(wde) v(pch_n) v(wbl) v(wblb) v(a0) v(a1) v(a2) v(a3)
 save v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 save v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
-save v(xc0.q) v(xc1.q) v(xc2.q) v(xc3.q) v(xc4.q) v(xc5.q) v(xc6.q) v(xc7.q) v(xc8.q) v(xc9.q) v(xc10.q) v(xc11.q) v(xc12.q) v(xc13.q) v(xc14.q) v(xc15.q)
-save v(xc0.qb) v(xc1.qb) v(xc2.qb) v(xc3.qb) v(xc4.qb) v(xc5.qb) v(xc6.qb) v(xc7.qb) v(xc8.qb) v(xc9.qb) v(xc10.qb) v(xc11.qb) v(xc12.qb) v(xc13.qb) v(xc14.qb) v(xc15.qb)
+save v(xcol.xcell0_q) v(xcol.xcell1_q) v(xcol.xcell2_q) v(xcol.xcell3_q) v(xcol.xcell4_q) v(xcol.xcell5_q) v(xcol.xcell6_q) v(xcol.xcell7_q) v(xcol.xcell8_q) v(xcol.xcell9_q) v(xcol.xcell10_q) v(xcol.xcell11_q) v(xcol.xcell12_q) v(xcol.xcell13_q) v(xcol.xcell14_q) v(xcol.xcell15_q)
+save v(xcol.xcell0_qb) v(xcol.xcell1_qb) v(xcol.xcell2_qb) v(xcol.xcell3_qb) v(xcol.xcell4_qb) v(xcol.xcell5_qb) v(xcol.xcell6_qb) v(xcol.xcell7_qb) v(xcol.xcell8_qb) v(xcol.xcell9_qb) v(xcol.xcell10_qb) v(xcol.xcell11_qb) v(xcol.xcell12_qb) v(xcol.xcell13_qb) v(xcol.xcell14_qb) v(xcol.xcell15_qb)
 tran 10p 125n
 meas tran vs find v(vdd) at=5n
 
 * data after each cycle: word 5 gets 1 then 0, word 10 gets 0 then 1, the reads change nothing
-set store = .q
-set store_n = .qb
+set store = _q
+set store_n = _qb
 compose initial values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
 let errors = 0
 foreach check 19n 39n 59n 79n 99n 119n
@@ -152,8 +133,8 @@ foreach check 19n 39n 59n 79n 99n 119n
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let q = -10
     let qb = -10
-    meas tran q find v(xc$k$store) at=$check
-    meas tran qb find v(xc$k$store_n) at=$check
+    meas tran q find v(xcol.xcell$k$store) at=$check
+    meas tran qb find v(xcol.xcell$k$store_n) at=$check
     let bit = q gt vs/2
     if (bit ne expected[$k]) | (abs(q - qb) < 0.8*vs) | (q < -1) | (qb < -1)
       let errors = errors + 1
@@ -165,8 +146,8 @@ end
 * written 0 over 1, then precharge: the cell must stay below 10% of vdd
 let r3_q5 = 10
 let r3_qb10 = 10
-meas tran r3_q5 max v(xc5.q) from=40.2n to=49n
-meas tran r3_qb10 max v(xc10.qb) from=80.2n to=89n
+meas tran r3_q5 max v(xcol.xcell5_q) from=40.2n to=49n
+meas tran r3_qb10 max v(xcol.xcell10_qb) from=80.2n to=89n
 if (r3_q5 > 0.1*vs) | (r3_qb10 > 0.1*vs)
   let errors = errors + 1
 end
@@ -230,14 +211,41 @@ if tfall5 > 0
 end
 
 * wordline 50% to the flipping node at 90% of its swing
-meas tran tw1 trig v(wwl5) val=vs/2 rise=1 targ v(xc5.q) val=0.9*vs rise=1
-meas tran tw2 trig v(wwl5) val=vs/2 rise=2 targ v(xc5.qb) val=0.9*vs rise=1
-meas tran tw3 trig v(wwl10) val=vs/2 rise=1 targ v(xc10.qb) val=0.9*vs rise=1
-meas tran tw4 trig v(wwl10) val=vs/2 rise=2 targ v(xc10.q) val=0.9*vs rise=1
+meas tran tw1 trig v(wwl5) val=vs/2 rise=1 targ v(xcol.xcell5_q) val=0.9*vs rise=1
+meas tran tw2 trig v(wwl5) val=vs/2 rise=2 targ v(xcol.xcell5_qb) val=0.9*vs rise=1
+meas tran tw3 trig v(wwl10) val=vs/2 rise=1 targ v(xcol.xcell10_qb) val=0.9*vs rise=1
+meas tran tw4 trig v(wwl10) val=vs/2 rise=2 targ v(xcol.xcell10_q) val=0.9*vs rise=1
 if (tw1 > 0) & (tw2 > 0) & (tw3 > 0) & (tw4 > 0)
   let t_write = 1e9*max(max(tw1, tw2), max(tw3, tw4))
   echo "t_write_ns = $&t_write"
 end
-wrdata array_write.txt v(wclk) v(rclk) v(wwl5) v(rwl5) v(wwl10) v(rwl10) v(xc5.q) v(xc5.qb) v(xc10.q) v(xc10.qb) v(wbl) v(wblb) v(wde) v(pch_n) v(a0) v(a1)
+* write enable 50% to the low bitline at 10%, and precharge on (50%) to that bitline back at 90%;
+* writes of 1 (wblb low) at 10 and 70 ns, of 0 (wbl low) at 30 and 50 ns; the high side sags
+* under 90% while the cell flips, so each recovery is sought from its own precharge on
+let tf1 = -1
+let tf2 = -1
+let tf3 = -1
+let tf4 = -1
+let tp1 = -1
+let tp2 = -1
+let tp3 = -1
+let tp4 = -1
+meas tran tf1 trig v(wde) val=vs/2 rise=1 targ v(wblb) val=0.1*vs fall=1
+meas tran tf2 trig v(wde) val=vs/2 rise=2 targ v(wbl) val=0.1*vs fall=1
+meas tran tf3 trig v(wde) val=vs/2 rise=3 targ v(wbl) val=0.1*vs fall=2
+meas tran tf4 trig v(wde) val=vs/2 rise=4 targ v(wblb) val=0.1*vs fall=2
+meas tran tp1 trig v(pch_n) val=vs/2 fall=1 targ v(wblb) val=0.9*vs rise=1 td=20n
+meas tran tp2 trig v(pch_n) val=vs/2 fall=2 targ v(wbl) val=0.9*vs rise=1 td=40n
+meas tran tp3 trig v(pch_n) val=vs/2 fall=3 targ v(wbl) val=0.9*vs rise=1 td=60n
+meas tran tp4 trig v(pch_n) val=vs/2 fall=4 targ v(wblb) val=0.9*vs rise=1 td=80n
+if (tf1 > 0) & (tf2 > 0) & (tf3 > 0) & (tf4 > 0)
+  let t_bitline_fall = 1e9*max(max(tf1, tf2), max(tf3, tf4))
+  echo "t_bitline_fall_ns = $&t_bitline_fall"
+end
+if (tp1 > 0) & (tp2 > 0) & (tp3 > 0) & (tp4 > 0)
+  let t_precharge = 1e9*max(max(tp1, tp2), max(tp3, tp4))
+  echo "t_precharge_ns = $&t_precharge"
+end
+wrdata array_write.txt v(wclk) v(rclk) v(wwl5) v(rwl5) v(wwl10) v(rwl10) v(xcol.xcell5_q) v(xcol.xcell5_qb) v(xcol.xcell10_q) v(xcol.xcell10_qb) v(wbl) v(wblb) v(wde) v(pch_n) v(a0) v(a1)
 .endc
 .end
