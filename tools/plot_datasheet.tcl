@@ -17,7 +17,7 @@ array set view {
     psr    "extracted column in the macro, other blocks schematic"
     wake   "extracted column in the macro, other blocks schematic"
     margin "extracted column, bias and replica schematic"
-    loop   "schematic (the loop bench holds no drawn column)"
+    loop   "schematic, with the drawn column's extracted wiring lumped on RBL, A, Y and VB"
     access "model against transistors (extracted column, other blocks schematic)"
 }
 

@@ -18,7 +18,9 @@ filtered copy of PBIAS, so it goes as C V_DD / I_B and is longest at the fast, h
 corner where the columns' decisions spread most. Over 40 mismatch samples the least time from a
 column's read-1 decision to SE is 0.352 ns at ff_1v98_85, 0.469 ns at sf_1v62_85 and 0.697 ns
 at ss_1v62_m40 (strobe bench, extracted column, commits f574df4 and 4ba4ef7, the earlier VB
-bias); the whole run on commit a504caf gives 0.402, 0.383 and 0.582 ns (table below).
+bias); the whole run on commit a504caf gives 0.402, 0.383 and 0.582 ns (table below). With the
+loads of the 14 um pitch the strobe bench gives 0.439 ns at ff_1v98_85 and 0.468 ns at
+sf_1v62_85 (section "Loads of the 14 um pitch").
 
 A write drives the write bitlines WBL and WBLB of every column from the latched data through the
 write drivers and raises one write wordline. The comparator's bias node VB comes from a cascode
@@ -127,7 +129,7 @@ limit, worst corner and status.
 | VB within 5 mV after PD release (ns) | 198.9 | 198.9 | 178.9 | 218.9, missed | 198.9 | at most 200 | extracted |
 | data read back after power-down (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | IBIAS pin current in power-down (nA) | 0.19 | 0.27 | 0.16 | 0.32 | 0.20 | at most 10 | extracted |
-| FVF loop phase margin (degrees) | 68.7 | 65.8 | 72.5 | 70.4 | 66.6 | at least 45 | schematic |
+| FVF loop phase margin, worse of a read of 1 and of 0 (degrees) | 58.0 | 55.2 | 62.2 | 59.6 | 56.0 | at least 45 | schematic with the drawn column's extracted wiring lumped, `signoff sim signoff/least.toml loop --corner C -j 1` on commit 1a3482e |
 | input hold margin to the stated 1.0 ns (ns) | 0.70 | 0.63 | 0.79 | 0.61 | 0.70 | at least 0.3 | schematic |
 | bit errors under 100 mV of ripple at 100 MHz | 0 | 0 | | | | 0 | extracted |
 | access under that ripple against a quiet supply (% slower) | 3.78 | 7.80 | | | | at most 15 | extracted |
@@ -216,9 +218,9 @@ mean, 3.14 uA with a sigma of 0.49 uA.
 ![FVF loop gain](loop.png)
 
 The FVF loop's gain and phase, opened at node A, in a read of 1 and of 0 at each corner,
-`signoff sim signoff/least.toml loop --corner C -j 1`, schematic (the loop bench holds no drawn
-column and carries an estimated 7.2 fF on RBL; with the drawn wiring lumped on RBL, node A and
-node Y the margin falls by 12 to 13 degrees, section "FVF loop with the drawn wiring").
+`signoff sim signoff/least.toml loop --corner C -j 1`, schematic devices with the drawn column's
+extracted wiring lumped on RBL, node A, node Y and VB (section "FVF loop with the drawn
+wiring"). The read of 0 has the smaller margin at every corner, 55.2 degrees at ss_1v62_m40.
 
 ![Read access, transistors and model](access.png)
 
@@ -310,25 +312,27 @@ whole run on commit a504caf gives 9.15 and 9.48 mV, and 3.78 and 7.80 %.
 The locked corners leave out three crossings of the specification's ranges. Each block's
 shortest bench ran once at each, with the resistor and capacitor corner opposite to the
 transistors' (signoff/crossings.toml; `make crossings`, which runs `signoff sim
-signoff/crossings.toml BENCH --corner C --samples 0 -j 2` for each), outside CI. Column figures
-are on the extracted column, the hold bench on the schematic control block; commit 9496b4d
-(hold: commit 9c378d4, whose control block is unchanged).
+signoff/crossings.toml BENCH --corner C --samples 0` for each), outside CI. Column figures
+are on the extracted column, the hold bench on the schematic control block and the loop bench
+on schematic devices with the drawn column's wiring lumped; every run is on commit 1a3482e,
+each with `-j 1`.
 
 | bench, figure | ss_1v62_m40_rclow | ff_1v62_85_rchigh | ff_1v98_m40_rchigh |
 |---|---|---|---|
 | hold: inputs taken 1.0 ns after CLK rise | 0 | 0 | 0 |
 | hold: margin to the stated 1.0 ns (ns) | 0.627 | 0.698 | 0.801 |
-| margin: read-1, read-0 (uA) | 7.25, 7.26 | 4.78, 4.32 | not measured: neither column's decision flipped over the bench's current ramp (-6 to 14 uA) |
-| loop: phase margin, read of 1 and of 0 (degrees) | 77.5, 65.8 | 78.1, 72.3 | 87.5, 65.5 |
+| margin: read-1, read-0 (uA) | 7.25, 7.26 | 4.78, 4.33 | 12.6, 12.9 |
+| loop: phase margin, read of 1 and of 0 (degrees) | 71.9, 55.2 | 71.6, 62.1 | 87.5, 53.8 |
 | loop: DC gain in a read of 1 (dB) | 45.5 | 42.3 | 24.8 |
-| strobe: decision to SE without mismatch (ns) | 1.36 | 1.31 | 1.09 |
+| strobe: decision to SE without mismatch (ns) | 1.49 | 1.35 | 1.25 |
 
 Fast and cold at 1.98 V is the crossing that stands out. The read current is at its largest
 there, so in a read of 1 M1 carries I_B - I_read/2 close to nothing: the loop's gain in a read
-of 1 falls to 24.8 dB and its unity-gain frequency to 47 MHz, and the margin bench's ramp is too
-narrow to find either decision. The strobe still has 1.09 ns of slack there. This case is listed,
-not yet mended: the margin bench's ramp and the I_B to I_read ratio at that crossing are open
-(review finding R13's rule, I_B > I_read(ff)/2 with margin, is shown only at the locked corners).
+of 1 falls to 24.8 dB and its unity-gain frequency to 35 MHz. The read of 0 has the least phase
+margin of any corner there, 53.8 degrees. Both margins are the largest of any corner, 12.6 uA
+for a read of 1 and 12.9 uA for a read of 0, each the mean of the flip on the rising and the
+falling side of the margin bench's ramp (-6 to 30 uA), which flips the comparator at 15.2 and
+9.9 uA added current on the read-1 column. The strobe has 1.25 ns of slack there.
 
 ## Area
 
@@ -439,19 +443,56 @@ drawn wiring").
 
 ### FVF loop with the drawn wiring
 
-The loop bench (tb/loop.sp) builds its column from the block subcircuits and still carries
-the estimated 7.2 fF on RBL, so its phase margin does not see the drawn column. With the
-wiring capacitance of the drawing of commit 54281d8 (RBL 53.8 fF, node A 19.4 fF, node Y 16.4 fF) lumped to ground on RBL, node A and node Y in a copy of that bench's
-deck, the phase margin falls by 12 to 13 degrees at every corner (schematic devices, lumped
-extracted wiring, an estimate).
+The loop bench (tb/loop.sp) builds its column from the block subcircuits, so it can open the
+loop between node A and the gates of M1 and M3, which the drawn column joins. It carries the
+drawn column's wiring as each net's total from the extraction (`signoff extract
+signoff/column.toml lst_column`): RBL 56.3 fF, node A 23.4 fF, node Y 17.0 fF and VB 52.1 fF,
+lumped to ground. The coupling between these nets is at most 1.7 fF a pair and is lumped with
+the rest. Because the lumped wiring is fixed, the resistor and capacitor corners do not move
+the loop bench's figures.
 
-| corner | bench as committed (deg) | with the drawn wiring (deg) |
+| corner | read of 1 (deg) | read of 0 (deg) | unity gain, read of 0 (MHz) | with 7.2 fF on RBL alone, worse state (deg) |
+|---|---|---|---|---|
+| tt_1v80_27 | 72.1 | 58.0 | 240 | 68.7 |
+| ss_1v62_m40 | 71.9 | 55.2 | 286 | 65.8 |
+| ff_1v98_85 | 74.2 | 62.2 | 201 | 72.5 |
+| sf_1v62_85 | 70.0 | 59.6 | 212 | 70.4 |
+| fs_1v62_m40 | 72.5 | 56.0 | 275 | 66.6 |
+| ff_1v98_m40_rchigh | 87.5 | 53.8 | 323 | 65.5 |
+
+Each row is `signoff sim signoff/least.toml loop --corner C -j 1` (the crossing through
+signoff/crossings.toml with `--samples 0`) on commit 1a3482e; the last column is the earlier bench
+with 7.2 fF on RBL alone, from the whole run on commit a504caf and the crossings' run on commit
+9496b4d. The drawn wiring costs 10 to 12 degrees, and the worst margin, 53.8 degrees at
+ff_1v98_m40_rchigh in a read of 0, still exceeds the 45 degrees required.
+
+### Loads of the 14 um pitch
+
+The lines that cross all sixteen columns (SE, WDE, PCH_N, BE, BE_N, PBIAS and REFP) carry
+224 um of wire at 0.15 fF/um, 34 fF each, in the macro's netlist and the benches' copies of it.
+The dummy wordline that times SE carries what a data row's read wordline carries: the read-stack
+gates of sixteen cells and sixteen segments of the drawn column's extracted wordline, the
+fifteen beside the dummy column's own lumped at 2.72 fF each (40.8 fF). The strobe bench holds
+four drawn columns and loads the lines for the other twelve with what one extracted column puts
+on each line, awake and at 1 MHz (tb/blocks/line_loads.sp at each corner, commit 1a3482e).
+
+| line | one column | twelve columns in the strobe bench |
 |---|---|---|
-| tt_1v80_27 | 68.6 | 56.1 |
-| ss_1v62_m40 | 66.1 | 53.3 |
-| ff_1v98_85 | 72.2 | 60.6 |
-| sf_1v62_85 | 70.2 | 57.6 |
-| fs_1v62_m40 | 66.7 | 54.3 |
+| PBIAS, to VDD | 0.47 to 0.50 pF | 5.9 pF |
+| REFP, to VDD | 20.6 to 21.7 fF | 258 fF |
+| PCH_N | 3.3 to 3.4 fF | 40 fF |
+| selected read wordline | 6.0 to 6.2 fF | 74 fF |
+
+The PBIAS figure is the small-signal load at the operating point; counted as the full oxide of
+the gates (90 um2 a column at 8.5 fF/um2) it would be 0.77 pF a column.
+
+| figure | whole run on commit abb5fd0 | with these loads | run |
+|---|---|---|---|
+| least decision to SE over 40 mismatch samples, sf_1v62_85 (ns) | 0.386 | 0.468 | `signoff sim signoff/least.toml strobe --corner sf_1v62_85 -j 2`, commit c24236d, extracted column |
+| least decision to SE over 40 mismatch samples, ff_1v98_85 (ns) | 0.402 (whole run on commit a504caf) | 0.439 | `signoff sim signoff/least.toml strobe --corner ff_1v98_85 -j 2`, commit 1a3482e, extracted column |
+| last read-1 decision to SE, macro bench, ff_1v98_85 (ns) | 0.730 | 0.666 | `signoff sim signoff/least.toml macro --corner ff_1v98_85 -j 1`, commit c24236d, extracted column |
+| read access, macro bench at 0.5 ns steps, ff_1v98_85 (ns) | 5.41 | 5.95 | the same run |
+| bit errors, macro bench, ff_1v98_85 | 0 | 0 | the same run |
 
 ## Real-number model
 
