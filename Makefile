@@ -74,7 +74,7 @@ corners: $(SIM_NEEDS)
 
 mc: $(SIM_NEEDS)
 	@echo "mc: margin bench, $(SEEDS) mismatch samples at each margin row's corners, $(JOBS) at once;"
-	@echo "mc: about 10 to 20 minutes, silent until it ends; run folder build/mc"
+	@echo "mc: three rows of $(SEEDS) runs of about 15 s, about 5 to 15 minutes at 40; silent until it ends; run folder build/mc"
 	$(SIGNOFF) sim $(CONFIG) margin --samples $(SEEDS) -j $(JOBS) --out build/mc
 
 # each block's shortest bench at the crossings of the specification's ranges that the locked
@@ -83,7 +83,7 @@ CROSSINGS       := ss_1v62_m40_rclow ff_1v62_85_rchigh ff_1v98_m40_rchigh
 CROSSING_BENCHES := margin loop hold strobe
 crossings: $(SIM_NEEDS)
 	@echo "crossings: $(CROSSING_BENCHES) at $(CROSSINGS), one after another, two cores each;"
-	@echo "crossings: about 15 to 30 minutes; run folders build/crossings/BENCH-CORNER, logs build/crossings-BENCH-CORNER.log"
+	@echo "crossings: about 10 to 20 minutes; run folders build/crossings/BENCH-CORNER, logs build/crossings-BENCH-CORNER.log"
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $$corner --samples 0 -j 2 \
