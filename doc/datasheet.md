@@ -486,13 +486,23 @@ on each line, awake and at 1 MHz (tb/blocks/line_loads.sp at each corner, commit
 The PBIAS figure is the small-signal load at the operating point; counted as the full oxide of
 the gates (90 um2 a column at 8.5 fF/um2) it would be 0.77 pF a column.
 
-| figure | whole run on commit abb5fd0 | with these loads | run |
+| figure | before, whole run on commit abb5fd0 unless marked | with these loads | run |
 |---|---|---|---|
 | least decision to SE over 40 mismatch samples, sf_1v62_85 (ns) | 0.386 | 0.468 | `signoff sim signoff/least.toml strobe --corner sf_1v62_85 -j 2`, commit c24236d, extracted column |
-| least decision to SE over 40 mismatch samples, ff_1v98_85 (ns) | 0.402 (whole run on commit a504caf) | 0.439 | `signoff sim signoff/least.toml strobe --corner ff_1v98_85 -j 2`, commit 1a3482e, extracted column |
+| least decision to SE over 40 mismatch samples, ff_1v98_85 (ns) | 0.402 (a504caf) | 0.439 | `signoff sim signoff/least.toml strobe --corner ff_1v98_85 -j 2`, commit 1a3482e, extracted column |
 | last read-1 decision to SE, macro bench, ff_1v98_85 (ns) | 0.730 | 0.666 | `signoff sim signoff/least.toml macro --corner ff_1v98_85 -j 1`, commit c24236d, extracted column |
 | read access, macro bench at 0.5 ns steps, ff_1v98_85 (ns) | 5.41 | 5.95 | the same run |
 | bit errors, macro bench, ff_1v98_85 | 0 | 0 | the same run |
+| read access, macro bench at 0.5 ns steps, tt_1v80_27 (ns) | 5.77 (a504caf) | 6.09 | `make tt` in a fresh clone of commit 1a3482e, extracted column |
+| last read-1 decision to SE, macro bench, tt_1v80_27 (ns) | 0.99 (a504caf) | 1.07 | the same run |
+| bit errors, macro bench, tt_1v80_27 | 0 | 0 | the same run |
+
+The heavier dummy wordline and SE line bring SE 0.107 ns later at tt_1v80_27 and 0.014 ns later
+at ff_1v98_85 in the strobe bench at 0.1 ns steps (`--samples 0`, commit 6438143 against commit
+58a2d25; its data columns decide 0.110 and 0.042 ns later as well, under the absent columns'
+heavier wordline load). The macro bench's access moves by more, 0.32 and 0.54 ns. It reads Q at
+steps of 0.5 ns, so its access figure is good to about half a nanosecond (Design failures,
+"Macro benches read the access short at 0.5 ns steps").
 
 ## Real-number model
 
