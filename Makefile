@@ -64,12 +64,12 @@ SIM_NEEDS := seq netlists layout
 # the macro bench: one macro-scale transient on one core, about 4 GB
 tt: $(SIM_NEEDS)
 	@echo "tt: macro bench at tt_1v80_27, extracted column, one core and about 4 GB;"
-	@echo "tt: about 20 to 40 minutes, silent until it ends; run folder build/tt"
+	@echo "tt: about 10 to 30 minutes, silent until it ends; run folder build/tt"
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt_1v80_27 -j 1 --out build/tt
 
 corners: $(SIM_NEEDS)
 	@echo "corners: macro bench at $(CORNER), extracted column, one core and about 4 GB;"
-	@echo "corners: about 20 to 40 minutes, silent until it ends; run folder build/corners/$(CORNER)"
+	@echo "corners: about 10 to 30 minutes, silent until it ends; run folder build/corners/$(CORNER)"
 	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER) -j 1 --out build/corners/$(CORNER)
 
 mc: $(SIM_NEEDS)
@@ -108,8 +108,8 @@ gnuplot:
 
 datasheet: gnuplot $(SIM_NEEDS) column-png
 	@echo "datasheet: psr and wake at tt, the model bench and the loop at five corners, $(SHEET_JOBS) at once,"
-	@echo "datasheet: then the margin bench's 120 runs; seven macro-scale runs of 20 to 40 minutes each,"
-	@echo "datasheet: about two hours in all; run folders and logs in $(SHEET), each run's exit as it ends"
+	@echo "datasheet: then the margin bench's 120 runs; seven macro-scale runs of 10 to 30 minutes each,"
+	@echo "datasheet: about 25 minutes on a quiet machine, longer on a loaded one; run folders and logs in $(SHEET)"
 	rm -rf $(SHEET)
 	mkdir -p $(SHEET)
 	git describe --always --dirty --abbrev=7 > $(SHEET)/commit
@@ -136,8 +136,8 @@ datasheet: gnuplot $(SIM_NEEDS) column-png
 SWEEP         := build/psr-sweep
 SWEEP_CORNERS := tt_1v80_27,ss_1v62_m40
 psr-sweep: $(SIM_NEEDS)
-	@echo "psr-sweep: twelve macro-scale psr runs, $(SHEET_JOBS) at once, 20 to 40 minutes each:"
-	@echo "psr-sweep: about two to three hours; run folders and logs in $(SWEEP)"
+	@echo "psr-sweep: twelve macro-scale psr runs, $(SHEET_JOBS) at once, 10 to 30 minutes each:"
+	@echo "psr-sweep: about one to two hours; run folders and logs in $(SWEEP)"
 	rm -rf $(SWEEP)
 	mkdir -p $(SWEEP)
 	git describe --always --dirty --abbrev=7 > $(SWEEP)/commit
