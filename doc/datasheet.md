@@ -496,6 +496,8 @@ the gates (90 um2 a column at 8.5 fF/um2) it would be 0.77 pF a column.
 | read access, macro bench at 0.5 ns steps, tt_1v80_27 (ns) | 5.77 (a504caf) | 6.09 | `make tt` in a fresh clone of commit 1a3482e, extracted column |
 | last read-1 decision to SE, macro bench, tt_1v80_27 (ns) | 0.99 (a504caf) | 1.07 | the same run |
 | bit errors, macro bench, tt_1v80_27 | 0 | 0 | the same run |
+| model against transistors on read access, ss_1v62_m40 (%) | 2.17 | 0.84 | `signoff sim signoff/least.toml model --corner ss_1v62_m40 -j 1`, commit 6438143, extracted column |
+| read access, the model bench's transistor read, ss_1v62_m40 (ns) | 6.49 (a4a7d01, 0.1 ns steps) | 6.51 (0.2 ns steps) | the same run |
 
 The heavier dummy wordline and SE line bring SE 0.107 ns later at tt_1v80_27 and 0.014 ns later
 at ff_1v98_85 in the strobe bench at 0.1 ns steps (`--samples 0`, commit 6438143 against commit
