@@ -483,14 +483,14 @@ on each line, awake and at 1 MHz (tb/blocks/line_loads.sp at each corner, commit
 | PCH_N | 3.3 to 3.4 fF | 40 fF |
 | selected read wordline | 6.0 to 6.2 fF | 74 fF |
 
+The PBIAS figure is the small-signal load at the operating point; counted as the full oxide of
+the gates (90 um2 a column at 8.5 fF/um2) it would be 0.77 pF a column.
+
 The two-column copy of the macro that the start-up and power-down phase benches use keeps, in
 each of its fourteen sense-only columns, the drawn column's extracted wiring on RBL, WBL, WBLB,
 node A, node Y, VB, PBIAS and BE_N. The startup bench on it at tt_1v80_27 (`signoff sim
 signoff/least.toml startup --corner tt_1v80_27 -j 1`, commit 98f9c49) reads no wrong bit or
 word, refuses no read after RDY and gives no Q edge while RDY is low.
-
-The PBIAS figure is the small-signal load at the operating point; counted as the full oxide of
-the gates (90 um2 a column at 8.5 fF/um2) it would be 0.77 pF a column.
 
 | figure | before, whole run on commit abb5fd0 unless marked | with these loads | run |
 |---|---|---|---|
