@@ -490,7 +490,10 @@ The two-column copy of the macro that the start-up and power-down phase benches 
 each of its fourteen sense-only columns, the drawn column's extracted wiring on RBL, WBL, WBLB,
 node A, node Y, VB, PBIAS and BE_N. The startup bench on it at tt_1v80_27 (`signoff sim
 signoff/least.toml startup --corner tt_1v80_27 -j 1`, commit 98f9c49) reads no wrong bit or
-word, refuses no read after RDY and gives no Q edge while RDY is low.
+word, refuses no read after RDY and gives no Q edge while RDY is low. The power-down phase bench
+on it at ss_1v62_m40 (`signoff sim signoff/least.toml pdphase --corner ss_1v62_m40 -j 1`, commit
+2fd8965) gives no phase error, no data error from refused accesses and no Q edge while RDY is
+low, at all eight PD entries.
 
 | figure | before, whole run on commit abb5fd0 unless marked | with these loads | run |
 |---|---|---|---|
