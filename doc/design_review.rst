@@ -382,9 +382,10 @@ report, not the model, the stimuli generators or the thesis), and found A1 to A1
    * - A6 the loop bench has 7.2 fF on RBL and no wiring on A, against 54 fF and 19 fF drawn
      - medium
      - open the loop with the extracted capacitances
-     - loop bench, row fvf_phase_margin_deg; open: the loop bench still carries estimated
-       wiring; with the extracted capacitances lumped into a scratch copy of the earlier bias's
-       deck the margin fell by 12 to 13 degrees (53.3 at ss_1v62_m40), above 45
+     - loop bench, row fvf_phase_margin_deg, now with the extracted wiring of RBL, A, Y and VB
+       (finding E4): 55.2 deg at ss_1v62_m40 and 53.8 deg at ff_1v98_m40_rchigh, both in a read
+       of 0, above 45 (`signoff sim signoff/least.toml loop --corner C -j 1`, commit 1a3482e,
+       schematic devices with the extracted wiring lumped); met, closed by E4
    * - A7 a weaker M8 slows Z's return after a read-1; the dummy column reads 1 in every cycle
        and must return within the low phase
      - medium
