@@ -585,3 +585,91 @@ review, the cells, the bench drivers and the earlier attempts' failure note, by 
      - junction values and comments restated (four repeated instances, so the junction values
        are the earlier ones)
      - reading of cells/lst_ibias.sp
+
+Review of the built macro (E1 to E8)
+------------------------------------
+
+One reviewer read the tree of commit 58a2d25 against the specification and the plan and ran, in
+a scratch clone, the wake bench at tt_1v80_27 and sf_1v62_85, the loop bench with the extracted
+capacitances lumped in, and block decks of lst_ibias with its loads. Figures below name their
+run; "whole run" is the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covering run and result
+   * - E1 bias_startup_ns took VB's final value at 430 to 470 ns while VB still rose (tail
+       about 150 ns): 218.9 ns at sf recorded, about 260 ns against the flat value; fails at tt
+     - high
+     - the final value is the mean of VB's end-of-cycle level over the last quarter of the run;
+       no figure while that quarter drifts by more than 0.2 mV or the run holds fewer than five
+       tail time constants; every point judged before the first accepted read and each cycle's
+       last 2 ns after it, so the figure is finer than a cycle; known-answer cases with 20, 35
+       and 150 ns tails, a drifting end, sub-cycle crossings
+     - tests/cases/wake.test (`make measure-test`: 161 passed, 0 failed, commit 3965c45); on
+       the earlier bias the bench gives no figure at sf (drift 0.489 mV, tail 144.6 ns, commit
+       bc2b1a2); wake bench, row bias_startup_ns: WHOLE_E1
+   * - E2 the PBIAS line's tail is C_line (1/gm0 + R_iso), about 150 ns at sf; the analysis
+       that no faster line keeps VB's ripple under 10 mV does not hold
+     - high
+     - IBIAS 40 uA into four repeated instances of the earlier M0 and switch, reviewed first
+       (B1 to B5 above); the pin-settled wait shortened, the pull-down aimed at 95 % of the pin
+       copy; the column is not changed and its drawing is the same
+     - wake bench, `signoff sim signoff/least.toml wake --corner C -j 1` (extracted column,
+       cells of commit 380724b, measurement of 3965c45): bias start-up 107.5 (tt), 127.2 (ss),
+       92.5 (ff), 129.9 (sf), 118.3 ns (fs), wake 164.3 to 165.5 ns (185.5 ns at fs before);
+       `signoff run signoff/column.toml`: SIGNOFF PASS (commit 3aa55b2); whole run: WHOLE_E2
+   * - E3 psr_vb_ripple_mv measured the wake tail and a 50 mV supply step: the ripple started
+       189 ns after release, from vdd to vdd + 0.1
+     - high
+     - ripple from power-on, so the bias wakes under it; VB's peak-to-peak over whole ripple
+       periods with reads, from release + 200 ns; the quiet run at the ripple's mean, its own
+       VB movement printed; the supply step is not kept as a case
+     - tests/cases/psr_window.test; psr bench (`signoff sim signoff/least.toml psr --corner C
+       -j 1`, commit 3965c45, 40 uA bias): 8.43 mV at tt, 8.92 mV at ss, met, against 13.81 mV
+       at ss with the 10 uA bias (commit 6b4cde5); each 10 ns period alone 6.8 to 8.5 mV at ss,
+       so the plan's 5 mV design figure is not reached; whole run: WHOLE_E3
+   * - E4 the loop bench loaded RBL with 7.2 fF and A and Y with nothing (drawn 56.3, 23.4,
+       17.0 fF)
+     - medium
+     - the loop bench carries the extracted totals of RBL, A, Y and VB (52.1 fF), at both input
+       states and every corner
+     - loop bench (commit 1a3482e): read 0 the worse state everywhere, 55.2 deg at ss_1v62_m40,
+       53.8 deg at ff_1v98_m40_rchigh (signoff/crossings.toml), 58.0 to 62.2 deg at the other
+       corners; datasheet restated; whole run: WHOLE_E4
+   * - E5 loads from a 5 um pitch beside a 14 um drawing: global lines 80 um, the dummy
+       wordline about 28 fF lighter than a read wordline, the strobe copy's absent columns'
+       PBIAS 3.8 pF
+     - medium
+     - global lines 224 um (34 fF); the dummy wordline 15 extracted read-wordline segments
+       (40.8 fF); the strobe copy's absent columns' loads from a block deck of the extracted
+       column (tb/blocks/line_loads.sp): PBIAS 0.47 to 0.50 pF a column with its devices
+       saturated, so 5.9 pF for twelve, not the 9.2 pF of full gate oxide
+     - strobe bench, strobe_mismatch_slack_ns 0.468 ns at sf_1v62_85 and 0.439 ns at
+       ff_1v98_85 (commits c24236d, 1a3482e, 40 samples); macro bench strobe_slack_ns 0.666 ns
+       at ff_1v98_85; whole run: WHOLE_E5
+   * - E6 stale sizing comments in lst_ibias, lst_precharge, lst_wdrv and lst_replica; the
+       datasheet's crossing at ff_1v98_m40_rchigh "not measured"
+     - low
+     - comments restated; the write driver and precharge checked on the extracted column
+       (tb/blocks/array_write.sp: 0 write errors at the five corners, precharge back to 90 %
+       within 1.94 ns at ss); the replica's 7.2 fF kept (tb/blocks/replica_wake.sp: REFP
+       settles at the same time with 7.2 and 56.3 fF)
+     - reading of the cells; margin bench at ff_1v98_m40_rchigh: read-1 12.6 uA, read-0
+       12.9 uA (commit 1a3482e), in the datasheet
+   * - E7 the macro benches' 0.5 ns trapezoidal steps read the access about 0.35 ns short;
+       the pd bench's current integrated over the same steps
+     - medium
+     - WHOLE_E7FIX
+     - WHOLE_E7
+   * - E8 in a fresh clone `make tt` stopped at once (no drawn column); long runs silent
+     - medium
+     - tt, corners, mc, crossings, datasheet and psr-sweep depend on the sequencer, the
+       netlists and the column; each long target says what it runs, its run folder and about
+       how long
+     - `git clone` then `make tt` (commit 1a3482e): 27 minutes, exit 0, 0 bit errors,
+       generated files unchanged; `make model` PASS, `make logic` 0 failures; WHOLE_E8
