@@ -650,3 +650,45 @@ bias line still settling 200 ns after release. At tt_1v80_27 the same bench gave
 shortened bias line (40 uA pin) is the fix of the circuit. The sweep's 1 MHz point has no whole
 period in the run after the bias has settled, so it gives no VB figure, and the sweep's table
 says so.
+
+## Loop margin with the drawn column's wiring
+The loop bench loaded RBL with an estimated 7.2 fF and nodes A and Y with nothing; the drawn
+column has 56.3, 23.4 and 17.0 fF (52.1 fF on VB). With the extracted totals the margin is 10
+to 12 degrees lower: 55.2 deg at ss_1v62_m40 and 53.8 deg at ff_1v98_m40_rchigh, both in a read
+of 0, against 65.8 and 65.5 printed before (`signoff sim signoff/least.toml loop --corner C -j 1`
+and signoff/crossings.toml, commit 1a3482e). Fix: the bench carries the extracted totals; every
+corner still exceeds 45 deg.
+
+## Loads estimated at a 5 um pitch
+The global lines had 80 um of wire (12 fF) against the 224 um that sixteen 14 um columns span.
+The dummy wordline had one extracted segment and 12 fF against a read wordline's sixteen
+segments (43.5 fF). The strobe copy loaded twelve absent columns' PBIAS with 3.8 pF, where one
+extracted column presents 0.47 to 0.50 pF (tb/blocks/line_loads.sp, commit 1a3482e). Fix: 34 fF
+lines, 40.8 fF on the dummy wordline, and absent-column loads from that block deck. SE comes
+0.107 ns later at tt in the strobe bench; the macro bench's access at ff_1v98_85 rose from 5.41
+to 5.95 ns (commit c24236d, default trtol), a shift that the 0.5 ns steps of that bench cannot
+resolve alone.
+
+## make tt stopped at once on a fresh clone
+tt, corners and mc did not build the drawn column, so in a fresh clone every row stopped with
+"there is no file build/layout/lst_column.gds", and a long run printed nothing for half an hour.
+Every simulating target now builds the sequencer, the netlists and the column first and says
+what it runs, where and about how long. A fresh clone of commit 1a3482e then ran `make tt` in
+27 minutes with 0 bit errors.
+
+## Precharge measure found the write's own sag
+In tb/blocks/array_write.sp the high bitline sags below 90 % of VDD while the cell flips, so a
+recovery measure counted by crossings found the wrong edge. Each recovery is now searched for
+from its own precharge start.
+
+## Macro bench's access at 0.5 ns steps, the truncation tolerance
+The locked row read_access_ns read about 0.35 ns short (Design failures, "Macro benches read
+the access short at 0.5 ns steps"). A shortened copy of the macro bench with 0.1 ns breakpoints
+over its reads gave the reference (scratch decks, not committed). Against it, at tt_1v80_27:
+the default tolerance read every Q edge 0.53 to 0.75 ns early; gear integration 0.16 ns early on
+the worst access; trtol=1 every edge within 0.044 ns (70 % more run time); trtol=2 the worst
+access 0.028 ns early and every edge within 0.120 ns (16 % more run time). At fs_1v62_m40:
+trtol=1 within 0.044 ns, trtol=2 the worst access 0.027 ns early and every edge within
+0.124 ns. Fix: the macro bench runs at trtol=2, to hold CI's time. The power-down bench's
+current at ff_1v98_85 with gear integration gave 0.4664 uA against 0.4673 uA with the
+trapezoidal default (pd bench, commit 58a2d25 cells), so its figure needs no change.
