@@ -240,18 +240,23 @@ ripple_amp and ripple_period:
     signoff sim signoff/least.toml psr --corner tt_1v80_27,ss_1v62_m40 --at ripple_amp=0.2 --at ripple_period=1e-8,2e-9 -j 3 --out build/psr-sweep/200mv
 
 Each run is a pair of transients. In the first the supply source steps between vdd and vdd +
-ripple_amp from 240.3 ns on, with 200 ps edges, while column 0 is read eight times (CLK rises
-from 258 ns to 428 ns, 21.25 ns apart); in the second the supply sits at vdd + ripple_amp/2.
-The bench prints the bit errors, VB's peak-to-peak movement from 265 to 435 ns and the access
-time under ripple against the quiet run. The defaults (100 mV, 10 ns) give the same source as
-before the parameters, to the last bit at every corner's supply (known-answer case
-psr_default_source_unchanged), and the 100 MHz, 100 mV runs below repeat the whole run's figures
-of commit a504caf exactly.
+ripple_amp from power-on, with 200 ps edges, so the bias wakes under it after the PD release at
+51 ns, and column 0 is read eight times (CLK rises from 258 ns to 428 ns, 21.25 ns apart); in the
+second the supply sits at vdd + ripple_amp/2. The bench prints the bit errors, VB's
+peak-to-peak movement over the whole ripple periods that lie between 200 ns after the release
+and the end of the reads, VB's movement on the quiet supply over the same window, and the
+access time under ripple against the quiet run. A 1 us period leaves no whole period in that
+window, so the 1 MHz point gives no VB figure and the sweep's table says so.
 
 The specification binds the three limits (no bit error, VB within 10 mV peak-to-peak, access at
 most 15 % slower) at 100 MHz and 100 mV alone. The other points are held to the same limits
 here to show where they stop holding, and a point outside them is marked, not a missed row.
 
+The table below is from the earlier bench and bias: the ripple started at 240.3 ns, after the
+wake-up, VB was taken from 265 to 435 ns, and the pin current was 10 uA. Its VB figures hold the
+bias's wake-up tail and the 50 mV step of the supply's mean at the ripple's onset, so they
+overstate the ripple. The sweep has not been rerun with the present bench and the 40 uA bias;
+at 100 MHz and 100 mV the present bench's figures are in the table of figures above.
 Commit 592122a (tb/psr.sp as at 09f694f), `make psr-sweep`: 12 runs, three at a time, 59 minutes
 of wall time and 139 CPU-minutes, 10 to 13 minutes a run. The same target on a clean clone of
 commit c386b2d gave the same table, figure for figure, in 58 minutes. Table from
