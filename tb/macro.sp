@@ -21,8 +21,8 @@ vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd})
 
 * truncation tolerance: at the default trtol=7, 0.5 ns trapezoidal steps read each Q edge 0.5
 * to 0.75 ns early; at trtol=2 the worst access lies within 0.03 ns of a run at 0.1 ns steps over
-* the reads, and every edge within 0.13 ns, at tt and fs, for 16 % more run time (trtol=1: every
-* edge within 0.05 ns, 70 % more)
+* the reads, and every edge within 0.13 ns, at tt and fs, for about 50 % more time points
+* (trtol=1: every edge within 0.05 ns, twice the points)
 .options trtol=2
 
 .control

@@ -685,10 +685,15 @@ from its own precharge start.
 The locked row read_access_ns read about 0.35 ns short (Design failures, "Macro benches read
 the access short at 0.5 ns steps"). A shortened copy of the macro bench with 0.1 ns breakpoints
 over its reads gave the reference (scratch decks, not committed). Against it, at tt_1v80_27:
-the default tolerance read every Q edge 0.53 to 0.75 ns early; gear integration 0.16 ns early on
-the worst access; trtol=1 every edge within 0.044 ns (70 % more run time); trtol=2 the worst
-access 0.028 ns early and every edge within 0.120 ns (16 % more run time). At fs_1v62_m40:
-trtol=1 within 0.044 ns, trtol=2 the worst access 0.027 ns early and every edge within
-0.124 ns. Fix: the macro bench runs at trtol=2, to hold CI's time. The power-down bench's
+the default tolerance read every Q edge 0.53 to 0.75 ns early (worst access 5.66 against
+6.21 ns, 3328 time points), SE rising 0.37 ns early and Q going from 0 to 1.50 V in one step;
+gear integration 0.15 to 0.17 ns early (4355 points); gear at 0.25 ns steps 0.06 to 0.08 ns
+early (5294); trtol=2 the worst access 0.028 ns early and every edge within 0.120 ns (5052);
+trtol=1 every edge within 0.033 ns (6534). At fs_1v62_m40: trtol=1 every edge within 0.044 ns,
+trtol=2 the worst access 0.027 ns early and every edge within 0.124 ns. Fix: the macro bench
+runs at trtol=2, whose worst access, the locked row's figure, agrees within 0.03 ns at both
+corners; single edges may still read up to 0.12 ns early. trtol=1 would hold every edge within
+0.05 ns for twice the time points, which the whole bench at tt did not finish within its
+45-minute limit on a loaded machine. The power-down bench's
 current at ff_1v98_85 with gear integration gave 0.4664 uA against 0.4673 uA with the
 trapezoidal default (pd bench, commit 58a2d25 cells), so its figure needs no change.
