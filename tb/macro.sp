@@ -19,12 +19,6 @@ vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd})
 + v(xmacro.out12) v(xmacro.out13) v(xmacro.out14) v(xmacro.out15) v(xmacro.pch_n) v(xmacro.dwlf)
 + v(xmacro.xcol0.rbl) v(xmacro.wbl0) v(xmacro.wblb0) i(vsupply)
 
-* truncation tolerance: at the default trtol=7, 0.5 ns trapezoidal steps read each Q edge 0.5
-* to 0.75 ns early; at trtol=2 the worst access lies within 0.03 ns of a run at 0.1 ns steps over
-* the reads, and every edge within 0.13 ns, at tt and fs, for about 50 % more time points
-* (trtol=1: every edge within 0.05 ns, twice the points)
-.options trtol=2
-
 .control
 tran 0.5n 1850n 0 0.5n uic
 set wr_singlescale

@@ -690,10 +690,13 @@ the default tolerance read every Q edge 0.53 to 0.75 ns early (worst access 5.66
 gear integration 0.15 to 0.17 ns early (4355 points); gear at 0.25 ns steps 0.06 to 0.08 ns
 early (5294); trtol=2 the worst access 0.028 ns early and every edge within 0.120 ns (5052);
 trtol=1 every edge within 0.033 ns (6534). At fs_1v62_m40: trtol=1 every edge within 0.044 ns,
-trtol=2 the worst access 0.027 ns early and every edge within 0.124 ns. Fix: the macro bench
-runs at trtol=2, whose worst access, the locked row's figure, agrees within 0.03 ns at both
-corners; single edges may still read up to 0.12 ns early. trtol=1 would hold every edge within
-0.05 ns for twice the time points, which the whole bench at tt did not finish within its
-45-minute limit on a loaded machine. The power-down bench's
+trtol=2 the worst access 0.027 ns early and every edge within 0.124 ns. With trtol=2 in
+tb/macro.sp the whole CI run on commit 2bcf5b8 (`.ci/run` on a clean clone) lost four of the five
+corners of the macro bench to its 45-minute limit, five at a time on 8 cores; sf_1v62_85 finished
+just inside it with 14035 time points and 6.525 ns. The run was stopped, and the macro bench is
+back at the default tolerance, so read_access_ns still reads short (finding E7, open): the
+cost that the whole bench can carry within CI's 120 minutes is not yet found. trtol=1 would hold
+every edge within 0.05 ns for about twice the points of trtol=2. Left to try: extra time points
+over each read's sense and Q edges alone (a breakpoint source), which the reference runs used. The power-down bench's
 current at ff_1v98_85 with gear integration gave 0.4664 uA against 0.4673 uA with the
 trapezoidal default (pd bench, commit 58a2d25 cells), so its figure needs no change.
