@@ -612,7 +612,8 @@ run; "whole run" is the CI run named in the README.
        and 150 ns tails, a drifting end, sub-cycle crossings
      - tests/cases/wake.test (`make measure-test`: 161 passed, 0 failed, commit 3965c45); on
        the earlier bias the bench gives no figure at sf (drift 0.489 mV, tail 144.6 ns, commit
-       bc2b1a2); wake bench, row bias_startup_ns: WHOLE_E1
+       bc2b1a2); wake bench, row bias_startup_ns, with the 40 uA bias: 92.5 to 129.9 ns at the five
+       corners (E2's runs), the last quarter drifting under 0.01 mV; met
    * - E2 the PBIAS line's tail is C_line (1/gm0 + R_iso), about 150 ns at sf; the analysis
        that no faster line keeps VB's ripple under 10 mV does not hold
      - high
@@ -622,7 +623,8 @@ run; "whole run" is the CI run named in the README.
      - wake bench, `signoff sim signoff/least.toml wake --corner C -j 1` (extracted column,
        cells of commit 380724b, measurement of 3965c45): bias start-up 107.5 (tt), 127.2 (ss),
        92.5 (ff), 129.9 (sf), 118.3 ns (fs), wake 164.3 to 165.5 ns (185.5 ns at fs before);
-       `signoff run signoff/column.toml`: SIGNOFF PASS (commit 3aa55b2); whole run: WHOLE_E2
+       `signoff run signoff/column.toml`: SIGNOFF PASS (commit 3aa55b2); met at every corner run;
+       the whole CI run on commit 0e52e34 is the one named in the README once it has ended
    * - E3 psr_vb_ripple_mv measured the wake tail and a 50 mV supply step: the ripple started
        189 ns after release, from vdd to vdd + 0.1
      - high
@@ -632,7 +634,7 @@ run; "whole run" is the CI run named in the README.
      - tests/cases/psr_window.test; psr bench (`signoff sim signoff/least.toml psr --corner C
        -j 1`, commit 3965c45, 40 uA bias): 8.43 mV at tt, 8.92 mV at ss, met, against 13.81 mV
        at ss with the 10 uA bias (commit 6b4cde5); each 10 ns period alone 6.8 to 8.5 mV at ss,
-       so the plan's 5 mV design figure is not reached; whole run: WHOLE_E3
+       so the plan's 5 mV design figure is not reached; met; the whole CI run on commit 0e52e34 is the one named in the README once it has ended
    * - E4 the loop bench loaded RBL with 7.2 fF and A and Y with nothing (drawn 56.3, 23.4,
        17.0 fF)
      - medium
@@ -640,7 +642,7 @@ run; "whole run" is the CI run named in the README.
        states and every corner
      - loop bench (commit 1a3482e): read 0 the worse state everywhere, 55.2 deg at ss_1v62_m40,
        53.8 deg at ff_1v98_m40_rchigh (signoff/crossings.toml), 58.0 to 62.2 deg at the other
-       corners; datasheet restated; whole run: WHOLE_E4
+       corners; datasheet restated; met
    * - E5 loads from a 5 um pitch beside a 14 um drawing: global lines 80 um, the dummy
        wordline about 28 fF lighter than a read wordline, the strobe copy's absent columns'
        PBIAS 3.8 pF
@@ -651,7 +653,7 @@ run; "whole run" is the CI run named in the README.
        saturated, so 5.9 pF for twelve, not the 9.2 pF of full gate oxide
      - strobe bench, strobe_mismatch_slack_ns 0.468 ns at sf_1v62_85 and 0.439 ns at
        ff_1v98_85 (commits c24236d, 1a3482e, 40 samples); macro bench strobe_slack_ns 0.666 ns
-       at ff_1v98_85; whole run: WHOLE_E5
+       at ff_1v98_85; met
    * - E6 stale sizing comments in lst_ibias, lst_precharge, lst_wdrv and lst_replica; the
        datasheet's crossing at ff_1v98_m40_rchigh "not measured"
      - low
@@ -664,12 +666,21 @@ run; "whole run" is the CI run named in the README.
    * - E7 the macro benches' 0.5 ns trapezoidal steps read the access about 0.35 ns short;
        the pd bench's current integrated over the same steps
      - medium
-     - WHOLE_E7FIX
-     - WHOLE_E7
+     - open: a tighter truncation tolerance was measured on a shortened macro bench against a
+       reference with 0.1 ns breakpoints over the reads (trtol=2: worst access within 0.03 ns at
+       tt and fs, single edges within 0.13 ns; trtol=1: every edge within 0.05 ns), but at
+       trtol=2 four of the five macro corners passed the bench's 45-minute limit in the whole CI
+       run (Design failures, "Macro bench's access at 0.5 ns steps, the truncation
+       tolerance"); the bench is back at the default, and extra time points over each read alone
+       are left to try
+     - macro bench, read_access_ns: still about 0.35 to 0.7 ns short at tt (open); the model
+       bench's transistor read at 0.2 ns steps (read_access_fine_ns) stays the figure to quote;
+       pd bench at ff_1v98_85: 0.4673 uA trapezoidal against 0.4664 uA with gear (cells of
+       commit 58a2d25), so the pd current is right; met for pd, open for the macro bench
    * - E8 in a fresh clone `make tt` stopped at once (no drawn column); long runs silent
      - medium
      - tt, corners, mc, crossings, datasheet and psr-sweep depend on the sequencer, the
        netlists and the column; each long target says what it runs, its run folder and about
        how long
      - `git clone` then `make tt` (commit 1a3482e): 27 minutes, exit 0, 0 bit errors,
-       generated files unchanged; `make model` PASS, `make logic` 0 failures; WHOLE_E8
+       generated files unchanged; `make model` PASS, `make logic` 0 failures; met
