@@ -60,8 +60,8 @@ which Q's edges fall, so its access figures read about 0.35 ns short at tt (Desi
 | hold after CLK rise | 1.0 ns | the hold bench (tb/hold.sp) changes every input 1.0 ns after the rise and no change is taken at any corner; the least margin to the stated 1.0 ns is 0.61 ns at sf_1v62_85, so the latest input change still taken comes 0.39 ns after the rise |
 | read access, CLK rise to Q | 6.69 ns at most, at fs_1v62_m40, in the macro bench | the specification's limit is 10 ns at every corner, its stretch 6 ns; each corner's figure is in the table below, with the model bench's finer figure |
 | Q hold | until the next read's strobe | Q changes once per read |
-| wake-up, PD release to the first correct read | 185.5 ns at most, at fs_1v62_m40 | limit 200 ns; RDY rises after the release is synchronised, three counted cycles and BOK |
-| bias start-up, VB within 5 mV after PD release | 218.9 ns at sf_1v62_85, 198.9 ns or less at the other corners | limit 200 ns, missed at sf_1v62_85 and pending (Design failures, "VB start-up past 200 ns at sf_1v62_85"); reads after RDY are correct at every corner |
+| wake-up, PD release to the first correct read | 165.5 ns at most, at fs_1v62_m40 | limit 200 ns; RDY rises after the release is synchronised, three counted cycles and BOK; wake bench at each corner, cells of commit 380724b |
+| bias start-up, VB within 5 mV of its flat final value after PD release | 129.9 ns at most, at sf_1v62_85 | limit 200 ns; 92.5 to 129.9 ns at the five corners with the 40 uA pin current (wake bench, cells of commit 380724b, measurement of commit 3965c45); reads after RDY are correct at every corner |
 | power-down entry | CLK must run at least five cycles after PD rises, then may stop low | bias and clock enable drop at the falling edge after the fourth rising edge |
 | power-on | RST_N low while VDD and VDDL come up and at least 5 ns after; PD at either level; a VDD dip needs a new reset, since the bias-good flag can set itself during a VDD ramp with the bias on (review finding A15, open) | reset holds the bias off, so the bias starts as in a wake-up once RST_N and PD allow; the start-up bench ramps the supplies over 20 ns and raises RST_N 5 ns later |
 
@@ -125,15 +125,15 @@ limit, worst corner and status.
 | bit errors, checkerboard and its inverse | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | last read-1 decision to SE (ns) | 0.99 | 0.89 | 0.73 | 1.15 | 1.11 | at least 0 | extracted |
 | least decision to SE over 40 mismatch samples, at 50 ps steps (ns) | | 0.582 | 0.402 | 0.383 | | at least 0 | extracted |
-| wake-up, PD release to the first correct read (ns) | 164.8 | 185.4 | 164.7 | 165.0 | 185.5 | at most 200 | extracted |
-| VB within 5 mV after PD release (ns) | 198.9 | 198.9 | 178.9 | 218.9, missed | 198.9 | at most 200 | extracted |
+| wake-up, PD release to the first correct read (ns) | 164.3 | 165.4 | 164.3 | 165.0 | 165.5 | at most 200 | extracted, wake bench at each corner with the 40 uA bias (cells of commit 380724b) |
+| VB within 5 mV of its flat final value after PD release (ns) | 107.5 | 127.2 | 92.5 | 129.9 | 118.3 | at most 200 | extracted, the same runs, measurement of commit 3965c45 |
 | data read back after power-down (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | IBIAS pin current in power-down (nA) | 0.19 | 0.27 | 0.16 | 0.32 | 0.20 | at most 10 | extracted |
 | FVF loop phase margin, worse of a read of 1 and of 0 (degrees) | 58.0 | 55.2 | 62.2 | 59.6 | 56.0 | at least 45 | schematic with the drawn column's extracted wiring lumped, `signoff sim signoff/least.toml loop --corner C -j 1` on commit 1a3482e |
 | input hold margin to the stated 1.0 ns (ns) | 0.70 | 0.63 | 0.79 | 0.61 | 0.70 | at least 0.3 | schematic |
 | bit errors under 100 mV of ripple at 100 MHz | 0 | 0 | | | | 0 | extracted |
-| access under that ripple against a quiet supply (% slower) | 3.78 | 7.80 | | | | at most 15 | extracted |
-| VB under that ripple, peak-to-peak (mV) | 9.15 | 9.48 | | | | at most 10 | extracted |
+| access under that ripple against a quiet supply (% slower) | 7.83 | 9.46 | | | | at most 15 | extracted, psr bench with the ripple from power-on, commit 3965c45 |
+| VB under that ripple, peak-to-peak, whole periods from 200 ns after release (mV) | 8.43 | 8.92 | | | | at most 10 | extracted, the same runs |
 | read-1 margin, mean of 40 samples (uA) | | 7.31 at -40 C, 3.14 at 85 C | | | | above 0 | extracted |
 | read-1 margin, sigma/mean | | 0.091 at -40 C, 0.157 at 85 C | | | | at most 0.2 | extracted |
 | read-0 margin, mean of 40 samples (uA) | | | 5.42 | | | above 0 | extracted |
