@@ -109,7 +109,8 @@ and wake-ups; each run also checks that the test counts unknowns when PD is left
 ## Electrical characteristics
 
 Each figure below is from the whole run on commit a504caf, at each corner that its row of the
-specification names, except the model bench's three rows: those are from `signoff sim
+specification names, except the rows whose source names a later run (wake-up, start-up, ripple
+and loop, after the bias change and the benches' fixes) and except the model bench's three rows: those are from `signoff sim
 signoff/least.toml model --corner C -j 1` at each corner on commit a4a7d01, whose transistor
 read ran at steps of at most 0.1 ns (the bench now runs it at 0.2 ns, which at tt_1v80_27 gives
 6.26 and 6.24 ns and 1.99 %, commit 2765837). "Extracted" means the bench holds the drawn column as extracted
@@ -197,16 +198,19 @@ edges couple into it.
 ![Supply ripple at 100 MHz](psr.png)
 
 VDD and VB of column 0 under the specification's ripple (100 mV peak-to-peak at 100 MHz, 200 ps
-edges) and VB on a quiet supply at the ripple's mean, `signoff sim signoff/least.toml psr
---corner tt_1v80_27 -j 1`, extracted column. VB moves 9.15 mV peak-to-peak from 265 ns on, and
-the access is 3.78 % slower than on the quiet supply, the same figures as the whole run on
-commit a504caf.
+edges, from power-on, so the bias wakes under it) and VB on a quiet supply at the ripple's mean,
+`signoff sim signoff/least.toml psr --corner tt_1v80_27 -j 1` on commit 3965c45, extracted
+column. VB moves 8.43 mV peak-to-peak over the whole ripple periods from 260.4 to 430.4 ns, and
+the access is 7.83 % slower than on the quiet supply.
 
 ![Wake-up](wake.png)
 
 PD released at 51 ns, BOK at 135 ns, RDY at 200 ns, and VB of column 0, `signoff sim
-signoff/least.toml wake --corner tt_1v80_27 -j 1`, extracted column. The first correct read
-comes 164.8 ns after the release and VB is within 5 mV of its final value 198.9 ns after it.
+signoff/least.toml wake --corner tt_1v80_27 -j 1` with the cells of commit 380724b (40 uA pin
+current), extracted column, its figures printed by the measurement of commit 3965c45. The first
+correct read comes 164.3 ns after the release and VB is within 5 mV of its flat final value
+107.5 ns after it; the final value is the mean over the run's last quarter, which drifts by
+0.004 mV.
 
 ![Sense margin](margin.png)
 
