@@ -43,8 +43,10 @@ supply moves (section "Cascode VB bias").
 
 ## Timing
 
-The figures are from the whole run on commit a504caf (`.ci/run`, which runs `make test`), the
-run of the README's results table. No cell, drawing or stimulus has changed since. The psr
+The figures are from the whole run on commit a504caf (`.ci/run`, which runs `make test`), except
+the wake-up and start-up rows, which are from the wake bench with the 40 uA bias (their runs are
+named in the table). The bias input, the loads of the global lines, the dummy wordline and the
+benches' measurements have changed since that run; the drawing has not. The psr
 bench's ripple became parameters whose default source is the same to the last bit, the strobe
 bench now runs at steps of at most 0.1 ns (commit 2765837), and the model, logic and flow
 benches were added. Access, wake-up and start-up are on the extracted column in the macro, the
