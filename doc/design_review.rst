@@ -624,7 +624,8 @@ run; "whole run" is the CI run named in the README.
        cells of commit 380724b, measurement of 3965c45): bias start-up 107.5 (tt), 127.2 (ss),
        92.5 (ff), 129.9 (sf), 118.3 ns (fs), wake 164.3 to 165.5 ns (185.5 ns at fs before);
        `signoff run signoff/column.toml`: SIGNOFF PASS (commit 3aa55b2); met at every corner run;
-       the whole CI run on commit 0e52e34 is the one named in the README once it has ended
+       whole CI run on commit 0e52e34 (its wake runs): 107.0, 128.0, 92.6, 130.1, 118.1 ns, wake
+       164.4 to 165.7 ns
    * - E3 psr_vb_ripple_mv measured the wake tail and a 50 mV supply step: the ripple started
        189 ns after release, from vdd to vdd + 0.1
      - high
@@ -634,7 +635,8 @@ run; "whole run" is the CI run named in the README.
      - tests/cases/psr_window.test; psr bench (`signoff sim signoff/least.toml psr --corner C
        -j 1`, commit 3965c45, 40 uA bias): 8.43 mV at tt, 8.92 mV at ss, met, against 13.81 mV
        at ss with the 10 uA bias (commit 6b4cde5); each 10 ns period alone 6.8 to 8.5 mV at ss,
-       so the plan's 5 mV design figure is not reached; met; the whole CI run on commit 0e52e34 is the one named in the README once it has ended
+       so the plan's 5 mV design figure is not reached; met; whole CI run on commit 0e52e34 (its
+       psr runs): 8.50 mV at tt, 9.02 mV at ss, no bit error
    * - E4 the loop bench loaded RBL with 7.2 fF and A and Y with nothing (drawn 56.3, 23.4,
        17.0 fF)
      - medium
