@@ -700,3 +700,10 @@ every edge within 0.05 ns for about twice the points of trtol=2. Left to try: ex
 over each read's sense and Q edges alone (a breakpoint source), which the reference runs used. The power-down bench's
 current at ff_1v98_85 with gear integration gave 0.4664 uA against 0.4673 uA with the
 trapezoidal default (pd bench, commit 58a2d25 cells), so its figure needs no change.
+
+## Macro bench slower after the loads of the 14 um pitch
+In the whole CI run on commit 0e52e34 each corner of the macro bench took about 38 minutes, five
+at a time on 8 cores, against 20 to 22 minutes in the run on commit abb5fd0; the loads branch's
+own macro run at ff_1v98_85 took 33 minutes on a loaded machine. The cause was not looked into
+(the loads of the 14 um pitch and the 40 uA bias came in between). The bench's 45-minute limit
+left little margin, so it is now 60 minutes; CI's wall time grows with it.
