@@ -19,8 +19,10 @@ vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd})
 + v(xmacro.out12) v(xmacro.out13) v(xmacro.out14) v(xmacro.out15) v(xmacro.pch_n) v(xmacro.dwlf)
 + v(xmacro.xcol0.rbl) v(xmacro.wbl0) v(xmacro.wblb0) i(vsupply)
 
+* steps of up to 2 ns, and at most 0.2 ns from each read's wordline to Q, where the stimulus's
+* tick source puts a corner every 0.2 ns
 .control
-tran 0.5n 1850n 0 0.5n uic
+tran 0.5n 1850n 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata macro.dat v(vio) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.se) v(xmacro.out0) v(xmacro.out1) v(xmacro.out2) v(xmacro.out3) v(xmacro.out4) v(xmacro.out5) v(xmacro.out6) v(xmacro.out7) v(xmacro.out8) v(xmacro.out9) v(xmacro.out10) v(xmacro.out11) v(xmacro.out12) v(xmacro.out13) v(xmacro.out14) v(xmacro.out15)

@@ -15,10 +15,12 @@ vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd} 253n {vdd} 253.1n 0 1253n 0 1253.1n {vdd}
 .save v(vio) v(clk) v(rdy) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xmacro.cken) v(xmacro.se) v(xmacro.be) v(xmacro.rclk) v(xmacro.wclk) i(vsupply) i(vpin_meter)
 
+* steps of up to 2 ns: no time is measured here, and at ff_1v98_85 the power-down current reads
+* 0.4745 uA against 0.4748 uA at 0.5 ns steps
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 1775n 0 0.5n uic
+tran 0.5n 1775n 0 2n uic
 wrdata pd.dat v(vio) v(clk) v(rdy) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.cken) v(xmacro.se) v(xmacro.be) v(xmacro.rclk) v(xmacro.wclk) i(vsupply) i(vpin_meter)
 .endc
 .end

@@ -13,8 +13,10 @@ vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd})
 .save v(vio) v(clk) v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
 + v(q12) v(q13) v(q14) v(q15) v(xmacro.se) i(vsupply) i(vlogic) v(vdd_source) v(vddl_source)
 
+* steps of up to 2 ns: no time is measured here, and the power reads 2.0614 mW against 2.0611 mW
+* at 0.5 ns steps
 .control
-tran 0.5n 1210n 0 0.5n uic
+tran 0.5n 1210n 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat v(vio) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd_source) i(vsupply) v(vddl_source) i(vlogic)

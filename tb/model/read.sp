@@ -7,9 +7,9 @@ LEAST macro: a short read run for the model's comparison, wake-up then six reads
 
 * the wake bench's stimulus cut after six reads: PD released 1 ns after the CLK rise at 50 ns,
 * refused accesses until RDY, then reads of words 10 to 15 in turn, whose bits 1 to 15 toggle
-* from each read to the next. Steps of at most 0.2 ns: at the macro benches' 0.5 ns, Q's edges
-* fall between two points and the access read 0.35 ns (rise) and 0.5 ns (fall) short at tt; at
-* 0.2 ns it reads within 0.08 ns of a run at 0.1 ns, in 60 % of its time
+* from each read to the next. Steps of at most 0.2 ns over each read, from the stimulus's tick
+* source, and up to 2 ns between reads: at tt the access reads within 0.005 ns of a run at 0.1 ns
+* steps throughout (steps of 0.2 ns throughout read it 0.13 ns long)
 vsupply vdd_source 0 {vdd}
 vclk_n clk_n 0 pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)
 vrst_n rst_n_n 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
@@ -21,7 +21,7 @@ vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 340n 0 0.2n uic
+tran 0.2n 340n 0 2n uic
 wrdata read.dat v(vio) v(clk) v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end
