@@ -668,17 +668,15 @@ run; "whole run" is the CI run named in the README.
    * - E7 the macro benches' 0.5 ns trapezoidal steps read the access about 0.35 ns short;
        the pd bench's current integrated over the same steps
      - medium
-     - open: a tighter truncation tolerance was measured on a shortened macro bench against a
-       reference with 0.1 ns breakpoints over the reads (trtol=2: worst access within 0.03 ns at
-       tt and fs, single edges within 0.13 ns; trtol=1: every edge within 0.05 ns), but at
-       trtol=2 four of the five macro corners passed the bench's 45-minute limit in the whole CI
-       run (Design failures, "Macro bench's access at 0.5 ns steps, the truncation
-       tolerance"); the bench is back at the default, and extra time points over each read alone
-       are left to try
-     - macro bench, read_access_ns: still about 0.35 to 0.7 ns short at tt (open); the model
-       bench's transistor read at 0.2 ns steps (read_access_fine_ns) stays the figure to quote;
-       pd bench at ff_1v98_85: 0.4673 uA trapezoidal against 0.4664 uA with gear (cells of
-       commit 58a2d25), so the pd current is right; met for pd, open for the macro bench
+     - a tick source in the macro and wake stimuli (tools/gen_stim.tcl) puts a corner every
+       0.2 ns from 0.5 to 8.9 ns after each read's CLK rise; the rest of the run steps up to
+       2 ns, as do the pd, power and model read benches (Design failures, "Macro bench's
+       access: time points over each read")
+     - 712 ns copy of the macro bench against corners every 0.1 ns over the reads: every Q edge
+       within 0.016 ns at tt_1v80_27 and 0.013 ns at fs_1v62_m40 (commit 2de5b0f cells); the
+       model bench's read within 0.005 ns of 0.1 ns steps throughout at tt; pd bench at
+       ff_1v98_85 0.4745 uA at the new steps, 0.4748 uA at 0.5 ns, and 0.4664 against
+       0.4673 uA with gear (commit 58a2d25 cells); met
    * - E8 in a fresh clone `make tt` stopped at once (no drawn column); long runs silent
      - medium
      - tt, corners, mc, crossings, datasheet and psr-sweep depend on the sequencer, the
