@@ -676,7 +676,10 @@ run; "whole run" is the CI run named in the README.
        within 0.016 ns at tt_1v80_27 and 0.013 ns at fs_1v62_m40 (commit 2de5b0f cells); the
        model bench's read within 0.005 ns of 0.1 ns steps throughout at tt; pd bench at
        ff_1v98_85 0.4745 uA at the new steps, 0.4748 uA at 0.5 ns, and 0.4664 against
-       0.4673 uA with gear (commit 58a2d25 cells); met
+       0.4673 uA with gear (commit 58a2d25 cells); whole run on commit b0f0250: access 5.98 (ff)
+       to 6.91 ns (fs), 0 bit errors, but 16183 time points at tt against 9345 and 46 to 50
+       minutes a corner (Design failures, "Tick source: five time points a corner in the whole
+       macro bench"); met for accuracy, open for its cost
    * - E8 in a fresh clone `make tt` stopped at once (no drawn column); long runs silent
      - medium
      - tt, corners, mc, crossings, datasheet and psr-sweep depend on the sequencer, the

@@ -50,17 +50,18 @@ benches' measurements have changed since that run; the drawing has not. The psr
 bench's ripple became parameters whose default source is the same to the last bit, the strobe
 bench now runs at steps of at most 0.1 ns (commit 2765837), and the model, logic and flow
 benches were added. Access, wake-up and start-up are on the extracted column in the macro, the
-hold on the control block's schematic. The macro bench runs at steps of at most 0.5 ns, between
-which Q's edges fall, so its access figures read about 0.35 ns short at tt (Design failures,
-"Macro benches read the access short at 0.5 ns steps"); the model bench's transistor read at
-0.2 ns steps (row read_access_fine_ns) gives the figure to quote.
+hold on the control block's schematic. The read access is from the macro bench in the whole run
+on commit b0f0250, which steps at most 0.2 ns over each read (a tick source in its stimulus) and
+reads every Q edge within 0.02 ns of 0.1 ns steps; the runs before it stepped 0.5 ns throughout
+and read the access about 0.5 ns short (Design failures, "Macro bench's access: time points over
+each read").
 
 | parameter | value | note |
 |---|---|---|
 | clock | 50 MHz nominal, about 50% duty | the access runs in the high phase |
 | setup of CE, WE, A, D to CLK rise | inputs taken while CLK is low | the benches change inputs 7 ns ahead of the rise |
 | hold after CLK rise | 1.0 ns | the hold bench (tb/hold.sp) changes every input 1.0 ns after the rise and no change is taken at any corner; the least margin to the stated 1.0 ns is 0.61 ns at sf_1v62_85, so the latest input change still taken comes 0.39 ns after the rise |
-| read access, CLK rise to Q | 6.69 ns at most, at fs_1v62_m40, in the macro bench | the specification's limit is 10 ns at every corner, its stretch 6 ns; each corner's figure is in the table below, with the model bench's finer figure |
+| read access, CLK rise to Q | 6.91 ns at most, at fs_1v62_m40, in the macro bench | the specification's limit is 10 ns at every corner, its stretch 6 ns; each corner's figure is in the table below, whole run on commit b0f0250 |
 | Q hold | until the next read's strobe | Q changes once per read |
 | wake-up, PD release to the first correct read | 165.5 ns at most, at fs_1v62_m40 | limit 200 ns; RDY rises after the release is synchronised, three counted cycles and BOK; wake bench at each corner, cells of commit 380724b |
 | bias start-up, VB within 5 mV of its flat final value after PD release | 129.9 ns at most, at sf_1v62_85 | limit 200 ns; 92.5 to 129.9 ns at the five corners with the 40 uA pin current (wake bench, cells of commit 380724b, measurement of commit 3965c45); reads after RDY are correct at every corner |
@@ -123,10 +124,10 @@ limit, worst corner and status.
 
 | figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | sf_1v62_85 | fs_1v62_m40 | limit | source |
 |---|---|---|---|---|---|---|---|
-| read access, CLK rise to Q, worst bit and read, macro bench at 0.5 ns steps (ns) | 5.77 | 6.48 | 5.41 | 6.14 | 6.69 | at most 10 (stretch 6) | extracted |
+| read access, CLK rise to Q, worst bit and read, macro bench (ns) | 6.32 | 6.70 | 5.98 | 6.49 | 6.91 | at most 10 (stretch 6) | extracted, whole run on commit b0f0250, steps of at most 0.2 ns over each read |
 | read access, worst polarity over six reads, model bench's transistor read at 0.1 ns steps (ns) | 6.19 | 6.49 | 5.92 | 6.40 | 6.74 | at most 10 | extracted |
 | bit errors, checkerboard and its inverse | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| last read-1 decision to SE (ns) | 0.99 | 0.89 | 0.73 | 1.15 | 1.11 | at least 0 | extracted |
+| last read-1 decision to SE (ns) | 1.35 | 1.51 | 1.29 | 1.38 | 1.38 | at least 0 | extracted, the same runs |
 | least decision to SE over 40 mismatch samples, at 50 ps steps (ns) | | 0.582 | 0.402 | 0.383 | | at least 0 | extracted |
 | wake-up, PD release to the first correct read (ns) | 164.3 | 165.4 | 164.3 | 165.0 | 165.5 | at most 200 | extracted, wake bench at each corner with the 40 uA bias (cells of commit 380724b) |
 | VB within 5 mV of its flat final value after PD release (ns) | 107.5 | 127.2 | 92.5 | 129.9 | 118.3 | at most 200 | extracted, the same runs, measurement of commit 3965c45 |

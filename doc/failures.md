@@ -737,3 +737,14 @@ against 6.311 ns, 4164 against 6262 points) and within 0.013 ns at fs_1v62_m40 (
 before, it read 6.292 ns, 0.11 ns long. Ticks from 1 ns before the CLK rise read it 0.055 ns long
 and were not kept. `.options bypass=1` saved 9 % of the time but moved the access by up to 0.095
 ns and was not kept.
+
+## Tick source: five time points a corner in the whole macro bench
+In the whole run on commit b0f0250 (`.ci/run` on a clean clone) the macro bench held 16183 time
+points at tt_1v80_27 and 16371 at fs_1v62_m40, against 9345 at 0.5 ns steps in the run on 0e52e34,
+and each corner took 46 to 50 minutes, five at a time (32 to 35 on 0e52e34). The 712 ns copy that
+chose the ticks held seven reads and gained 23 % in points and 10 % in time; the whole bench holds
+44 reads. After each breakpoint ngspice restarts at a tenth of the gap to the next one and doubles
+from there, so each 0.2 ns tick costs four or five points (at fs around 1256.1 ns: steps of 12,
+25, 48, 83 and 32 ps). Not yet mended: corners every 0.4 ns would hold the steps near 0.16 ns at
+about half the points, and are to be measured against the 0.1 ns reference at tt and fs before
+they replace the 0.2 ns ones.
