@@ -9,7 +9,7 @@ SEQ_PORTS := CLK RST_N PD BOK BIAS_EN CKEN EN RDY
 
 .PHONY: all seq netlists layout drc lvs pex column-png tt corners mc crossings datasheet gnuplot psr-sweep flow measure-test model logic test clean
 
-STIMULI := macro power pd wake psr park startup pdphase ic_zero ic_checker ic_wake ic_narrow
+STIMULI := macro power pd wake wake_ticks psr park startup pdphase ic_zero ic_checker ic_wake ic_narrow
 
 all: seq netlists
 

@@ -15,7 +15,7 @@ vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd})
 
 * VB's final value is taken over the last quarter of the 600 ns after release, so the run holds
 * ten time constants of a 60 ns bias tail; the measurement gives no settling figure for a tail
-* too slow for it; steps of at most 0.5 ns, 0.2 ns over each read from the stimulus's tick source
+* too slow for it
 
 .save v(vio) v(clk) v(rdy) v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xmacro.cken) v(xmacro.se) v(xmacro.be) v(xmacro.bok) v(xmacro.pbias) v(xmacro.refp)

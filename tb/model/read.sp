@@ -3,6 +3,7 @@ LEAST macro: a short read run for the model's comparison, wake-up then six reads
 .include cells/lst_macro.sp
 .include tb/drivers.sp
 .include tb/stim/wake.sp
+.include tb/stim/wake_ticks.sp
 .include tb/stim/ic_wake.sp
 
 * the wake bench's stimulus cut after six reads: PD released 1 ns after the CLK rise at 50 ns,
