@@ -668,18 +668,20 @@ run; "whole run" is the CI run named in the README.
    * - E7 the macro benches' 0.5 ns trapezoidal steps read the access about 0.35 ns short;
        the pd bench's current integrated over the same steps
      - medium
-     - a tick source in the macro and wake stimuli (tools/gen_stim.tcl) puts a corner every
-       0.2 ns from 0.5 to 8.9 ns after each read's CLK rise; the rest of the run steps up to
-       2 ns, as do the pd, power and model read benches (Design failures, "Macro bench's
-       access: time points over each read")
+     - a tick source in the macro bench's and the model read's stimuli (tools/gen_stim.tcl)
+       puts a corner every 0.4 ns from 0.5 to 8.9 ns after each read's CLK rise; the rest of the
+       run steps up to 2 ns, as do the pd and power benches (Design failures, "Macro bench's
+       access: time points over each read", "Tick source: five time points a corner in the
+       whole macro bench")
      - 712 ns copy of the macro bench against corners every 0.1 ns over the reads: every Q edge
-       within 0.016 ns at tt_1v80_27 and 0.013 ns at fs_1v62_m40 (commit 2de5b0f cells); the
-       model bench's read within 0.005 ns of 0.1 ns steps throughout at tt; pd bench at
+       within 0.044 ns at tt_1v80_27 and 0.037 ns at fs_1v62_m40 with corners every 0.4 ns
+       (0.016 and 0.013 ns every 0.2 ns; commit 2de5b0f cells); the model bench's read within
+       0.005 ns of 0.1 ns steps throughout at tt with corners every 0.2 ns; pd bench at
        ff_1v98_85 0.4745 uA at the new steps, 0.4748 uA at 0.5 ns, and 0.4664 against
-       0.4673 uA with gear (commit 58a2d25 cells); whole run on commit b0f0250: access 5.98 (ff)
-       to 6.91 ns (fs), 0 bit errors, but 16183 time points at tt against 9345 and 46 to 50
-       minutes a corner (Design failures, "Tick source: five time points a corner in the whole
-       macro bench"); met for accuracy, open for its cost
+       0.4673 uA with gear (commit 58a2d25 cells); whole run on commit b0f0250 (corners every
+       0.2 ns): access 5.98 (ff) to 6.91 ns (fs), 0 bit errors, 16183 time points at tt against
+       9345 and 46 to 50 minutes a corner, which the 0.4 ns corners cut to about 5 % more points
+       than no ticks on the copy; met for accuracy, the whole bench at 0.4 ns not yet run
    * - E8 in a fresh clone `make tt` stopped at once (no drawn column); long runs silent
      - medium
      - tt, corners, mc, crossings, datasheet and psr-sweep depend on the sequencer, the

@@ -19,8 +19,8 @@ vpd_n pd_n 0 pwl(0 0 51n 0 51.1n {vdd})
 + v(xmacro.out12) v(xmacro.out13) v(xmacro.out14) v(xmacro.out15) v(xmacro.pch_n) v(xmacro.dwlf)
 + v(xmacro.xcol0.rbl) v(xmacro.wbl0) v(xmacro.wblb0) i(vsupply)
 
-* steps of up to 2 ns, and at most 0.2 ns from each read's wordline to Q, where the stimulus's
-* tick source puts a corner every 0.2 ns
+* steps of up to 2 ns, and under about 0.15 ns from each read's wordline to Q, where the
+* stimulus's tick source puts a corner every 0.4 ns
 .control
 tran 0.5n 1850n 0 2n uic
 set wr_singlescale

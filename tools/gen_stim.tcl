@@ -257,12 +257,13 @@ proc write_sources {out accesses} {
 
 # time points over each read, for the macro bench and the model bench's read (wake_ticks): a
 # source of its own whose corners every tick from the wordline to Q hold the simulator's steps
-# there at most that long. The default truncation tolerance at
-# larger steps reads Q's edges about 0.5 ns early; these corners keep them within 0.02 ns of
-# corners every 0.1 ns, while the rest of the run takes the steps that the tolerance allows.
+# there under about 0.15 ns, since it restarts small after each corner and doubles. The default
+# truncation tolerance at larger steps reads Q's edges about 0.5 ns early; these corners keep them
+# within 0.05 ns of corners every 0.1 ns at a twentieth more points, while the rest of the run
+# takes the steps that the tolerance allows.
 set tick_from 0.5
 set tick_to 9.0
-set tick 0.2
+set tick 0.4
 
 proc write_ticks {out accesses} {
     global period first_rise tick_from tick_to tick

@@ -8,9 +8,9 @@ LEAST macro: a short read run for the model's comparison, wake-up then six reads
 
 * the wake bench's stimulus cut after six reads: PD released 1 ns after the CLK rise at 50 ns,
 * refused accesses until RDY, then reads of words 10 to 15 in turn, whose bits 1 to 15 toggle
-* from each read to the next. Steps of at most 0.2 ns over each read, from the stimulus's tick
-* source, and up to 2 ns between reads: at tt the access reads within 0.005 ns of a run at 0.1 ns
-* steps throughout (steps of 0.2 ns throughout read it 0.13 ns long)
+* from each read to the next. Steps under about 0.15 ns over each read, from the tick source of
+* tb/stim/wake_ticks.sp, and up to 2 ns between reads (steps of 0.2 ns throughout read the access
+* 0.13 ns long at tt)
 vsupply vdd_source 0 {vdd}
 vclk_n clk_n 0 pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)
 vrst_n rst_n_n 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)

@@ -131,7 +131,7 @@ under ripple 8.39 % and 7.11 % slower, no bit error.
 | wake_ns | 164.3 to 165.5 ns at the five corners (185.5 ns at fs before), at most 200 | the same runs |
 | psr_vb_ripple_mv | 8.43 mV (tt), 8.92 mV (ss), at most 10, with the ripple from power-on and VB over whole periods from 200 ns after release | psr bench, commit 3965c45 |
 | psr_access_slowdown_pct | 7.83 % (tt), 9.46 % (ss), at most 15 | the same runs |
-| read_access_ns, pattern_errors | 0 bit errors at the five corners; 6.32 (tt), 6.70 (ss), 5.98 (ff), 6.49 (sf), 6.91 ns (fs), at most 10, with steps of at most 0.2 ns over each read | macro bench in the whole run on commit b0f0250 (`.ci/run` on a clean clone), 46 to 50 minutes a corner, five at a time |
+| read_access_ns, pattern_errors | 0 bit errors at the five corners; 6.32 (tt), 6.70 (ss), 5.98 (ff), 6.49 (sf), 6.91 ns (fs), at most 10, with the tick source's corners every 0.2 ns over each read | macro bench in the whole run on commit b0f0250 (`.ci/run` on a clean clone), 46 to 50 minutes a corner, five at a time |
 | fvf_phase_margin_deg | 55.2 deg at ss_1v62_m40 (read of 0), at least 45, with the drawn column's extracted wiring | loop bench, commit 1a3482e |
 | strobe_mismatch_slack_ns | 0.468 ns (sf), 0.439 ns (ff), at least 0, with the loads of the 14 um pitch | strobe bench, commits c24236d and 1a3482e |
 
@@ -141,11 +141,12 @@ the bench holds the drawn column (capacitance extracted), "schematic" where it h
 "drawn layout" for the area, "no circuit" for the logic bench (Icarus) and the flow (OpenROAD).
 signoff's status text says "on the schematic" wherever any block of the bench is a netlist
 without layout (the control, bias and sequencer blocks are not drawn), extracted column or not.
-The macro and model benches step at most 0.2 ns over each read, from a tick source in their
-stimuli, and up to 2 ns between reads; on a shortened macro bench every Q edge fell within
-0.016 ns of a run with corners every 0.1 ns at tt and fs (Design failures, "Macro bench's access:
-time points over each read"). Runs before commit 4215314 read the macro bench's access about
-0.5 ns short.
+The macro and model benches step under about 0.15 ns over each read, from a tick source with a
+corner every 0.4 ns in their stimuli, and up to 2 ns between reads; on a shortened macro bench
+every Q edge fell within 0.044 ns of a run with corners every 0.1 ns at tt and fs (Design
+failures, "Tick source: five time points a corner in the whole macro bench"). Runs before commit
+4215314 read the macro bench's access about 0.5 ns short; the whole run on b0f0250 had corners
+every 0.2 ns.
 
 ## Sign-off
 

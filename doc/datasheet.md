@@ -46,15 +46,15 @@ supply moves (section "Cascode VB bias").
 The figures are from the whole run on commit a504caf (`.ci/run`, which runs `make test`), except
 the wake-up and start-up rows, which are from the wake bench with the 40 uA bias (their runs are
 named in the table). The bias input, the loads of the global lines, the dummy wordline and the
-benches' measurements have changed since that run; the drawing has not. The psr
-bench's ripple became parameters whose default source is the same to the last bit, the strobe
-bench now runs at steps of at most 0.1 ns (commit 2765837), and the model, logic and flow
-benches were added. Access, wake-up and start-up are on the extracted column in the macro, the
-hold on the control block's schematic. The read access is from the macro bench in the whole run
-on commit b0f0250, which steps at most 0.2 ns over each read (a tick source in its stimulus) and
-reads every Q edge within 0.02 ns of 0.1 ns steps; the runs before it stepped 0.5 ns throughout
-and read the access about 0.5 ns short (Design failures, "Macro bench's access: time points over
-each read").
+benches' measurements have changed since that run; the drawing has not. The psr bench's ripple
+became parameters whose default source is the same to the last bit, the strobe bench now runs at
+steps of at most 0.1 ns (commit 2765837), and the model, logic and flow benches were added.
+Access, wake-up and start-up are on the extracted column in the macro, the hold on the control
+block's schematic. The read access is from the macro bench in the whole run on commit b0f0250,
+which stepped at most 0.2 ns over each read (a tick source in its stimulus, now with a corner
+every 0.4 ns, within 0.05 ns of 0.1 ns steps); the runs before it stepped 0.5 ns throughout and
+read the access about 0.5 ns short (Design failures, "Macro bench's access: time points over each
+read").
 
 | parameter | value | note |
 |---|---|---|
@@ -124,7 +124,7 @@ limit, worst corner and status.
 
 | figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | sf_1v62_85 | fs_1v62_m40 | limit | source |
 |---|---|---|---|---|---|---|---|
-| read access, CLK rise to Q, worst bit and read, macro bench (ns) | 6.32 | 6.70 | 5.98 | 6.49 | 6.91 | at most 10 (stretch 6) | extracted, whole run on commit b0f0250, steps of at most 0.2 ns over each read |
+| read access, CLK rise to Q, worst bit and read, macro bench (ns) | 6.32 | 6.70 | 5.98 | 6.49 | 6.91 | at most 10 (stretch 6) | extracted, whole run on commit b0f0250, tick corners every 0.2 ns over each read |
 | read access, worst polarity over six reads, model bench's transistor read at 0.1 ns steps (ns) | 6.19 | 6.49 | 5.92 | 6.40 | 6.74 | at most 10 | extracted |
 | bit errors, checkerboard and its inverse | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | last read-1 decision to SE (ns) | 1.35 | 1.51 | 1.29 | 1.38 | 1.38 | at least 0 | extracted, the same runs |

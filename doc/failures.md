@@ -745,6 +745,11 @@ and each corner took 46 to 50 minutes, five at a time (32 to 35 on 0e52e34). The
 chose the ticks held seven reads and gained 23 % in points and 10 % in time; the whole bench holds
 44 reads. After each breakpoint ngspice restarts at a tenth of the gap to the next one and doubles
 from there, so each 0.2 ns tick costs four or five points (at fs around 1256.1 ns: steps of 12,
-25, 48, 83 and 32 ps). Not yet mended: corners every 0.4 ns would hold the steps near 0.16 ns at
-about half the points, and are to be measured against the 0.1 ns reference at tt and fs before
-they replace the 0.2 ns ones.
+25, 48, 83 and 32 ps). The ticks over the wake bench's 22 reads likewise took it to 23 to 24
+minutes. Fix: corners every 0.4 ns, which hold the steps under about 0.15 ns. On the 712 ns copy
+against the 0.1 ns reference, every Q edge within 0.044 ns at tt_1v80_27 (worst access 6.280
+against 6.311 ns) and within 0.037 ns at fs_1v62_m40 (6.867 against 6.900 ns), in 3544 and 3584
+points, against 4164 at 0.2 ns and 3387 without ticks; corners every 0.3 ns gave 0.013 and
+0.050 ns in 3769 and 3802 points. The wake bench is back at 0.5 ns steps without ticks (its
+figures are not Q edges near a limit), and the model bench's read takes the wake pattern's ticks
+from tb/stim/wake_ticks.sp. The whole macro bench with these ticks has not yet been run.
