@@ -718,9 +718,13 @@ not begun. About 26 macro-scale runs of 4.1 GB each, five at a time, and 120 str
 45 to 130 s each set the time; on a slow day the whole run takes about 140 minutes. Fix, in part:
 the macro-scale benches step up to 2 ns where no time is measured (pd bench 1054 s against
 1424 s at tt_1v80_27, 5454 against 7180 time points; power bench 5195 against 5968 points), and
-the macro and model benches take fine steps over the reads alone (next note). Not yet enough: the
-whole run is to be measured again, and the strobe samples, most of whose time is set-up, remain
-the next place to cut.
+the macro and model benches take fine steps over the reads alone (next notes). The whole run on
+commit b0f0250 (clean clone) was stopped by hand 85 minutes in, after the macro (46 to 50
+minutes a corner), margin (about 5), psr (22 to 23) and wake benches (23 to 24): the psr bench,
+unchanged, took half as long again as on 0e52e34, so the machine ran slower that day, and the
+ticks of that commit cost more than measured on a short copy (next notes). Not mended: no whole
+run of the final commit has ended; the strobe samples, most of whose time is set-up, and the
+count of macro-scale runs remain the places to cut.
 
 ## Macro bench's access: time points over each read
 The default truncation tolerance at 0.5 ns steps read every Q edge about 0.5 ns early, and a
