@@ -262,7 +262,7 @@ proc write_sources {out accesses} {
 # within 0.05 ns of corners every 0.1 ns at a twentieth more points, while the rest of the run
 # takes the steps that the tolerance allows.
 set tick_from 0.5
-set tick_to 9.0
+set tick_to 8.9
 set tick 0.4
 
 proc write_ticks {out accesses} {
