@@ -7,7 +7,7 @@ JOBS      ?= 5
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ_PORTS := CLK RST_N PD BOK BIAS_EN CKEN EN RDY
 
-.PHONY: all seq netlists layout drc lvs pex column-png tt corners mc crossings datasheet gnuplot psr-sweep flow measure-test model logic test clean
+.PHONY: all seq netlists nodesets layout drc lvs pex column-png tt corners mc crossings datasheet gnuplot psr-sweep flow measure-test model logic test clean
 
 STIMULI := macro power pd wake wake_ticks psr park startup pdphase ic_zero ic_checker ic_wake ic_narrow
 
@@ -20,6 +20,15 @@ netlists:
 	tclsh tools/gen_macro.tcl tb/lst_macro_narrow.sp 2 lst_macro_narrow
 	for stimulus in $(STIMULI); do tclsh tools/gen_stim.tcl $$stimulus tb/stim/$$stimulus.sp || exit 1; done
 	tclsh tools/gen_hold.tcl tb/stim/hold.sp
+
+# operating-point guesses for the benches that start from an operating point, generated from a
+# nominal run of each at ss_1v62_m40 and committed: without them the strobe bench's operating point
+# took dynamic gmin stepping, most of each sample's time
+nodesets: seq netlists layout
+	$(SIGNOFF) sim $(CONFIG) strobe --corner ss_1v62_m40 --samples 0 -j 1 --out build/nodeset/strobe
+	tclsh tools/gen_nodeset.tcl build/nodeset/strobe/spec/strobe/ss_1v62_m40/run.log tb/stim/strobe_nodeset.sp vio tb/strobe.sp
+	$(SIGNOFF) sim $(CONFIG) margin --corner ss_1v62_m40 --samples 0 -j 1 --out build/nodeset/margin
+	tclsh tools/gen_nodeset.tcl build/nodeset/margin/spec/margin/ss_1v62_m40/run.log tb/stim/margin_nodeset.sp supply tb/margin.sp
 
 # the drawn sense column, built by Magic from the kit's device generators
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -170,10 +179,14 @@ flow:
 measure-test:
 	tclsh tests/run.tcl
 
+# the column's sign-off runs beside the macro's, on the cores that five macro-scale runs leave
 test: seq netlists measure-test layout
 	git diff --exit-code -- cells tb/stim
-	$(SIGNOFF) run $(COLUMN) -j $(JOBS); column=$$?; \
+	mkdir -p build
+	$(SIGNOFF) run $(COLUMN) -j 2 > build/column-run.log 2>&1 & column_pid=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS); status=$$?; \
+	wait $$column_pid; column=$$?; \
+	echo "--- $(COLUMN)"; cat build/column-run.log; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	if [ $$column -ne 0 ]; then exit $$column; fi; exit $$status
 

@@ -1,5 +1,7 @@
 sense margin: added read-bitline current that flips the decision, one column per case
 .include cells/lst_column.sp
+* operating-point guess (make nodesets)
+.include tb/stim/margin_nodeset.sp
 
 * supply through 1 ohm
 vsupply supply 0 {vdd}

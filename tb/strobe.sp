@@ -1,5 +1,7 @@
 sense strobe under mismatch: four columns reading 1 and the dummy column that fires SE
 .include cells/lst_column.sp
+* operating-point guess (make nodesets)
+.include tb/stim/strobe_nodeset.sp
 
 * a copy of the macro's read path with four of its sixteen columns: bias, replica, timing, control,
 * row decoder and all sixteen data-out latches as in lst_macro; the other twelve columns appear as

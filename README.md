@@ -169,6 +169,7 @@ SIGNOFF OPEN means that everything that failed stands on the pending list.
 | `signoff sim signoff/least.toml model --corner C` | the model bench at one corner (tb/model/run.tcl): the one-column read path and the bias block simulated at that corner give the model's parameters, the model runs in Icarus with them, and a short transistor read of the macro (wake-up, then six reads) gives the reference; prints the parameters, the access of each polarity from both and access_error_pct |
 | `make logic` | the sequencer's self-checking bench and reset test around the model in Icarus (the logic bench), printing failures and reset_unknowns |
 | `make netlists` | the typed-out netlists (row decoder, macro top level) and bench stimuli |
+| `make nodesets` | the operating-point guesses of the strobe and margin benches (tb/stim/strobe_nodeset.sp, margin_nodeset.sp), from a nominal run of each at ss_1v62_m40 through tools/gen_nodeset.tcl; rerun it after a change to those benches' circuits |
 | `make layout` | the column's GDS from layout/column.tcl (Magic), in build/layout |
 | `make drc`, `make lvs` | signoff's DRC (KLayout deck and Magic's full rules) and LVS of the drawn column |
 | `make pex` | the column's extracted netlist (capacitance only), build/extracted/lst_column.spice |
@@ -180,7 +181,8 @@ SIGNOFF OPEN means that everything that failed stands on the pending list.
 | `python3 tools/results_table.py REPORT COMMIT 'COMMAND'` | the results table below, from a whole run's build/signoff/least/report.json |
 
 A macro-scale transient holds about 4 GB, so `make test` runs five simulations at a time
-(`JOBS`).
+(`JOBS`), and the column's sign-off (signoff/column.toml, two at a time) beside them, its output
+printed when both have ended.
 
 ## Repository
 
