@@ -73,12 +73,12 @@ SIM_NEEDS := seq netlists layout
 # the macro bench: one macro-scale transient on one core, about 4 GB
 tt: $(SIM_NEEDS)
 	@echo "tt: macro bench at tt_1v80_27, extracted column, one core and about 4 GB;"
-	@echo "tt: about 10 to 30 minutes, silent until it ends; run folder build/tt"
+	@echo "tt: about 30 to 40 minutes, silent until it ends; run folder build/tt"
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt_1v80_27 -j 1 --out build/tt
 
 corners: $(SIM_NEEDS)
 	@echo "corners: macro bench at $(CORNER), extracted column, one core and about 4 GB;"
-	@echo "corners: about 10 to 30 minutes, silent until it ends; run folder build/corners/$(CORNER)"
+	@echo "corners: about 30 to 40 minutes, silent until it ends; run folder build/corners/$(CORNER)"
 	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER) -j 1 --out build/corners/$(CORNER)
 
 mc: $(SIM_NEEDS)

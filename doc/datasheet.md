@@ -18,9 +18,9 @@ filtered copy of PBIAS, so it goes as C V_DD / I_B and is longest at the fast, h
 corner where the columns' decisions spread most. Over 40 mismatch samples the least time from a
 column's read-1 decision to SE is 0.352 ns at ff_1v98_85, 0.469 ns at sf_1v62_85 and 0.697 ns
 at ss_1v62_m40 (strobe bench, extracted column, commits f574df4 and 4ba4ef7, the earlier VB
-bias); the whole run on commit a504caf gives 0.402, 0.383 and 0.582 ns (table below). With the
-loads of the 14 um pitch the strobe bench gives 0.439 ns at ff_1v98_85 and 0.468 ns at
-sf_1v62_85 (section "Loads of the 14 um pitch").
+bias); the whole run on commit a504caf gave 0.402, 0.383 and 0.582 ns. With the 40 uA bias and
+the loads of the 14 um pitch the whole run on commit d69cbdb gives 0.817 ns at ff_1v98_85, 0.793 ns
+at sf_1v62_85 and 0.919 ns at ss_1v62_m40 (table below).
 
 A write drives the write bitlines WBL and WBLB of every column from the latched data through the
 write drivers and raises one write wordline. The comparator's bias node VB comes from a cascode
@@ -43,28 +43,22 @@ supply moves (section "Cascode VB bias").
 
 ## Timing
 
-The figures are from the whole run on commit a504caf (`.ci/run`, which runs `make test`), except
-the wake-up and start-up rows, which are from the wake bench with the 40 uA bias (their runs are
-named in the table). The bias input, the loads of the global lines, the dummy wordline and the
-benches' measurements have changed since that run; the drawing has not. The psr bench's ripple
-became parameters whose default source is the same to the last bit, the strobe bench now runs at
-steps of at most 0.1 ns (commit 2765837), and the model, logic and flow benches were added.
-Access, wake-up and start-up are on the extracted column in the macro, the hold on the control
-block's schematic. The read access is from the macro bench in the whole run on commit b0f0250,
-which stepped at most 0.2 ns over each read (a tick source in its stimulus, now with a corner
-every 0.4 ns, within 0.05 ns of 0.1 ns steps); the runs before it stepped 0.5 ns throughout and
-read the access about 0.5 ns short (Design failures, "Macro bench's access: time points over each
-read").
+The figures are from the whole run on commit d69cbdb (`.ci/run`, which runs `make test`, on a clean
+clone). Access, wake-up and start-up are on the extracted column in the macro, the hold on the
+control block's schematic. The macro bench steps under about 0.15 ns over each read (a tick source
+in its stimulus with a corner every 0.4 ns, within 0.05 ns of 0.1 ns steps); runs before commit
+4215314 stepped 0.5 ns throughout and read the access about 0.5 ns short (Design failures, "Macro
+bench's access: time points over each read").
 
 | parameter | value | note |
 |---|---|---|
 | clock | 50 MHz nominal, about 50% duty | the access runs in the high phase |
 | setup of CE, WE, A, D to CLK rise | inputs taken while CLK is low | the benches change inputs 7 ns ahead of the rise |
 | hold after CLK rise | 1.0 ns | the hold bench (tb/hold.sp) changes every input 1.0 ns after the rise and no change is taken at any corner; the least margin to the stated 1.0 ns is 0.61 ns at sf_1v62_85, so the latest input change still taken comes 0.39 ns after the rise |
-| read access, CLK rise to Q | 6.91 ns at most, at fs_1v62_m40, in the macro bench | the specification's limit is 10 ns at every corner, its stretch 6 ns; each corner's figure is in the table below, whole run on commit b0f0250 |
+| read access, CLK rise to Q | 6.92 ns at most, at fs_1v62_m40, in the macro bench | the specification's limit is 10 ns at every corner, its stretch 6 ns; each corner's figure is in the table below |
 | Q hold | until the next read's strobe | Q changes once per read |
-| wake-up, PD release to the first correct read | 165.5 ns at most, at fs_1v62_m40 | limit 200 ns; RDY rises after the release is synchronised, three counted cycles and BOK; wake bench at each corner, cells of commit 380724b |
-| bias start-up, VB within 5 mV of its flat final value after PD release | 129.9 ns at most, at sf_1v62_85 | limit 200 ns; 92.5 to 129.9 ns at the five corners with the 40 uA pin current (wake bench, cells of commit 380724b, measurement of commit 3965c45); reads after RDY are correct at every corner |
+| wake-up, PD release to the first correct read | 165.7 ns at most, at fs_1v62_m40 | limit 200 ns; RDY rises after the release is synchronised, three counted cycles and BOK; wake bench at each corner |
+| bias start-up, VB within 5 mV of its flat final value after PD release | 130.1 ns at most, at sf_1v62_85 | limit 200 ns; 92.6 to 130.1 ns at the five corners with the 40 uA pin current (wake bench); reads after RDY are correct at every corner |
 | power-down entry | CLK must run at least five cycles after PD rises, then may stop low | bias and clock enable drop at the falling edge after the fourth rising edge |
 | power-on | RST_N low while VDD and VDDL come up and at least 5 ns after; PD at either level; a VDD dip needs a new reset, since the bias-good flag can set itself during a VDD ramp with the bias on (review finding A15, open) | reset holds the bias off, so the bias starts as in a wake-up once RST_N and PD allow; the start-up bench ramps the supplies over 20 ns and raises RST_N 5 ns later |
 
@@ -111,42 +105,39 @@ and wake-ups; each run also checks that the test counts unknowns when PD is left
 
 ## Electrical characteristics
 
-Each figure below is from the whole run on commit a504caf, at each corner that its row of the
-specification names, except the rows whose source names a later run (wake-up, start-up, ripple
-and loop, after the bias change and the benches' fixes) and except the model bench's three rows: those are from `signoff sim
-signoff/least.toml model --corner C -j 1` at each corner on commit a4a7d01, whose transistor
-read ran at steps of at most 0.1 ns (the bench now runs it at 0.2 ns, which at tt_1v80_27 gives
-6.26 and 6.24 ns and 1.99 %, commit 2765837). "Extracted" means the bench holds the drawn column as extracted
-(capacitance only) with every other block as its schematic netlist; "schematic" means the bench
-holds no drawn block. Except the two model rows, which the model bench's run at each corner
-fills, no figure here is from the model. The README's results table lists every row with its
-limit, worst corner and status.
+Each figure below is from the whole run on commit d69cbdb (`.ci/run`, which runs `make test`, on a
+clean clone), at each corner that its row of the specification names. "Extracted" means the bench
+holds the drawn column as extracted (capacitance only) with every other block as its schematic
+netlist; "schematic" means the bench holds no drawn block. The macro and model benches step under
+about 0.15 ns over each read (tick corners every 0.4 ns) and up to 2 ns between reads. Except the
+two model rows, no figure here is from the model. The README's results table lists every row with
+its limit, worst corner and status.
 
 | figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | sf_1v62_85 | fs_1v62_m40 | limit | source |
 |---|---|---|---|---|---|---|---|
-| read access, CLK rise to Q, worst bit and read, macro bench (ns) | 6.32 | 6.70 | 5.98 | 6.49 | 6.91 | at most 10 (stretch 6) | extracted, whole run on commit b0f0250, tick corners every 0.2 ns over each read |
-| read access, worst polarity over six reads, model bench's transistor read at 0.1 ns steps (ns) | 6.19 | 6.49 | 5.92 | 6.40 | 6.74 | at most 10 | extracted |
+| read access, CLK rise to Q, worst bit and read, macro bench (ns) | 6.33 | 6.70 | 6.04 | 6.55 | 6.92 | at most 10 (stretch 6) | extracted |
+| read access, worst polarity over six reads after wake-up, model bench's transistor read (ns) | 6.18 | 6.51 | 5.86 | 6.39 | 6.77 | at most 10 | extracted |
 | bit errors, checkerboard and its inverse | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| last read-1 decision to SE (ns) | 1.35 | 1.51 | 1.29 | 1.38 | 1.38 | at least 0 | extracted, the same runs |
-| least decision to SE over 40 mismatch samples, at 50 ps steps (ns) | | 0.582 | 0.402 | 0.383 | | at least 0 | extracted |
-| wake-up, PD release to the first correct read (ns) | 164.3 | 165.4 | 164.3 | 165.0 | 165.5 | at most 200 | extracted, wake bench at each corner with the 40 uA bias (cells of commit 380724b) |
-| VB within 5 mV of its flat final value after PD release (ns) | 107.5 | 127.2 | 92.5 | 129.9 | 118.3 | at most 200 | extracted, the same runs, measurement of commit 3965c45 |
+| last read-1 decision to SE (ns) | 1.29 | 1.46 | 1.32 | 1.37 | 1.34 | at least 0 | extracted |
+| least decision to SE over 40 mismatch samples, at 0.1 ns steps (ns) | | 0.919 | 0.817 | 0.793 | | at least 0 | extracted |
+| wake-up, PD release to the first correct read (ns) | 164.5 | 165.2 | 164.4 | 165.2 | 165.7 | at most 200 | extracted |
+| VB within 5 mV of its flat final value after PD release (ns) | 107.0 | 128.0 | 92.6 | 130.1 | 118.1 | at most 200 | extracted |
 | data read back after power-down (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| IBIAS pin current in power-down (nA) | 0.19 | 0.27 | 0.16 | 0.32 | 0.20 | at most 10 | extracted |
-| FVF loop phase margin, worse of a read of 1 and of 0 (degrees) | 58.0 | 55.2 | 62.2 | 59.6 | 56.0 | at least 45 | schematic with the drawn column's extracted wiring lumped, `signoff sim signoff/least.toml loop --corner C -j 1` on commit 1a3482e |
+| IBIAS pin current in power-down (nA) | 2.3 | 2.4 | 2.1 | 2.8 | 2.2 | at most 10 | extracted |
+| FVF loop phase margin, worse of a read of 1 and of 0 (degrees) | 58.0 | 55.2 | 62.2 | 59.6 | 56.0 | at least 45 | schematic with the drawn column's extracted wiring lumped |
 | input hold margin to the stated 1.0 ns (ns) | 0.70 | 0.63 | 0.79 | 0.61 | 0.70 | at least 0.3 | schematic |
 | bit errors under 100 mV of ripple at 100 MHz | 0 | 0 | | | | 0 | extracted |
-| access under that ripple against a quiet supply (% slower) | 7.83 | 9.46 | | | | at most 15 | extracted, psr bench with the ripple from power-on, commit 3965c45 |
-| VB under that ripple, peak-to-peak, whole periods from 200 ns after release (mV) | 8.43 | 8.92 | | | | at most 10 | extracted, the same runs |
-| read-1 margin, mean of 40 samples (uA) | | 7.31 at -40 C, 3.14 at 85 C | | | | above 0 | extracted |
-| read-1 margin, sigma/mean | | 0.091 at -40 C, 0.157 at 85 C | | | | at most 0.2 | extracted |
+| access under that ripple against a quiet supply (% slower) | 8.39 | 7.11 | | | | at most 15 | extracted, ripple from power-on |
+| VB under that ripple, peak-to-peak, whole periods from 200 ns after release (mV) | 8.50 | 9.02 | | | | at most 10 | extracted |
+| read-1 margin, mean of 40 samples (uA) | | 7.19 at -40 C, 3.11 at 85 C | | | | above 0 | extracted |
+| read-1 margin, sigma/mean | | 0.098 at -40 C, 0.169 at 85 C | | | | at most 0.2 | extracted |
 | read-0 margin, mean of 40 samples (uA) | | | 5.42 | | | above 0 | extracted |
-| read-0 margin, sigma/mean | | | 0.077 | | | at most 0.2 | extracted |
-| power-down current, data kept, sequencer excluded (uA) | | | 0.467 | | | at most 2 (stretch 1) | extracted |
-| power-down current 1 ms after the clock stops (uA) | | | 0.098 | | | at most 2 | extracted |
-| active power, read and write alternating at 50 MHz (mW) | 1.98 | | | | | at most 3 | extracted |
-| read access, model, Q rising / falling (ns) | 6.14 / 6.12 | 6.46 / 6.40 | 5.77 / 5.76 | 6.27 / 6.24 | 6.71 / 6.66 | | model |
-| model against transistors on read access, worse polarity (%) | 0.93 | 0.49 | 2.58 | 2.09 | 0.60 | at most 10 | model and extracted |
+| read-0 margin, sigma/mean | | | 0.103 | | | at most 0.2 | extracted |
+| power-down current, data kept, sequencer excluded, mean over 500 to 1250 ns (uA) | | | 0.4745 | | | at most 2 (stretch 1) | extracted, still falling (Design failures, "Power-down current still falling in the pd bench's window") |
+| power-down current 1 ms after the clock stops (uA) | | | 0.0985 | | | at most 2 | extracted |
+| active power, read and write alternating at 50 MHz (mW) | 2.06 | | | | | at most 3 | extracted |
+| read access, model, Q rising / falling (ns) | 6.14 / 6.12 | 6.46 / 6.40 | 5.79 / 5.79 | 6.27 / 6.23 | 6.71 / 6.67 | | model |
+| model against transistors on read access, worse polarity (%) | 0.62 | 0.78 | 1.15 | 2.23 | 1.01 | at most 10 | model and extracted |
 
 The read-1 margin is the read-1 current less the reference, and the read-0 margin the reference
 less the leakage of the 15 unselected cells. A margin whose mean is above zero with a
