@@ -182,7 +182,6 @@ measure-test:
 # the column's sign-off runs beside the macro's, on the cores that five macro-scale runs leave
 test: seq netlists measure-test layout
 	git diff --exit-code -- cells tb/stim
-	mkdir -p build
 	$(SIGNOFF) run $(COLUMN) -j 2 > build/column-run.log 2>&1 & column_pid=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS); status=$$?; \
 	wait $$column_pid; column=$$?; \
