@@ -4,6 +4,12 @@ CORNER    ?= tt_1v80_27
 SEEDS     ?= 40
 # a macro-scale transient holds about 4 GB, so at most five run together
 JOBS      ?= 5
+# glibc's malloc on transparent huge pages, for every simulation that make starts: a macro-scale
+# transient walks about 4 GB of device and model data at each iteration (the kit's binned models,
+# copied for every device) and runs faster on huge pages; TLB misses were not counted. Five
+# copies of the macro deck cut to 400 ns at tt_1v80_27, run together: 345 to 353 s with it
+# against 374 to 389 s without, in the same 1596 time points
+export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ_PORTS := CLK RST_N PD BOK BIAS_EN CKEN EN RDY
 

@@ -80,7 +80,7 @@ The plan's review
    * - R15 CI time
      - medium
      - data preloaded by .ic where writing is not the test; one rippled and one quiet run a corner; 19 macro-scale transients
-     - CI's wall time, recorded in the README; CI took 30.8 minutes (commit 1f77367) on 8 cores with five simulations at a time, against 30 aimed at and 120 allowed; with the extracted column in every macro bench and the added rows, 116.5 minutes on a clean clone of commit a504caf (530 simulation-minutes at five at a time), inside 120 but over the plan of 60; with the model bench (and its planted fault, five more macro-scale runs) and the flow added, 128.4 minutes (7702 s) on a clean clone of commit fed6c5c, over 120 on this machine, its macro bench runs taking 37 to 39 minutes against 21 to 23 on commit a504caf; the strobe mismatch run now at 0.1 ns steps and scheduled last, the model bench's read at 0.2 ns steps; with the planted faults aimed at parts of their locked rows (the model row at ss_1v62_m40, the read-1 margin row at 85 C), 95.2 minutes (5710 s: specification 5311 s, planted faults 343 s) on a clean clone of commit abb5fd0, every row's figure as on commit fed6c5c: inside 120, over the 30 aimed at, which the 24 macro-scale runs of about 4 GB, five at a time, do not allow; CI on commit 0e52e34 did not end within 120 minutes, and the clean-clone runs of commits 0e52e34 and b0f0250 were stopped unfinished (macro bench 32 to 35 and 46 to 50 minutes a corner, the machine about 1.5 times slower for the second; Design failures, "CI over 120 minutes on commit 0e52e34"); with operating-point guesses in the strobe and margin benches and the column's sign-off beside the macro's, 7232 s (120.5 minutes: rows 6835 s, planted faults 375 s) on a clean clone of commit d69cbdb, SIGNOFF PASS with all 51 rows met, 566 simulation-minutes of which the macro bench 167, pd 76, strobe 75, start-up 56, wake 49 (Design failures, "Strobe samples spent most of their time on the operating point"): open for 120 and for 30
+     - CI's wall time, recorded in the README: 7492 s (124.9 minutes: rows 7090 s, planted faults 372 s) on a clean clone of commit de0ef74, SIGNOFF PASS with all 51 rows met, about 550 simulation-minutes by the run folders (the model bench's own runs not counted) five at a time, of which the macro bench 174, pd 86, strobe 73, start-up 58, wake 53; CI on commits d912811 and 6f40b9d did not end within 120 minutes; earlier figures in Design failures: open for 120 and for 30
 
 The plan's second review
 ------------------------
@@ -586,7 +586,7 @@ review, the cells, the bench drivers and the earlier attempts' failure note, by 
        are the earlier ones)
      - reading of cells/lst_ibias.sp
 
-Review of the built macro (E1 to E8)
+Review of the built macro (E1 to E9)
 ------------------------------------
 
 One reviewer read the tree of commit 58a2d25 against the specification and the plan and ran, in
@@ -690,3 +690,8 @@ run; "whole run" is the CI run named in the README.
        how long
      - `git clone` then `make tt` (commit 1a3482e): 27 minutes, exit 0, 0 bit errors,
        generated files unchanged; `make model` PASS, `make logic` 0 failures; met
+   * - E9 statements false at slow transistors, 1.62 V, 85 C, outside the locked corners: read
+       access slower than at fs_1v62_m40; read-1 decisions can follow SE; CLK must stay high 10 ns
+     - low
+     - datasheet and README restated
+     - reading of the documents

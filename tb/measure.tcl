@@ -1096,7 +1096,7 @@ proc bench::loop {folder} {
 # four columns read word 0, which holds 1 in each, at the clock rises of cycles 0 and 1
 proc bench::strobe {folder} {
     set wave [wave::load [file join $folder strobe.dat]]
-    set timing [dict create period 20e-9 first_rise 10e-9]
+    set timing [dict create period 20e-9 first_rise 2e-9]
     set accesses {{R 0 0 15} {R 1 0 15}}
     set slack [measure::strobe_slack $wave [list $timing $accesses] 4]
     puts "decision_slack_ns = [expr {$slack * 1e9}]"

@@ -18,10 +18,11 @@ vrst_n rst_n_n 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
 .save v(vio) v(clk) v(rdy) v(pd) v(q0) v(q1) v(xmacro.cken) v(xmacro.se) v(xmacro.be)
 + v(xmacro.bok) v(xmacro.pbias) v(xmacro.xcol0.vb)
 
+* steps of up to 2 ns: the bench counts words, bits and edges and measures no time
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 2860n 0 0.5n uic
+tran 0.5n 2860n 0 2n uic
 wrdata pdphase.dat v(vio) v(clk) v(rdy) v(pd) v(q0) v(q1) v(xmacro.cken) v(xmacro.se) v(xmacro.be) v(xmacro.bok) v(xmacro.pbias) v(xmacro.xcol0.vb)
 .endc
 .end

@@ -24,20 +24,21 @@ vpd_n pd_n 0 pwl(0 {vdd * (1 - pdhigh)} 55n {vdd * (1 - pdhigh)} 55.1n {vdd}
 .save v(vio) v(clk) v(rdy) v(pd) v(q0) v(q1) v(xmacro.cken) v(xmacro.be) v(xmacro.bok)
 + v(xmacro.se) v(xmacro.pbias) v(xmacro.refp) v(xmacro.xcol0.vb) v(xmacro.xtiming.dout)
 
+* steps of up to 2 ns: the bench counts reads, bits, edges and samples and measures no time
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 630n 0 0.5n uic
+tran 0.5n 630n 0 2n uic
 wrdata startup_pdlow.dat v(vio) v(clk) v(rdy) v(pd) v(q0) v(q1) v(xmacro.cken) v(xmacro.be) v(xmacro.bok) v(xmacro.se) v(xmacro.pbias) v(xmacro.refp) v(xmacro.xcol0.vb) v(xmacro.xtiming.dout)
 alterparam pdhigh = 1
 reset
-tran 0.5n 630n 0 0.5n uic
+tran 0.5n 630n 0 2n uic
 wrdata startup_pdhigh.dat v(vio) v(clk) v(rdy) v(pd) v(q0) v(q1) v(xmacro.cken) v(xmacro.be) v(xmacro.bok) v(xmacro.se) v(xmacro.pbias) v(xmacro.refp) v(xmacro.xcol0.vb) v(xmacro.xtiming.dout)
 alterparam pdhigh = 0
 alterparam pdlate = 1
 alterparam pin = 0
 reset
-tran 0.5n 500n 0 0.5n uic
+tran 0.5n 500n 0 2n uic
 wrdata startup_nopin.dat v(vio) v(clk) v(rdy) v(pd) v(q0) v(q1) v(xmacro.cken) v(xmacro.be) v(xmacro.bok) v(xmacro.se) v(xmacro.pbias) v(xmacro.refp) v(xmacro.xcol0.vb) v(xmacro.xtiming.dout)
 .endc
 .end

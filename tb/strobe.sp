@@ -60,11 +60,13 @@ xbias_out ibias bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 p
 cpin ibias 0 0.5p
 
 * bias enabled from the start, so the operating point is the awake state; reads of word 0 at the
-* clock rises at 10 and 30 ns
+* clock rises at 2 and 22 ns (the operating point holds the clock low, so the run need not wait for
+* the first rise: at ss_1v62_m40 two samples read the same slack to 1e-8 ns as with the first rise
+* at 10 ns, in 360 time points against 440)
 vbe be 0 {vdd}
 vce ce 0 {vdd}
 vwe we 0 0
-vclk_n clk_n 0 pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)
+vclk_n clk_n 0 pulse({vdd} 0 2n 0.1n 0.1n 9.9n 20n)
 xdrv_clk clk_n 0 0 vio vio clk sky130_fd_sc_hd__inv_4
 
 xmacro vdd 0 clk ce we ibias be lst_strobe_copy
@@ -141,7 +143,7 @@ xmacro vdd 0 clk ce we ibias be lst_strobe_copy
 * steps of at most 0.1 ns: at ss_1v62_m40 the slack read 34 ps less than at 50 ps steps, in
 * 73 % of the analysis time
 .control
-tran 50p 40n 0 0.1n
+tran 50p 32n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata strobe.dat v(vio) v(xmacro.se) v(xmacro.out0) v(xmacro.out1) v(xmacro.out2) v(xmacro.out3)

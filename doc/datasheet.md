@@ -15,12 +15,14 @@ dummy column is an instance of the drawn data column itself (every cell holding 
 held-open write port), so its bitline and comparator carry the data columns' extracted wiring.
 The margin is four delay stages, the second one's rising edge starved by a 3 uA source from a
 filtered copy of PBIAS, so it goes as C V_DD / I_B and is longest at the fast, high-supply
-corner where the columns' decisions spread most. Over 40 mismatch samples the least time from a
+corner. At slow transistors, 1.62 V and 85 C the decisions spread most. Under mismatch a
+column's read-1 decision can come after SE there, and Q, whose latch is transparent while SE is
+high, follows it late. Over 40 mismatch samples the least time from a
 column's read-1 decision to SE is 0.352 ns at ff_1v98_85, 0.469 ns at sf_1v62_85 and 0.697 ns
 at ss_1v62_m40 (strobe bench, extracted column, commits f574df4 and 4ba4ef7, the earlier VB
 bias); the whole run on commit a504caf gave 0.402, 0.383 and 0.582 ns. With the 40 uA bias and
 the loads of the 14 um pitch the whole run on commit d69cbdb gives 0.817 ns at ff_1v98_85, 0.793 ns
-at sf_1v62_85 and 0.919 ns at ss_1v62_m40 (table below).
+at sf_1v62_85 and 0.919 ns at ss_1v62_m40 (table below), at the corners named.
 
 A write drives the write bitlines WBL and WBLB of every column from the latched data through the
 write drivers and raises one write wordline. The comparator's bias node VB comes from a cascode
@@ -33,7 +35,7 @@ supply moves (section "Cascode VB bias").
 |---|---|---|
 | VDD, VSS | supply | array and periphery |
 | VDDL | supply | the sequencer alone, so the power-down current of VDD excludes it |
-| CLK | in | 50 MHz nominal, about 50% duty; must run at least five cycles after PD rises, after which it may stop low, and must run while waking |
+| CLK | in | 50 MHz nominal, high for at least 10 ns: SE fires only while CLK is high, and at slow transistors, 1.62 V and 85 C a shorter high phase can leave a read without a strobe; must run at least five cycles after PD rises, after which it may stop low, and must run while waking |
 | RST_N | in | asynchronous power-on reset of the sequencer: low until VDD and VDDL are up, and low again after any VDD dip; holds the bias off while low |
 | CE, WE, A[3:0], D[15:0] | in | taken while CLK is low and latched at CLK rise; held 1.0 ns after the rise |
 | Q[15:0] | out | changes once per read, t_acc after CLK rise, held until the next read's strobe; low in power-down |
@@ -52,10 +54,10 @@ bench's access: time points over each read").
 
 | parameter | value | note |
 |---|---|---|
-| clock | 50 MHz nominal, about 50% duty | the access runs in the high phase |
+| clock | 50 MHz nominal, high for at least 10 ns | SE fires only while CLK is high, and at slow transistors, 1.62 V and 85 C a shorter high phase can leave a read without a strobe; the access runs in the high phase |
 | setup of CE, WE, A, D to CLK rise | inputs taken while CLK is low | the benches change inputs 7 ns ahead of the rise |
 | hold after CLK rise | 1.0 ns | the hold bench (tb/hold.sp) changes every input 1.0 ns after the rise and no change is taken at any corner; the least margin to the stated 1.0 ns is 0.61 ns at sf_1v62_85, so the latest input change still taken comes 0.39 ns after the rise |
-| read access, CLK rise to Q | 6.92 ns at most, at fs_1v62_m40, in the macro bench | the specification's limit is 10 ns at every corner, its stretch 6 ns; each corner's figure is in the table below |
+| read access, CLK rise to Q | 6.92 ns at most over the five corners below, at fs_1v62_m40, in the macro bench; slow transistors at 1.62 V and 85 C, inside the operating range and not among them, read slower | the specification's limit is 10 ns at every corner, its stretch 6 ns; each corner's figure is in the table below |
 | Q hold | until the next read's strobe | Q changes once per read |
 | wake-up, PD release to the first correct read | 165.7 ns at most, at fs_1v62_m40 | limit 200 ns; RDY rises after the release is synchronised, three counted cycles and BOK; wake bench at each corner |
 | bias start-up, VB within 5 mV of its flat final value after PD release | 130.1 ns at most, at sf_1v62_85 | limit 200 ns; 92.6 to 130.1 ns at the five corners with the 40 uA pin current (wake bench); reads after RDY are correct at every corner |
@@ -119,7 +121,7 @@ its limit, worst corner and status.
 | read access, worst polarity over six reads after wake-up, model bench's transistor read (ns) | 6.18 | 6.51 | 5.86 | 6.39 | 6.77 | at most 10 | extracted |
 | bit errors, checkerboard and its inverse | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | last read-1 decision to SE (ns) | 1.29 | 1.46 | 1.32 | 1.37 | 1.34 | at least 0 | extracted |
-| least decision to SE over 40 mismatch samples, at 0.1 ns steps (ns) | | 0.919 | 0.817 | 0.793 | | at least 0 | extracted |
+| least decision to SE over 40 mismatch samples, at 0.1 ns steps, at the corners named; it is negative at slow transistors, 1.62 V and 85 C (ns) | | 0.919 | 0.817 | 0.793 | | at least 0 | extracted |
 | wake-up, PD release to the first correct read (ns) | 164.5 | 165.2 | 164.4 | 165.2 | 165.7 | at most 200 | extracted |
 | VB within 5 mV of its flat final value after PD release (ns) | 107.0 | 128.0 | 92.6 | 130.1 | 118.1 | at most 200 | extracted |
 | data read back after power-down (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
@@ -312,7 +314,7 @@ whole run on commit a504caf gives 9.15 and 9.48 mV, and 3.78 and 7.80 %.
 
 ## Range crossings
 
-The locked corners leave out three crossings of the specification's ranges. Each block's
+Of the crossings that the locked corners leave out, these three were run. Each block's
 shortest bench ran once at each, with the resistor and capacitor corner opposite to the
 transistors' (signoff/crossings.toml; `make crossings`, which runs `signoff sim
 signoff/crossings.toml BENCH --corner C --samples 0` for each), outside CI. Column figures

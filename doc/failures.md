@@ -806,3 +806,67 @@ reads 0.0985 uA after 1 ms. So the pd bench's figure is the mean of a tail and o
 settled current; the row holds with it (at most 2 uA, stretch 1 uA). Not mended: the bench keeps
 the plan's 1 us of power-down; a settled figure with the clock running would need a run some
 microseconds long, and the park bench gives the settled current with the clock parked.
+
+## CI over 120 minutes on commit d912811
+CI did not finish within its 7200 s. A clean-clone run of the same commit on this machine (`.ci/run`,
+empty HOME) ended SIGNOFF PASS in 9482 s, 2250 s more than the same benches on commit d69cbdb, so
+the machine ran slower that day. By the run folders' times it held about 760 simulation-minutes
+(macro 223, strobe 104, pd 87, start-up 65, wake 59, pdphase 43, model 39, margin 37, psr 36, power
+19, park 7, hold 4), five at a time, and then 12 minutes of planted faults, set by the replica fault's
+40 margin runs one after another on its one core. With the settings that signoff gives ngspice, a
+macro-scale run sets up in about 73 s and holds 4.1 GB (the macro deck at tt_1v80_27, tran cut to
+1 ns), so the transients set the time: at about 0.17 s a time point, 63 % of it in device
+evaluation. Fix, in part: the start-up and pdphase benches step up to 2 ns, as the pd and power
+benches do, since they count words, bits, edges and samples and measure no time (same figures, 16
+and 18 % fewer time points, at tt_1v80_27 and ff_1v98_85); the margin bench steps up to 0.5 ns
+(three samples at each of its row's corners within 0.013 uA of 0.2 ns steps, 6 s a sample against
+14 s); and the model bench runs its transistor read beside its block runs and the model (same
+figures at tt_1v80_27, 417 s against 493 s). Each was run with `signoff sim` at the corners named.
+
+Tried and not kept: a 24 GB swap file and seven macro-scale runs at once (seven wake runs at
+tt_1v80_27 with signoff's ngspice settings, 15.1 minutes each against 11.8 at five in the CI run),
+9 % more runs an hour, too little for a swap file on a machine whose disk is not known; a
+compressed swap device (lz4) held the runs' memory at only 1.24 to 1; the twelve data-out latches
+of the strobe copy's absent columns as one instance with m=12, which read the decision slack 64 to
+69 ps shorter in two samples each at ss_1v62_m40 and sf_1v62_85, so the copy keeps twelve. Not
+mended: the macro bench (five corners, about 45 minutes each) and the pd and wake benches keep
+their time points, which the access and settling figures need. The whole run on commit 6f40b9d
+(`.ci/run` on a clean clone, empty HOME) then ended SIGNOFF PASS with all 51 rows met in 9089 s on
+this machine: 8603 s for the rows and 465 s for the planted faults (714 s before), the margin
+bench 19 simulation-minutes (37 before) and every figure as before but the margins, which moved
+by at most 0.0021 uA in mean and 0.00016 in sigma/mean. The start-up, pd and wake benches took longer than on d912811
+for the same or fewer time points, so the machine's speed moved more than the cuts: CI's time is
+still over 120 minutes on this machine.
+
+## CI over 120 minutes on commit 6f40b9d
+CI did not finish within its 7200 s on commit 6f40b9d either (9089 s on this machine). Measured
+this time, with signoff's ngspice settings: a macro-scale run's 4.1 GB is the kit's binned models,
+copied for every device. A deck of 400 nfet_01v8 instances held 331 MB, and 33 MB when the
+subcircuit held one of the 48 bins, with or without ngspice's hsa behaviour, nf on the instance or
+wnflag; so each device evaluation reads a model copy of its own from memory, and a run spends
+about 7 us a device an iteration. Fix, in part: the Makefile exports
+GLIBC_TUNABLES=glibc.malloc.hugetlb=1, which puts ngspice's heap on transparent huge pages (the
+machine's setting is madvise). The macro deck cut to 400 ns at tt_1v80_27 took 294 s alone
+against 356 s without, and 345 to 353 s against 374 to 389 s five at a time, in the same 1596 time
+points; signoff passes the variable on to ngspice (seen in the environment of the ngspice
+processes that `signoff sim` started, 8.7 GB of huge pages over three runs). The strobe bench's first read comes at 2 ns, not 10 ns, after its operating point,
+which holds the clock low: two samples at ss_1v62_m40 read the same slack to 1e-8 ns, in 360 time
+points against 440. The whole run on commit de0ef74 (`.ci/run` on a clean clone, empty HOME)
+ended SIGNOFF PASS with all 51 rows met in 7492 s: 7090 s for the rows (8603 before), 372 s for the
+planted faults (465); by the run folders the macro bench took 174 simulation-minutes (202), pd 86
+(99), strobe 73 (108), start-up 58 (65), wake 53 (66). Every figure equals the 6f40b9d run's but
+the strobe samples', which moved by at most 0.011 ns, their least (0.7927 ns at sf_1v62_85 sample
+33) by under 1e-6 ns.
+
+Tried and not kept: the wake bench at steps up to 2 ns (`signoff sim` at sf_1v62_85: 2565 time
+points against 3060, the wake-up 163.95 against 165.17 ns, but VB's settling 137.34 against
+130.14 ns, so coarse steps move a locked row's figure); `.options bypass=1` on the pdphase copy
+cut to 300 ns at ff_1v98_85 (71.1 s against 77.7 s, 8.5 %, for benches that hold about 15 % of the
+work, not worth a second numerical setting); transparent huge pages set to always for the machine
+(330 s alone for the 400 ns copy, most of the heap still in small pages); and a sine source on a
+capacitor, gated over each read, in place of the tick source (in a deck of its own at 800 MHz, 56
+time points over an
+8.4 ns window with steps up to 0.25 ns, against about 108 for the ticks' steps under 0.15 ns; a
+finer sine would come near the ticks' count). Not mended: CI's time on this machine is still over
+120 minutes. What is left is work the benches need: most time points follow the circuit's own
+edges, and each macro-scale bench starts with the same power-on and wake-up of about 240 ns.
