@@ -80,7 +80,7 @@ The plan's review
    * - R15 CI time
      - medium
      - data preloaded by .ic where writing is not the test; one rippled and one quiet run a corner; 19 macro-scale transients
-     - CI's wall time, recorded in the README: 7492 s (124.9 minutes: rows 7090 s, planted faults 372 s) on a clean clone of commit de0ef74, SIGNOFF PASS with all 51 rows met, about 550 simulation-minutes by the run folders (the model bench's own runs not counted) five at a time, of which the macro bench 174, pd 86, strobe 73, start-up 58, wake 53; CI on commits d912811 and 6f40b9d did not end within 120 minutes; earlier figures in Design failures: open for 120 and for 30
+     - CI's wall time, recorded in the README: 5888 s (98.1 minutes: rows 5582 s, planted faults 289 s) on a clean clone of commit fd739b6, SIGNOFF PASS with all 51 rows met, about 440 simulation-minutes by the run folders (the model bench's own runs not counted) five at a time, of which the macro bench 148, strobe 66, pd 57, start-up 44, wake 43, on a reserved pool of huge pages (7492 s on commit de0ef74 without it); CI on commits d912811, 6f40b9d and de0ef74 did not end within 120 minutes; earlier figures in Design failures: met for 120 on this machine, open for 30
 
 The plan's second review
 ------------------------

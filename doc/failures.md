@@ -870,3 +870,42 @@ time points over an
 finer sine would come near the ticks' count). Not mended: CI's time on this machine is still over
 120 minutes. What is left is work the benches need: most time points follow the circuit's own
 edges, and each macro-scale bench starts with the same power-on and wake-up of about 240 ns.
+
+## CI over 120 minutes on commit de0ef74
+CI did not finish within its 7200 s on commit de0ef74, which took 7492 s on this machine. Measured
+this time, with signoff's ngspice settings, on copies of run folders from `signoff sim` at
+tt_1v80_27 (commit 9caf975 cells; a run folder's run.sp, cells.spice and .spiceinit run by ngspice
+in a folder of its own):
+
+- Where the time points go: in the pd bench (5454 points), 1254 lie in the first nanosecond after
+  a CLK rise, 1322 in the first after a fall and 982 in the one after the inputs change (3 ns after
+  the fall); in power-down the bench takes about 50 points a cycle, about 40 of them on those three
+  breakpoint clusters (ngspice restarts at a tenth of the step before each corner of a ramp, then
+  doubles). The macro bench (12325 points) takes about 99 points a write cycle and 185 a read cycle.
+- Kept: a pool of 8192 reserved huge pages of 2 MiB, with glibc.malloc.hugetlb=2 in place of
+  transparent huge pages. The macro deck cut to 400 ns wrote the same output to the byte; alone
+  beside three other runs it took 216.7 s against 247.6 s, and five copies at once took 267 to
+  311 s (the fifth mostly on ordinary pages, once the pool was spent) against 345 to 353 s on
+  transparent huge pages in the same test last stop. `.ci/run` reserves the pool where the kernel
+  lets it and gives it back at exit; the Makefile asks for the pool where one exists and for
+  transparent huge pages elsewhere.
+- Tried and not kept: the clock and every input as smooth sources (a B source with a tanh edge of
+  the same mid-point and slope as each 0.1 ns ramp, which sets no breakpoint), on the pd deck cut to
+  700 ns: 788 time points with the clock alone smooth and 571 with every input, against 1931, but
+  ngspice then stepped 2 ns across CLK edges (CLK at 1.86 V at 420.01 ns and 0.006 V at 422.01 ns,
+  no point between), since the truncation test leaves charges under its 10 fC tolerance
+  uncontrolled; such a run does not resolve the edges it is there to show.
+- Measured, not yet applied: the inputs changing at the CLK fall, 10 ns before the rise (the
+  plan's "away from CLK rise"), so that their breakpoints fall on the clock's own. The macro deck
+  cut to 900 ns (16 writes, 16 reads) read no bit error at tt_1v80_27, ss_1v62_m40, ff_1v98_85 and
+  sf_1v62_85, access 6.292 ns at tt against 6.280 ns, in 4663 points against 5222 and 798 s against
+  833 s (4 %); the pd deck cut to 700 ns took 1667 points against 1931 and 243 s against 264 s
+  (8 %). It changes every bench's stimulus, and every figure with it, and needs a run of every bench
+  before it lands.
+
+The whole run on commit fd739b6 (`.ci/run` on a clean clone, empty HOME, 8192 huge pages reserved)
+ended SIGNOFF PASS with all 51 rows met in 5888 s: 5582 s for the rows (7090 on de0ef74) and 289 s
+for the planted faults (372); by the run folders the macro bench took 148 simulation-minutes (174),
+strobe 66 (73), pd 57 (86), start-up 44 (58), wake 43 (53), pdphase 33 (36), psr 24 (31), each
+macro corner about 27 minutes against 35. The README's results table from this run equals the
+de0ef74 run's but for the commit. Not mended: CI's aim of 30 minutes.
