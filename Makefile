@@ -7,11 +7,11 @@ JOBS      ?= 5
 # glibc's malloc on huge pages, for every simulation that make starts: a macro-scale transient
 # walks about 4 GB of device and model data at each iteration (the kit's binned models, copied for
 # every device) and runs faster on huge pages. Where the kernel holds a pool of reserved huge pages
-# (.ci/run reserves 16 GiB), malloc takes them (hugetlb=2) and falls back to ordinary pages once the
-# pool is spent; elsewhere it asks for transparent huge pages (hugetlb=1). The macro deck cut to
-# 400 ns at tt_1v80_27 gave the same output to the byte in 216.7 s from the pool against 247.6 s on
-# transparent huge pages, run side by side; five copies at once on transparent huge pages took 345
-# to 353 s against 374 to 389 s on ordinary pages
+# (.ci/run reserves one), malloc takes them (hugetlb=2) and falls back to ordinary pages once the
+# pool is spent; elsewhere it asks for transparent huge pages (hugetlb=1). Five copies of the macro
+# deck cut to 400 ns at tt_1v80_27, run together from a pool of 8192 pages, took 267 to 311 s and
+# wrote the same output to the byte as a run on transparent huge pages; five such copies on
+# transparent huge pages took 345 to 353 s
 HUGE_PAGES := $(shell awk '/^HugePages_Total:/ {print $$2}' /proc/meminfo 2>/dev/null)
 export GLIBC_TUNABLES := glibc.malloc.hugetlb=$(if $(filter-out 0,$(HUGE_PAGES)),2,1)
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
